@@ -1,0 +1,170 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn, and a second
+review added five cases later. This table is the project's own record of each
+finding: the failing case, how serious it is, what was done about it, and the
+test or run that covers it. Where nothing covers a finding yet, the row names
+its entry on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - No npc in the template: poly contacts of xor2_1 pass the precheck, drc
+       and extraction but are open in the sign-off's lvs, and the .mag read-back
+       differs on npc and nsdm.
+     - high
+     - The template carries the npc band (y 1.265 to 1.73 um) over the whole
+       width, the compactor places every poly contact inside it with the
+       rule's enclosure, and the .mag writer records the npc and implant bands
+       as mask hints.
+     - signoff lvs of xor2_1 and xnor2_1; the ctest cases
+       ``geom.xor2_1.mag_readback`` and ``geom.xnor2_1.mag_readback`` (Magic
+       reads the .mag, writes GDS, and the XOR with the core's GDS is empty on
+       every drawn layer, npc and implants included)
+   * - 2
+     - The n strip started at y 0.19 um, so poly of a flipped row came 0.12 um
+       from its neighbour's, and a first diffusion column sat 0.155 um from a
+       kit tap.
+     - high
+     - Edge margins of half of each layer's spacing rule on all four sides
+       (poly 0.105, diffusion 0.135, li1 0.085 um), n strip from y 0.235 um.
+     - signoff abutment (every pair and flip, with the kit's nand2_1, dfxtp_1
+       and fill_1); the margin cases of ``tests/unit/compact_test.cpp``
+   * - 3
+     - The rule table's source, sky130A_mr.drc, lacks the front-end rules
+       (licon.11 among them, 0.05 um for standard-cell gates in Magic's
+       technology file).
+     - medium
+     - ``tools/rules_gen.py`` reads the front-end rules from Magic's technology
+       file in their standard-cell variants and the back-end rules from both
+       decks, stops where the two disagree, and writes each value with its
+       rule name and source.
+     - the ctest cases ``rules_current`` and ``rules_check`` and the damaged-kit
+       cases ``rules_kit_*``; signoff drc (KLayout and Magic) of both cells
+   * - 4
+     - Views written straight into their committed paths leave [[rebuilt]]
+       nothing to compare, so a stale commit passes.
+     - high
+     - Every view is built under ``build/views``; ``make views`` copies it into
+       ``cells/CELL/`` and is run before a commit, never by ``make`` or CI (see
+       case 1 of the second review).
+     - signoff rebuilt (the .lef and .mag of both cells)
+   * - 5
+     - The flow's 6_final.gds lacked 702 wire and via shapes.
+     - high
+     - Each block's GDS is streamed again from its final database, and a block
+       step fails unless gds/wires is empty.
+     - not built yet: ``plan:study:hamcmp`` and ``plan:study:proof_block``
+   * - 6
+     - A precheck that shrinks by half a rule and grows back reports every
+       minimum shape and squares corners.
+     - high
+     - Edge-to-edge measurement with Euclidean corners; a shape at the rule
+       passes.
+     - not built yet: ``plan:part:precheck``
+   * - 7
+     - A failed measure in a .control loop leaves a stale value and exits 0.
+     - medium
+     - One printed line for every table point; the reader fails on a failed
+       measure, an error line or a missing point.
+     - not built yet: ``plan:part:characterisation``
+   * - 8
+     - The routed block held kit cells, so routed lvs could never run.
+     - high
+     - [routed] is a proof block over the library's cells with the kit's tap
+       and fill alone.
+     - not built yet: ``whorlgen:routed`` and ``plan:study:proof_block``
+   * - 9
+     - Faults planted as patches with no build never turn a check from pass to
+       fail, and the li1 gap can't be a stick patch.
+     - high
+     - Each fault's build makes only that cell's GDS; contacts are explicit in
+       stick files; the li1 gap is ``tests/faults/xor2_li1_gap.py``, which
+       narrows one li1 gap of the built xor2_1 to 0.16 um.
+     - signoff faults (``xor2_li1_gap`` fails drc of xor2_1); the xor3_1 licon
+       fault and its ctest case wait for xor3_1 (``plan:fault:xor3_inner_licon``)
+   * - 10
+     - Characterisation on 2 cores overruns the CI budget.
+     - high
+     - A budget for each stage on 2 cores, timed under ``taskset -c 0,1`` at
+       each issue that adds a stage.
+     - the CI time of each issue in its closing note; the later stages are on
+       ``plan:ci:time``
+   * - 11
+     - Moving pin columns onto tracks makes xnor2_1 8 sites against the kit's 7.
+     - medium
+     - Columns are never moved to a track; a pin's li1 is extended to the
+       nearest crossing; p and n rows are compacted separately.
+     - the compactor's report (``build/compact/CELL.rpt``, sites beside the
+       least the columns need) and the width rows. Still open for xnor2_1,
+       which compacts to 8 sites with its pin extensions
+       (``whorlgen:spec:xnor2_1_width``)
+   * - 12
+     - Targets for eq2_1, par4_1 and cmpgt_1 were sums of kit cells.
+     - medium
+     - One nearest kit cell each, in the locked width rows.
+     - the locked width rows in ``signoff/whorlgen.limits.toml``; the ctest
+       cases ``width.CELL`` stand in while the sign-off reads the width from
+       the GDS bounding box (``whorlgen:spec:xor2_1_width``)
+   * - 13
+     - A transmission-gate cell with no restoring stage passes logic and arcs
+       from ideal sources while its delay in a chain differs from Liberty.
+     - medium
+     - Chain benches with [[spec]] rows at tt and ss.
+     - not built yet: ``plan:bench:xor2_chain``
+
+Second review
+-------------
+
+The five cases were found by reading the plan. Each is kept here where it held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - case
+     - fix
+     - state
+   * - 1
+     - ``make`` copied the built views over the committed ones before
+       [[rebuilt]] compared them, so a stale commit always passed.
+     - ``make views`` is left out of ``make`` and of CI. The block flows will
+       read ``build/views``.
+     - fixed: signoff rebuilt compares the files as checked out
+   * - 2
+     - Liberty that keeps only the slowest side state gives STA an optimistic
+       minimum delay and hides hold violations.
+     - Characterisation writes one timing group for each sensitising side
+       state, with its ``when`` condition and its own sense.
+     - not built yet: ``plan:review:timing_groups``
+   * - 3
+     - A chain bench that bounds the stage delay by a fixed limit can't show
+       that Liberty is wrong, and the plan does not say which input is chained.
+     - Every cell is chained through each input in turn, and the difference
+       between the simulated stage delay and Liberty's delay at that stage's
+       slew and load is bounded at both corners.
+     - not built yet: ``plan:review:bench_against_liberty``
+   * - 4
+     - No step compares energy with the kit, nor each cell's delay.
+     - Each datasheet gives delay and energy beside the nearest kit cell from
+       both Liberty files at one slew and load; the block report adds power at
+       equal input activity.
+     - not built yet: ``plan:review:energy_comparison``
+   * - 5
+     - Energy of an input edge that leaves the output held is never measured.
+     - Each input's edges are also run in the side states where the output
+       holds, over input slew, and written as internal power on the input pin
+       with its ``when`` condition.
+     - not built yet: ``plan:review:internal_energy``

@@ -1,0 +1,133 @@
+Stick files
+===========
+
+A cell is drawn as a stick file, a topological layout in plain text that holds
+no lengths. ``whorl compact`` reads it with the rule table
+``rules/sky130_hs.rules`` and writes the GDS and the Magic layout. The CDL
+schematic of the cell is written apart from it and is never read by the
+compactor.
+
+Example
+-------
+
+``cells/xor2_1/xor2_1.stick`` draws xor2_1 as a NOR of A and B feeding an
+AOI21 (ten transistors):
+
+.. code-block:: text
+
+   cell xor2_1
+   function X = A ^ B
+   topology static
+   ports A B VGND VNB VPB VPWR X
+   nets n1 m ps ns
+
+   # column  0    1      2    3      4    5   6    7      8    9      10   11      12
+   p         VPWR B:840  ps   A:840  n1   |   m    A:840  VPWR B:840  m    n1:840  X
+   n         VGND B:640  n1   A:640  VGND |   X    A:640  ns   B:640  VGND n1:640  X
+
+   contact p 0
+   contact p 8 high
+   contact n 4 low
+   ...
+   bar B 1 9 8
+   bar A 3 7 4
+   polycon B 1 3
+   polycon A 3 4
+   polycon n1 11 3
+   strap n1 v 4 2 5
+   strap n1 h 3 4 11
+   strap X h 2 6 12
+   ...
+   pin A 3 4
+   pin B 1 3
+   pin X 12 4
+
+Grammar
+-------
+
+One statement a line; ``#`` starts a comment. Words are separated by blanks.
+
+============================================  =================================================
+statement                                     meaning
+============================================  =================================================
+``cell NAME``                                 the cell's name
+``function OUT = EXPR``                       the output and its function over the inputs
+                                              (``! & | ^`` and parentheses)
+``topology static|transmission-gate``         the circuit style
+``ports P ...``                               every port in the kit's order: the inputs in
+                                              name order, ``VGND VNB VPB VPWR``, the output
+``nets N ...``                                the inner nets
+``p ITEM ...`` and ``n ITEM ...``             the two diffusion rows, one item a column
+``contact p|n COLUMN [low|high]``             a diffusion contact on the node at COLUMN
+``polycon NET COLUMN TRACK``                  a poly contact on the gate at COLUMN, in the npc
+                                              band, with its li1 reaching the y track TRACK
+``bar NET COLUMN COLUMN TRACK``               a horizontal poly joining two gates of NET on a
+                                              y track
+``strap NET h TRACK COLUMN COLUMN``           li1 on a y track between two columns
+``strap NET v COLUMN TRACK TRACK``            li1 on a column between two y tracks
+``pin NET COLUMN TRACK``                      the pin of a signal port
+============================================  =================================================
+
+A row item is one of:
+
+=========  ======================================================
+item       meaning
+=========  ======================================================
+``NET``    a diffusion node of NET
+``NET:W``  a gate of NET with its width W in nm
+``|``      a cut in the diffusion
+``.``      nothing in this row at this column
+=========  ======================================================
+
+Both rows hold the same number of columns. A gate in both rows at one column
+is one poly column shared by the pfet and the nfet. A gate with ``.`` in the
+other row is split and must reach a poly contact through a bar. Each row reads
+as diffusion pieces of the form node, gate, node and so on, separated by cuts,
+and all gates of one piece share one W.
+
+Y tracks are numbered from 0 at y = 0.185 um, with a pitch of 0.37 um, so
+tracks 3 and 4 lie in the npc band, tracks 1 and 2 over the n row and tracks
+5 to 7 over the p row. Tracks 0 and 8 are used by bars that pass under the n
+row and over the p row.
+
+Every diffusion contact is listed, so that a contact can be left out on
+purpose. A contact fills its node with as many licons as fit. ``low`` and
+``high`` place one licon at the bottom or the top of the node, which leaves
+room for a strap to pass the node on a track. A node of VGND in the n row or
+of VPWR in the p row is tied to its rail through li1.
+
+Compaction
+----------
+
+Columns are placed left to right on a virtual grid. Every shape hangs from the
+columns of its two ends, and a rule that joins two shapes (li1 to li1, poly to
+poly, diffusion to diffusion across a cut, contact to gate, poly contact to
+diffusion, poly to diffusion) becomes the least distance between their
+columns, Euclidean where the shapes are apart in y. Each column is then set at
+the least x that all of them allow, starting from the edge margins of the rule
+table (poly 0.105 um, diffusion 0.135 um, li1 0.085 um), so that the cell
+abuts itself and the kit's cells in every flip. Two shapes that can't be kept
+apart by moving columns (a strap crossing a contact of another net, say) stop
+the compactor with both named.
+
+The n row starts at y 0.235 um and the p row ends at y 2.96 um. A bar that
+passes under the n row or over the p row moves the pieces it spans so that
+their gate ends keep the poly spacing to it. Poly contacts sit in the npc band
+(y 1.265 to 1.73 um) with the rule's enclosure.
+
+Columns are never moved to a track. A pin's li1 is extended on its y track to
+the nearest x track (0.24 um + k times 0.48 um), and the compaction is run
+again until the extensions settle. The width is rounded up to whole sites, and
+the slack is left at the right edge, where it moves no pin.
+
+The compactor prints, and writes to ``build/compact/CELL.rpt``, the sites of
+the drawn cell beside the least that the columns and margins need before the
+pin extensions.
+
+Errors
+------
+
+A garbled, incomplete or inconsistent stick file stops ``whorl compact`` with
+the file name, the line and the reason, for example an unknown net, a port out
+of the kit's order, rows of unequal length, a gate that reaches no poly
+contact, a contact on a gate column, or a pin on no li1 of its net.

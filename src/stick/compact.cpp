@@ -1,0 +1,695 @@
+#include "stick/compact.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <numeric>
+#include <sstream>
+#include <stdexcept>
+
+#include "geom/gds.h"
+#include "geom/mag.h"
+
+namespace whorl::stick {
+
+namespace {
+
+using geom::Coord;
+using geom::Layer;
+
+enum class Kind { ndiff, pdiff, poly, licon_diff, licon_poly, li1 };
+
+// a shape whose left and right edges follow two columns of the virtual grid
+struct Shape {
+    Kind kind;
+    std::string net;
+    int group = -1;        // shapes of one polygon by construction
+    int left_column = 0;
+    Coord left_offset = 0;
+    int right_column = 0;
+    Coord right_offset = 0;
+    Coord y0 = 0;
+    Coord y1 = 0;
+    int segment = -1;      // diffusion piece, or the pieces that a gate crosses
+    int segment2 = -1;
+    std::string what;
+};
+
+struct Constraint {
+    int from;
+    int to;
+    Coord distance;        // x[to] - x[from] >= distance
+};
+
+Layer layer_of(Kind kind)
+{
+    switch (kind) {
+    case Kind::ndiff:
+    case Kind::pdiff: return Layer::diff;
+    case Kind::poly: return Layer::poly;
+    case Kind::licon_diff:
+    case Kind::licon_poly: return Layer::licon1;
+    case Kind::li1: return Layer::li1;
+    }
+    return Layer::li1;
+}
+
+bool is_diff(Kind kind) { return kind == Kind::ndiff || kind == Kind::pdiff; }
+
+Coord snap(Coord value) { return geom::snap_up(value); }
+
+// least x distance that keeps two shapes a rule apart, given their y gap
+Coord x_distance(Coord rule, Coord dy)
+{
+    if (dy >= rule) return -1;
+    if (dy <= 0) return rule;
+    double dx = std::sqrt(double(rule) * rule - double(dy) * dy);
+    return snap(static_cast<Coord>(std::ceil(dx - 1e-9)));
+}
+
+class Compactor {
+public:
+    Compactor(const StickCell& stick, const rules::Table& rules) : stick_(stick), rules_(rules)
+    {
+        columns_ = static_cast<int>(stick.p.size());
+        track_x0_ = rules.nm("track_x0");
+        track_x_pitch_ = rules.nm("track_x_pitch");
+        track_y0_ = rules.nm("track_y0");
+        track_y_pitch_ = rules.nm("track_y_pitch");
+    }
+
+    geom::Cell run(CompactReport& report);
+
+private:
+    const StickCell& stick_;
+    const rules::Table& rules_;
+    int columns_ = 0;
+    Coord track_x0_ = 0, track_x_pitch_ = 0, track_y0_ = 0, track_y_pitch_ = 0;
+    std::vector<Shape> shapes_;
+    std::vector<Coord> x_;
+    int next_group_ = 0;
+    std::map<int, int> group_alias_;
+
+    Coord r(const char* key) const { return rules_.nm(key); }
+    Coord track_y(int track) const { return track_y0_ + track * track_y_pitch_; }
+    [[noreturn]] void fail(const std::string& message, int line = 0) const
+    {
+        if (line > 0) throw std::runtime_error(stick_.path + ":" + std::to_string(line) + ": " + message);
+        throw std::runtime_error(stick_.path + ": " + message);
+    }
+
+    int root(int group) const
+    {
+        auto it = group_alias_.find(group);
+        while (it != group_alias_.end()) {
+            group = it->second;
+            it = group_alias_.find(group);
+        }
+        return group;
+    }
+
+    void build_shapes();
+    void add_strip(bool p_strip);
+    Coord rule_between(const Shape& a, const Shape& b) const;
+    std::vector<Constraint> constraints(std::vector<Coord>& lower) const;
+    Coord solve();
+    Coord margin(Kind kind) const;
+    geom::Rect rect(const Shape& shape) const;
+
+    // per gate column: the strip pieces it crosses and its y extent
+    std::map<int, Coord> gate_top_, gate_bottom_;
+    std::map<int, int> gate_group_;
+    std::map<int, int> gate_segment_n_, gate_segment_p_;
+    struct Segment {
+        bool p_strip;
+        Coord y0, y1;
+        int first, last;   // node columns
+    };
+    std::vector<Segment> segments_;
+    struct PinStub {
+        const Pin* pin;
+        Coord offset;      // track x minus column x
+        int shape;
+    };
+    std::vector<PinStub> stubs_;
+};
+
+Coord Compactor::margin(Kind kind) const
+{
+    switch (kind) {
+    case Kind::ndiff:
+    case Kind::pdiff: return r("margin_diff");
+    case Kind::poly: return r("margin_poly");
+    case Kind::li1: return r("margin_li");
+    default: return 0;
+    }
+}
+
+void Compactor::add_strip(bool p_strip)
+{
+    const auto& items = p_strip ? stick_.p : stick_.n;
+    const Coord half_licon = r("licon_size") / 2;
+    const Coord half_gate = r("gate_length") / 2;
+    const Coord half_li = r("li_width") / 2;
+    const Coord rail_li_half = r("rail_li_width") / 2;
+    const Coord height = r("cell_height");
+
+    // pieces of diffusion between cuts
+    std::vector<std::vector<int>> pieces(1);
+    for (int c = 0; c < columns_; ++c) {
+        const Item& item = items[c];
+        if (item.kind == ItemKind::absent) continue;
+        if (item.kind == ItemKind::cut) {
+            pieces.emplace_back();
+            continue;
+        }
+        pieces.back().push_back(c);
+    }
+
+    for (const auto& piece : pieces) {
+        if (piece.empty()) continue;
+        Coord width = 0;
+        for (int c : piece)
+            if (items[c].kind == ItemKind::gate) {
+                if (width != 0 && items[c].width != width)
+                    fail(std::string("the gates of one diffusion piece of the ") + (p_strip ? "p" : "n") +
+                         " row must share one W (column " + std::to_string(c) + ")");
+                width = items[c].width;
+            }
+        if (width == 0) fail(std::string("a diffusion piece of the ") + (p_strip ? "p" : "n") + " row has no gate");
+        Coord least = p_strip ? r("pfet_width_min") : r("nfet_width_min");
+        if (width < least)
+            fail("gate W " + std::to_string(width) + " is below the least " + std::to_string(least) + " nm");
+        if (!geom::on_grid(width)) fail("gate W " + std::to_string(width) + " is off the 5 nm grid");
+
+
+        // a bar that passes over or under the piece keeps the gates' ends a poly space away
+        Coord bottom = r("nstrip_y0");
+        Coord top = r("pstrip_y1");
+        for (const auto& bar : stick_.bars) {
+            if (bar.to < piece.front() || bar.from > piece.back()) continue;
+            const Coord y = track_y(bar.track);
+            const Coord clearance = r("poly_width") / 2 + r("poly_space") + r("poly_gate_overhang");
+            if (!p_strip && y < r("nstrip_y0")) bottom = std::max(bottom, y + clearance);
+            if (p_strip && y > r("pstrip_y1")) top = std::min(top, y - clearance);
+        }
+
+        Segment segment;
+        segment.p_strip = p_strip;
+        segment.y0 = p_strip ? top - width : bottom;
+        segment.y1 = p_strip ? top : bottom + width;
+        segment.first = piece.front();
+        segment.last = piece.back();
+        if (!p_strip && segment.y1 > r("nwell_y0") - r("nwell_ndiff_space"))
+            fail("n gate W " + std::to_string(width) + " brings the diffusion within the nwell spacing");
+        if (p_strip && segment.y0 < r("nwell_y0") + r("nwell_pdiff_enclosure"))
+            fail("p gate W " + std::to_string(width) + " takes the diffusion out of the nwell enclosure");
+        const int index = static_cast<int>(segments_.size());
+        segments_.push_back(segment);
+
+        auto contact_at = [&](int column) -> const Contact* {
+            for (const auto& contact : stick_.contacts)
+                if (contact.column == column && (contact.strip == Strip::p) == p_strip) return &contact;
+            return nullptr;
+        };
+        auto contacted = [&](int column) { return contact_at(column) != nullptr; };
+
+        // diffusion, with its ends set by a contact or by the gate overhang
+        Shape diff;
+        diff.kind = p_strip ? Kind::pdiff : Kind::ndiff;
+        diff.segment = index;
+        diff.y0 = segment.y0;
+        diff.y1 = segment.y1;
+        diff.what = std::string(p_strip ? "p" : "n") + " diffusion from column " + std::to_string(piece.front());
+        const Coord contact_end = half_licon + r("licon_diff_enclosure");
+        const Coord gate_end = half_gate + r("diff_gate_overhang");
+        if (contacted(piece.front())) {
+            diff.left_column = piece.front();
+            diff.left_offset = -contact_end;
+        } else {
+            diff.left_column = piece[1];
+            diff.left_offset = -gate_end;
+        }
+        if (contacted(piece.back())) {
+            diff.right_column = piece.back();
+            diff.right_offset = contact_end;
+        } else {
+            diff.right_column = piece[piece.size() - 2];
+            diff.right_offset = gate_end;
+        }
+        shapes_.push_back(diff);
+
+        for (int c : piece) {
+            const Item& item = items[c];
+            if (item.kind == ItemKind::gate) {
+                (p_strip ? gate_segment_p_ : gate_segment_n_)[c] = index;
+                Coord top = segment.y1 + r("poly_gate_overhang");
+                Coord bottom = segment.y0 - r("poly_gate_overhang");
+                if (gate_top_.count(c)) {
+                    top = std::max(top, gate_top_[c]);
+                    bottom = std::min(bottom, gate_bottom_[c]);
+                }
+                gate_top_[c] = top;
+                gate_bottom_[c] = bottom;
+                continue;
+            }
+            if (!contacted(c)) continue;
+
+            // licon stack, centred in the node's height
+            const bool rail = item.net == (p_strip ? "VPWR" : "VGND");
+            if (stick_.is_supply(item.net) && !rail)
+                fail("column " + std::to_string(c) + ": " + item.net + " diffusion in the " +
+                     (p_strip ? "p" : "n") + " row");
+            Coord low = segment.y0 + r("licon_diff_enclosure_dir");
+            Coord high = segment.y1 - r("licon_diff_enclosure_dir");
+            const Coord li_reach = r("li_licon_enclosure_dir");
+            if (!rail) {
+                // keep the contact's li1 a spacing away from the li1 rails
+                low = std::max(low, rail_li_half + r("li_space") + li_reach);
+                high = std::min(high, height - rail_li_half - r("li_space") - li_reach);
+            }
+            const Coord pitch = r("licon_size") + r("licon_space");
+            Coord count = (high - low + r("licon_space")) / pitch;
+            const Reach reach = contact_at(c)->reach;
+            if (reach != Reach::full && count >= 1) {
+                count = 1;
+                if (reach == Reach::low) high = low + r("licon_size");
+                else low = high - r("licon_size");
+            }
+            if (count < 1)
+                fail(std::string("column ") + std::to_string(c) + ": no room for a contact in the " +
+                     (p_strip ? "p" : "n") + " row");
+            const Coord stack = count * r("licon_size") + (count - 1) * r("licon_space");
+            const Coord start = geom::snap_down(low + (high - low - stack) / 2);
+            const int group = next_group_++;
+            for (Coord k = 0; k < count; ++k) {
+                Shape licon;
+                licon.kind = Kind::licon_diff;
+                licon.net = item.net;
+                licon.group = group;
+                licon.left_column = licon.right_column = c;
+                licon.left_offset = -half_licon;
+                licon.right_offset = half_licon;
+                licon.y0 = start + k * pitch;
+                licon.y1 = licon.y0 + r("licon_size");
+                licon.what = "contact of " + item.net + " at column " + std::to_string(c);
+                shapes_.push_back(licon);
+            }
+            Shape li;
+            li.kind = Kind::li1;
+            li.net = item.net;
+            li.left_column = li.right_column = c;
+            li.left_offset = -half_li;
+            li.right_offset = half_li;
+            li.y0 = start - li_reach;
+            li.y1 = start + stack + li_reach;
+            if (rail && p_strip) li.y1 = height;
+            if (rail && !p_strip) li.y0 = 0;
+            li.what = "li1 of " + item.net + " at column " + std::to_string(c);
+            shapes_.push_back(li);
+        }
+    }
+}
+
+void Compactor::build_shapes()
+{
+    shapes_.clear();
+    segments_.clear();
+    gate_top_.clear();
+    gate_bottom_.clear();
+    gate_group_.clear();
+    gate_segment_n_.clear();
+    gate_segment_p_.clear();
+    group_alias_.clear();
+    next_group_ = 0;
+
+    add_strip(false);
+    add_strip(true);
+
+    const Coord half_licon = r("licon_size") / 2;
+    const Coord half_li = r("li_width") / 2;
+    const Coord licon_y0 = r("npc_y0") + r("npc_licon_enclosure");
+    const Coord licon_y1 = licon_y0 + r("licon_size");
+    const Coord pad_half = half_licon + r("licon_poly_enclosure");
+    const Coord pad_y0 = licon_y0 - r("licon_poly_enclosure_dir");
+    const Coord pad_y1 = licon_y1 + r("licon_poly_enclosure_dir");
+    const Coord half_poly = r("poly_width") / 2;
+
+    for (const auto& [column, top] : gate_top_) gate_group_[column] = next_group_++;
+
+    // poly contacts in the npc band
+    for (const auto& contact : stick_.poly_contacts) {
+        const int c = contact.column;
+        gate_top_[c] = std::max(gate_top_[c], pad_y1);
+        gate_bottom_[c] = std::min(gate_bottom_[c], pad_y0);
+        Shape pad;
+        pad.kind = Kind::poly;
+        pad.net = contact.net;
+        pad.group = gate_group_[c];
+        pad.left_column = pad.right_column = c;
+        pad.left_offset = -pad_half;
+        pad.right_offset = pad_half;
+        pad.y0 = pad_y0;
+        pad.y1 = pad_y1;
+        pad.what = "poly contact of " + contact.net + " at column " + std::to_string(c);
+        shapes_.push_back(pad);
+
+        Shape licon = pad;
+        licon.kind = Kind::licon_poly;
+        licon.group = next_group_++;
+        licon.left_offset = -half_licon;
+        licon.right_offset = half_licon;
+        licon.y0 = licon_y0;
+        licon.y1 = licon_y1;
+        shapes_.push_back(licon);
+
+        Shape li = pad;
+        li.kind = Kind::li1;
+        li.group = -1;
+        li.left_offset = -half_li;
+        li.right_offset = half_li;
+        li.y0 = std::min(pad_y0, track_y(contact.track) - half_li);
+        li.y1 = std::max(pad_y1, track_y(contact.track) + half_li);
+        li.what = "li1 of the poly contact of " + contact.net + " at column " + std::to_string(c);
+        shapes_.push_back(li);
+    }
+
+    // bars join gate columns of one net on a track
+    for (const auto& bar : stick_.bars) {
+        const Coord y = track_y(bar.track);
+        for (int column : {bar.from, bar.to}) {
+            gate_top_[column] = std::max(gate_top_[column], y + half_poly);
+            gate_bottom_[column] = std::min(gate_bottom_[column], y - half_poly);
+        }
+        const int joined = root(gate_group_[bar.to]);
+        if (joined != root(gate_group_[bar.from])) group_alias_[joined] = root(gate_group_[bar.from]);
+        Shape poly;
+        poly.kind = Kind::poly;
+        poly.net = bar.net;
+        poly.group = gate_group_[bar.from];
+        poly.left_column = bar.from;
+        poly.right_column = bar.to;
+        poly.left_offset = -half_poly;
+        poly.right_offset = half_poly;
+        poly.y0 = y - half_poly;
+        poly.y1 = y + half_poly;
+        poly.what = "poly bar of " + bar.net + " from column " + std::to_string(bar.from);
+        shapes_.push_back(poly);
+    }
+
+    // gate poly columns
+    for (const auto& [column, top] : gate_top_) {
+        const Item& item = stick_.p[column].kind == ItemKind::gate ? stick_.p[column] : stick_.n[column];
+        const bool split = stick_.p[column].kind != stick_.n[column].kind;
+        const bool reached =
+            std::any_of(stick_.poly_contacts.begin(), stick_.poly_contacts.end(),
+                        [&](const PolyContact& contact) { return contact.column == column; }) ||
+            std::any_of(stick_.bars.begin(), stick_.bars.end(),
+                        [&](const Bar& bar) { return bar.from == column || bar.to == column; });
+        if (!reached && split)
+            fail("the split gate at column " + std::to_string(column) + " has no poly contact and no bar");
+        Shape poly;
+        poly.kind = Kind::poly;
+        poly.net = item.net;
+        poly.group = gate_group_[column];
+        poly.left_column = poly.right_column = column;
+        poly.left_offset = -half_poly;
+        poly.right_offset = half_poly;
+        poly.y0 = gate_bottom_[column];
+        poly.y1 = top;
+        poly.segment = gate_segment_n_.count(column) ? gate_segment_n_[column] : -1;
+        poly.segment2 = gate_segment_p_.count(column) ? gate_segment_p_[column] : -1;
+        poly.what = "gate of " + item.net + " at column " + std::to_string(column);
+        shapes_.push_back(poly);
+    }
+    for (auto& shape : shapes_)
+        if (shape.group >= 0) shape.group = root(shape.group);
+
+    // every gate reaches a poly contact, on its own column or through bars
+    for (const auto& [column, group] : gate_group_) {
+        bool contacted = false;
+        for (const auto& contact : stick_.poly_contacts)
+            if (root(gate_group_[contact.column]) == root(group)) contacted = true;
+        if (!contacted) fail("the gate at column " + std::to_string(column) + " reaches no poly contact");
+    }
+
+    // li1 straps on tracks
+    for (const auto& strap : stick_.straps) {
+        Shape li;
+        li.kind = Kind::li1;
+        li.net = strap.net;
+        li.left_offset = -half_li;
+        li.right_offset = half_li;
+        if (strap.horizontal) {
+            li.left_column = strap.from;
+            li.right_column = strap.to;
+            li.y0 = track_y(strap.track) - half_li;
+            li.y1 = track_y(strap.track) + half_li;
+        } else {
+            li.left_column = li.right_column = strap.track;
+            li.y0 = track_y(strap.from) - half_li;
+            li.y1 = track_y(strap.to) + half_li;
+        }
+        li.what = "strap of " + strap.net + " (line " + std::to_string(strap.line) + ")";
+        shapes_.push_back(li);
+    }
+
+    // pin stubs to the nearest track crossing
+    for (auto& stub : stubs_) {
+        Shape li;
+        li.kind = Kind::li1;
+        li.net = stub.pin->net;
+        li.left_column = li.right_column = stub.pin->column;
+        li.left_offset = std::min<Coord>(0, stub.offset) - half_li;
+        li.right_offset = std::max<Coord>(0, stub.offset) + half_li;
+        li.y0 = track_y(stub.pin->track) - half_li;
+        li.y1 = track_y(stub.pin->track) + half_li;
+        li.what = "pin " + stub.pin->net;
+        stub.shape = static_cast<int>(shapes_.size());
+        shapes_.push_back(li);
+    }
+}
+
+// spacing that a pair of shapes must keep, or -1 where no rule joins them
+Coord Compactor::rule_between(const Shape& a, const Shape& b) const
+{
+    auto pair = [&](Kind first, Kind second) {
+        return (a.kind == first && b.kind == second) || (a.kind == second && b.kind == first);
+    };
+    if (a.group >= 0 && a.group == b.group) return -1;
+    if (pair(Kind::li1, Kind::li1)) return a.net == b.net ? -1 : r("li_space");
+    if (pair(Kind::poly, Kind::poly)) return r("poly_space");
+    if (pair(Kind::ndiff, Kind::ndiff) || pair(Kind::pdiff, Kind::pdiff)) return r("diff_space");
+    if ((a.kind == Kind::licon_diff || a.kind == Kind::licon_poly) &&
+        (b.kind == Kind::licon_diff || b.kind == Kind::licon_poly))
+        return r("licon_space");
+    if (pair(Kind::licon_diff, Kind::poly)) return r("licon_gate_space");
+    if (pair(Kind::licon_poly, Kind::ndiff)) return r("polycon_diff_space");
+    if (pair(Kind::licon_poly, Kind::pdiff)) return r("polycon_pdiff_space");
+    if (a.kind == Kind::poly && is_diff(b.kind))
+        return (a.segment == b.segment || a.segment2 == b.segment) && a.left_column == a.right_column &&
+                       a.y0 < b.y1 && b.y0 < a.y1
+                   ? -1
+                   : r("poly_diff_space");
+    if (b.kind == Kind::poly && is_diff(a.kind)) return rule_between(b, a);
+    return -1;
+}
+
+std::vector<Constraint> Compactor::constraints(std::vector<Coord>& lower) const
+{
+    std::vector<Constraint> result;
+    lower.assign(columns_, 0);
+    for (const auto& shape : shapes_)
+        lower[shape.left_column] = std::max(lower[shape.left_column], margin(shape.kind) - shape.left_offset);
+
+    for (size_t i = 0; i < shapes_.size(); ++i) {
+        for (size_t j = i + 1; j < shapes_.size(); ++j) {
+            const Shape& a = shapes_[i];
+            const Shape& b = shapes_[j];
+            const Coord rule = rule_between(a, b);
+            if (rule < 0) continue;
+            const Coord dy = std::max(b.y0 - a.y1, a.y0 - b.y1);
+            const Coord dx = x_distance(rule, dy);
+            if (dx < 0) continue;
+            if (a.right_column < b.left_column) {
+                result.push_back({a.right_column, b.left_column, dx + a.right_offset - b.left_offset});
+            } else if (b.right_column < a.left_column) {
+                result.push_back({b.right_column, a.left_column, dx + b.right_offset - a.left_offset});
+            } else if (a.right_column == b.left_column && b.left_offset - a.right_offset >= dx) {
+                continue;
+            } else if (b.right_column == a.left_column && a.left_offset - b.right_offset >= dx) {
+                continue;
+            } else {
+                fail(a.what + " and " + b.what + " collide (" + std::to_string(std::max<Coord>(dy, 0)) +
+                     " nm apart in y, " + std::to_string(rule) + " nm rule)");
+            }
+        }
+    }
+    return result;
+}
+
+Coord Compactor::solve()
+{
+    std::vector<Coord> lower;
+    auto list = constraints(lower);
+    x_.assign(columns_, 0);
+    for (int c = 0; c < columns_; ++c) {
+        Coord x = lower[c];
+        if (c > 0) x = std::max(x, x_[c - 1]);
+        for (const auto& constraint : list)
+            if (constraint.to == c) x = std::max(x, x_[constraint.from] + constraint.distance);
+        x_[c] = snap(x);
+    }
+    Coord reached = 0;
+    for (const auto& shape : shapes_) reached = std::max(reached, x_[shape.right_column] + shape.right_offset + margin(shape.kind));
+    return reached;
+}
+
+geom::Rect Compactor::rect(const Shape& shape) const
+{
+    return {x_[shape.left_column] + shape.left_offset, shape.y0, x_[shape.right_column] + shape.right_offset, shape.y1};
+}
+
+geom::Cell Compactor::run(CompactReport& report)
+{
+    const Coord site = r("site_width");
+    const Coord height = r("cell_height");
+
+    stubs_.clear();
+    build_shapes();
+    const Coord least = solve();
+    report.reached = least;
+    report.least_sites = static_cast<int>((least + site - 1) / site);
+
+    for (const auto& pin : stick_.pins) stubs_.push_back({&pin, 0, -1});
+    Coord reached = least;
+    bool settled = false;
+    for (int round = 0; round < 12 && !settled; ++round) {
+        build_shapes();
+        reached = solve();
+        settled = true;
+        for (auto& stub : stubs_) {
+            const Coord x = x_[stub.pin->column];
+            // a stub to the left can push its own column and swing between two tracks,
+            // so after a few rounds every unsettled pin takes the track at or right of it
+            Coord k = (x - track_x0_ + track_x_pitch_ / 2) / track_x_pitch_;
+            if (round >= 4) k = (x - track_x0_ + track_x_pitch_ - 1) / track_x_pitch_;
+            k = std::max<Coord>(k, 0);
+            const Coord offset = track_x0_ + k * track_x_pitch_ - x;
+            if (offset != stub.offset) {
+                stub.offset = offset;
+                settled = false;
+            }
+        }
+    }
+    if (!settled) fail("pin stubs did not settle on tracks within 12 rounds");
+
+    const Coord width = ((reached + site - 1) / site) * site;
+    report.sites = static_cast<int>(width / site);
+
+    geom::Cell cell;
+    cell.name = stick_.name;
+    cell.boundary = {0, 0, width, height};
+    for (const auto& shape : shapes_) {
+        geom::Rect box = rect(shape);
+        if (box.x0 < 0 || box.x1 > width) fail(shape.what + " lies outside the cell");
+        cell.add(layer_of(shape.kind), box, shape.net);
+    }
+
+    // every pin sits on li1 of its own net
+    for (const auto& stub : stubs_) {
+        const Coord tx = x_[stub.pin->column] + stub.offset;
+        const Coord ty = track_y(stub.pin->track);
+        const geom::Point column_point{x_[stub.pin->column], ty};
+        bool covered = false;
+        for (size_t i = 0; i < shapes_.size(); ++i)
+            if (static_cast<int>(i) != stub.shape && shapes_[i].kind == Kind::li1 && shapes_[i].net == stub.pin->net &&
+                rect(shapes_[i]).contains(column_point))
+                covered = true;
+        if (!covered)
+            fail("pin " + stub.pin->net + " at column " + std::to_string(stub.pin->column) + " track " +
+                     std::to_string(stub.pin->track) + " is on no li1 of its net",
+                 stub.pin->line);
+        const Coord half = r("li_width") / 2;
+        cell.add(Layer::li1_pin, {tx - half, ty - half, tx + half, ty + half}, stub.pin->net);
+        cell.labels.push_back({Layer::li1_label, {tx, ty}, stub.pin->net});
+    }
+
+    // template: wells, implants, npc, rails, markers
+    cell.add(Layer::nwell, {-r("nwell_overhang"), r("nwell_y0"), width + r("nwell_overhang"), r("nwell_y1")}, "VPB");
+    cell.add(Layer::nsdm, {0, r("nsdm_y0"), width, r("nsdm_y1")});
+    cell.add(Layer::psdm, {0, r("psdm_y0"), width, r("psdm_y1")});
+    cell.add(Layer::npc, {0, r("npc_y0"), width, r("npc_y1")});
+    cell.add(Layer::areaid_sc, {0, 0, width, height});
+    cell.add(Layer::pr_boundary, {0, 0, width, height});
+    const Coord rail_half = r("rail_li_width") / 2;
+    cell.add(Layer::li1, {0, -rail_half, width, rail_half}, "VGND");
+    cell.add(Layer::li1, {0, height - rail_half, width, height + rail_half}, "VPWR");
+    cell.add(Layer::met1, {0, r("vgnd_met1_y0"), width, r("vgnd_met1_y1")}, "VGND");
+    cell.add(Layer::met1, {0, r("vpwr_met1_y0"), width, r("vpwr_met1_y1")}, "VPWR");
+    const Coord mcon_half = r("mcon_size") / 2;
+    for (Coord x = r("mcon_x0"); x + mcon_half <= width; x += r("mcon_pitch")) {
+        cell.add(Layer::mcon, {x - mcon_half, -mcon_half, x + mcon_half, mcon_half}, "VGND");
+        cell.add(Layer::mcon, {x - mcon_half, height - mcon_half, x + mcon_half, height + mcon_half}, "VPWR");
+    }
+    cell.add(Layer::met1_pin, {0, 0, width, r("vgnd_met1_y1")}, "VGND");
+    cell.add(Layer::met1_pin, {0, r("vpwr_met1_y0"), width, height}, "VPWR");
+    cell.add(Layer::nwell_pin, {0, r("vpwr_met1_y0"), width, height}, "VPB");
+    cell.add(Layer::pwell_pin, {0, 0, width, r("vgnd_met1_y1")}, "VNB");
+    const Coord middle = geom::snap_down(width / 2);
+    cell.labels.push_back({Layer::met1_label, {middle, 0}, "VGND"});
+    cell.labels.push_back({Layer::met1_label, {middle, height}, "VPWR"});
+    cell.labels.push_back({Layer::nwell_label, {middle, geom::snap_down(height - r("vgnd_met1_y1") / 2)}, "VPB"});
+    cell.labels.push_back({Layer::pwell_label, {middle, geom::snap_up(r("vgnd_met1_y1") / 2)}, "VNB"});
+
+    geom::check_grid(cell);
+    return cell;
+}
+
+std::string option(const std::vector<std::string>& args, const std::string& name, bool required = true)
+{
+    for (size_t i = 0; i + 1 < args.size(); ++i)
+        if (args[i] == name) return args[i + 1];
+    if (required) throw std::runtime_error("missing option " + name);
+    return "";
+}
+
+}  // namespace
+
+geom::Cell compact(const StickCell& stick, const rules::Table& rules, CompactReport& report)
+{
+    Compactor compactor(stick, rules);
+    return compactor.run(report);
+}
+
+int compact_main(const std::vector<std::string>& args)
+{
+    for (size_t i = 0; i < args.size(); i += 2)
+        if (args[i] != "--rules" && args[i] != "--stick" && args[i] != "--gds" && args[i] != "--mag" &&
+            args[i] != "--report")
+            throw std::runtime_error("unknown option " + args[i]);
+    const auto table = rules::Table::load(option(args, "--rules"));
+    const auto stick = parse_file(option(args, "--stick"));
+    CompactReport report;
+    const auto cell = compact(stick, table, report);
+    geom::write_gds(cell, option(args, "--gds"));
+    geom::write_mag(cell, option(args, "--mag"));
+
+    std::ostringstream text;
+    text << "cell " << stick.name << "\n"
+         << "sites " << report.sites << "\n"
+         << "least_sites " << report.least_sites << "\n"
+         << "reached_nm " << report.reached << "\n";
+    std::string report_path = option(args, "--report", false);
+    if (!report_path.empty()) {
+        std::ofstream file(report_path);
+        if (!file) throw std::runtime_error("cannot write " + report_path);
+        file << text.str();
+    }
+    std::cout << text.str();
+    return 0;
+}
+
+}  // namespace whorl::stick

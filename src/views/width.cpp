@@ -1,0 +1,151 @@
+#include "views/width.h"
+
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+
+namespace whorl::views {
+
+namespace {
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(path + ": cannot open");
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+std::string option(const std::vector<std::string>& args, const std::string& name)
+{
+    for (size_t i = 0; i + 1 < args.size(); i += 2)
+        if (args[i] == name) return args[i + 1];
+    throw std::runtime_error("missing option " + name);
+}
+
+}  // namespace
+
+std::vector<WidthRow> read_width_rows(const std::string& text, const std::string& origin)
+{
+    // [[spec]] tables of key = value lines; only width rows are kept
+    std::vector<WidthRow> rows;
+    std::istringstream stream(text);
+    std::string line;
+    int number = 0;
+    bool in_spec = false;
+    std::string figure;
+    std::string max;
+    int spec_line = 0;
+    const std::regex pair(R"(^\s*([A-Za-z_]+)\s*=\s*(.*?)\s*$)");
+
+    auto close = [&]() {
+        if (!in_spec) return;
+        const std::string suffix = ".width_um";
+        if (figure.size() > suffix.size() && figure.compare(figure.size() - suffix.size(), suffix.size(), suffix) == 0) {
+            if (max.empty())
+                throw std::runtime_error(origin + ":" + std::to_string(spec_line) + ": width row has no max");
+            size_t used = 0;
+            double value = 0;
+            try {
+                value = std::stod(max, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            if (used != max.size() || !(value > 0))
+                throw std::runtime_error(origin + ":" + std::to_string(spec_line) + ": width max '" + max +
+                                         "' is not a positive number");
+            rows.push_back({figure.substr(0, figure.size() - suffix.size()), value});
+        }
+        in_spec = false;
+        figure.clear();
+        max.clear();
+    };
+
+    while (std::getline(stream, line)) {
+        ++number;
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        if (line.find('[') != std::string::npos && line.find('=') == std::string::npos) {
+            close();
+            if (line.find("[[spec]]") != std::string::npos) {
+                in_spec = true;
+                spec_line = number;
+            }
+            continue;
+        }
+        std::smatch match;
+        if (!std::regex_match(line, match, pair))
+            throw std::runtime_error(origin + ":" + std::to_string(number) + ": cannot read '" + line + "'");
+        if (!in_spec) continue;
+        std::string value = match[2];
+        if (value.size() >= 2 && value.front() == '"' && value.back() == '"') value = value.substr(1, value.size() - 2);
+        if (match[1] == "figure") figure = value;
+        if (match[1] == "max") max = value;
+    }
+    close();
+    return rows;
+}
+
+double read_lef_width(const std::string& text, const std::string& cell, const std::string& origin)
+{
+    std::istringstream stream(text);
+    std::string line;
+    bool in_macro = false;
+    int number = 0;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        words >> first;
+        if (first == "MACRO") {
+            std::string name;
+            words >> name;
+            in_macro = name == cell;
+        } else if (in_macro && first == "SIZE") {
+            std::string width, by, height, end;
+            words >> width >> by >> height >> end;
+            size_t used = 0;
+            double value = 0;
+            try {
+                value = std::stod(width, &used);
+            } catch (const std::exception&) {
+                used = 0;
+            }
+            if (used != width.size() || by != "BY" || end != ";" || !(value > 0))
+                throw std::runtime_error(origin + ":" + std::to_string(number) + ": cannot read the SIZE line");
+            return value;
+        }
+    }
+    throw std::runtime_error(origin + ": no SIZE of macro " + cell);
+}
+
+bool width_met(double width_um, double max_um)
+{
+    return std::llround(width_um * 1000) <= std::llround(max_um * 1000);
+}
+
+int width_main(const std::vector<std::string>& args)
+{
+    const std::string limits = option(args, "--limits");
+    const std::string lef = option(args, "--lef");
+    const std::string cell = option(args, "--cell");
+    const auto rows = read_width_rows(slurp(limits), limits);
+    const WidthRow* row = nullptr;
+    for (const auto& candidate : rows)
+        if (candidate.cell == cell) row = &candidate;
+    if (!row) throw std::runtime_error(limits + ": no width row for " + cell);
+    const double width = read_lef_width(slurp(lef), cell, lef);
+
+    const bool met = width_met(width, row->max_um);
+    std::cout << std::fixed << std::setprecision(2) << cell << " " << width << " um (" << width / 0.48
+              << " sites), at most " << row->max_um << " um: " << (met ? "met" : "over") << "\n";
+    return met ? 0 : 1;
+}
+
+}  // namespace whorl::views

@@ -1,0 +1,97 @@
+add_executable(geom_sample ${CMAKE_CURRENT_SOURCE_DIR}/tools/geom_sample.cpp)
+target_link_libraries(geom_sample PRIVATE whorlcore)
+
+set(geom_readback_dir ${CMAKE_CURRENT_SOURCE_DIR}/readback)
+set(geom_run_dir ${CMAKE_BINARY_DIR}/run/geom)
+find_program(geom_magic magic)
+
+# a missing Python or Magic makes every read-back test fail, never skip
+set(geom_missing ${CMAKE_BINARY_DIR}/geom_missing.cmake)
+file(WRITE ${geom_missing} "message(FATAL_ERROR \"\${missing} is not set or not found\")\n")
+if(DEFINED ENV{PYTHON_EXE} AND NOT "$ENV{PYTHON_EXE}" STREQUAL "")
+  set(geom_python $ENV{PYTHON_EXE})
+else()
+  set(geom_python ${CMAKE_COMMAND} -Dmissing=PYTHON_EXE -P ${geom_missing})
+endif()
+
+# read-back of one cell's GDS (KLayout against the core's reader) and .mag (Magic against the GDS)
+function(geom_readback_cell cell gds mag)
+  set(run ${geom_run_dir}/${cell})
+  add_test(NAME geom.${cell}.dump COMMAND $<TARGET_FILE:geom_sample> dump ${gds} ${run}/dump/${cell}.dump)
+  set_tests_properties(geom.${cell}.dump PROPERTIES FIXTURES_SETUP geom_${cell}_dump)
+  add_test(NAME geom.${cell}.gds_readback
+    COMMAND ${geom_python} ${geom_readback_dir}/gds_readback.py ${gds} ${run}/dump/${cell}.dump)
+  set_tests_properties(geom.${cell}.gds_readback PROPERTIES FIXTURES_REQUIRED geom_${cell}_dump)
+  add_test(NAME geom.${cell}.mag_readback
+    COMMAND ${geom_python} ${geom_readback_dir}/mag_readback.py --magic ${geom_magic} ${ARGN}
+            ${gds} ${mag} ${run}/mag_readback)
+endfunction()
+
+# sample cell, written from memory
+set(geom_sample_dir ${geom_run_dir}/sample/write)
+set(geom_sample_gds ${geom_sample_dir}/geom_sample.gds)
+set(geom_sample_mag ${geom_sample_dir}/geom_sample.mag)
+set(geom_sample_dump ${geom_sample_dir}/geom_sample.dump)
+add_test(NAME geom.sample.write
+  COMMAND $<TARGET_FILE:geom_sample> write ${geom_sample_gds} ${geom_sample_mag} ${geom_sample_dump})
+set_tests_properties(geom.sample.write PROPERTIES FIXTURES_SETUP geom_sample)
+add_test(NAME geom.sample.gds_readback
+  COMMAND ${geom_python} ${geom_readback_dir}/gds_readback.py ${geom_sample_gds} ${geom_sample_dump})
+add_test(NAME geom.sample.mag_readback
+  COMMAND ${geom_python} ${geom_readback_dir}/mag_readback.py --magic ${geom_magic}
+          --device sky130_fd_pr__nfet_01v8=1 --device sky130_fd_pr__pfet_01v8=1
+          ${geom_sample_gds} ${geom_sample_mag} ${geom_run_dir}/sample/mag_readback)
+set_tests_properties(geom.sample.gds_readback geom.sample.mag_readback PROPERTIES FIXTURES_REQUIRED geom_sample)
+
+# damaged copies of the sample that each check must refuse
+function(geom_damage name pattern)
+  set(run ${geom_run_dir}/damage/${name})
+  string(REPLACE "@RUN@" ${run} command "${ARGN}")
+  add_test(NAME geom.damage.${name} COMMAND ${geom_python} ${geom_readback_dir}/damage.py ${command})
+  set_tests_properties(geom.damage.${name} PROPERTIES
+    FIXTURES_REQUIRED geom_sample
+    PASS_REGULAR_EXPRESSION "${pattern}")
+endfunction()
+
+set(geom_mag_check ${geom_python} ${geom_readback_dir}/mag_readback.py --magic ${geom_magic})
+set(geom_gds_check ${geom_python} ${geom_readback_dir}/gds_readback.py)
+
+foreach(hint NPC NSDM PSDM)
+  string(TOLOWER ${hint} layer)
+  geom_damage(mag_without_${layer}_hint "FAIL ${layer} [0-9]+/[0-9]+: xor of"
+    --match MASKHINTS_${hint} drop-property ${geom_sample_mag} @RUN@/geom_sample.mag
+    -- ${geom_mag_check} ${geom_sample_gds} @RUN@/geom_sample.mag @RUN@/mag_readback)
+endforeach()
+geom_damage(mag_without_bbox "FAIL prBoundary 236/0 against boundary \\(235/4\\) 235/4: absent"
+  --match FIXED_BBOX drop-property ${geom_sample_mag} @RUN@/geom_sample.mag
+  -- ${geom_mag_check} ${geom_sample_gds} @RUN@/geom_sample.mag @RUN@/mag_readback)
+geom_damage(mag_without_viali "FAIL mcon 67/44: absent"
+  --match "<< viali >>" drop-line ${geom_sample_mag} @RUN@/geom_sample.mag
+  -- ${geom_mag_check} ${geom_sample_gds} @RUN@/geom_sample.mag @RUN@/mag_readback)
+geom_damage(mag_with_metal2 "FAIL unnamed 69/20: present only in Magic's GDS"
+  --match "<< labels >>" --text "<< metal2 >>\\nrect 0 0 34 34" insert-before
+  ${geom_sample_mag} @RUN@/geom_sample.mag
+  -- ${geom_mag_check} ${geom_sample_gds} @RUN@/geom_sample.mag @RUN@/mag_readback)
+geom_damage(mag_renamed_label "FAIL label A on li1.label 67/5 at \\(415, 1495\\) has no partner"
+  --match "rlabel locali s 66 266 100 332 0 A" --text "rlabel locali s 66 266 100 332 0 B" replace-line
+  ${geom_sample_mag} @RUN@/geom_sample.mag
+  -- ${geom_mag_check} ${geom_sample_gds} @RUN@/geom_sample.mag @RUN@/mag_readback)
+geom_damage(mag_garbled "FAIL magic in [^\n]* printed"
+  garble-first-line ${geom_sample_mag} @RUN@/geom_sample.mag
+  -- ${geom_mag_check} ${geom_sample_gds} @RUN@/geom_sample.mag @RUN@/mag_readback)
+geom_damage(mag_truncated "FAIL magic in [^\n]* printed"
+  truncate ${geom_sample_mag} @RUN@/geom_sample.mag
+  -- ${geom_mag_check} ${geom_sample_gds} @RUN@/geom_sample.mag @RUN@/mag_readback)
+geom_damage(gds_shape_dropped "FAIL licon1 66/44: xor of"
+  --match "box licon1" drop-line ${geom_sample_dump} @RUN@/geom_sample.dump
+  -- ${geom_gds_check} ${geom_sample_gds} @RUN@/geom_sample.dump)
+geom_damage(gds_truncated "FAIL Unexpected end-of-file"
+  truncate ${geom_sample_gds} @RUN@/geom_sample.gds
+  -- ${geom_gds_check} @RUN@/geom_sample.gds ${geom_sample_dump})
+
+add_test(NAME geom.damage.mag_missing
+  COMMAND ${geom_mag_check} ${geom_sample_gds} ${geom_run_dir}/damage/mag_missing/geom_sample.mag
+          ${geom_run_dir}/damage/mag_missing/mag_readback)
+set_tests_properties(geom.damage.mag_missing PROPERTIES
+  FIXTURES_REQUIRED geom_sample
+  PASS_REGULAR_EXPRESSION "FAIL [^\n]*No such file")

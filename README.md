@@ -1,0 +1,48 @@
+# whorlgen
+
+whorlgen is a library of area-first XOR, XNOR, parity and compare standard
+cells for SKY130, drawn on the sky130_fd_sc_hs template (3.33 um rows, 0.48 um
+sites) so that its cells abut the kit's cells and route in one block with
+them. Every cell starts as a stick file and a CDL schematic. The project's
+tool `whorl` compacts the stick file into GDS and a Magic layout under the
+rules of `rules/sky130_hs.rules` and writes the LEF abstract. The cells drawn
+so far are xor2_1 and xnor2_1.
+
+## Commands
+
+On a fresh machine of the project's kind, these two commands do all the
+set-up (GoogleTest from Debian's packages, the klayout module for python3,
+the CMake build of the tools):
+
+| command | what it does |
+| --- | --- |
+| `make` | the main job: builds the tools and every view under `build/`, then runs `signoff run signoff/whorlgen.toml` |
+| `make test` | builds the tools and runs ctest: unit tests, read-back tests and the rule-table tests |
+
+`make views` copies the views built under `build/views` into their committed
+places (`cells/CELL/CELL.lef`, `cells/CELL/CELL.mag`). Run it before a commit.
+Neither `make` nor CI runs it, so that the sign-off's rebuilt check compares
+the committed files with fresh ones and a stale commit fails.
+`make build/gds/CELL.gds` compacts and writes one cell and runs nothing else.
+
+## Tools the project needs
+
+The machine provides Magic, Netgen, KLayout (with the klayout module in
+`$PYTHON_EXE`), ngspice, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130
+kit under `$PDK_ROOT`, CMake and a C++17 compiler.
+
+The project is signed off by the machine's `signoff` command, which the project
+needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which
+CI prints on every run. No release is cut while that list holds a row.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `cells/CELL` | `CELL.stick` and `CELL.cdl` (sources), `CELL.mag` and `CELL.lef` (built, copied by `make views`) |
+| `rules` | `sky130_hs.rules`, written by `tools/rules_gen.py` from the kit's decks and the sky130hs platform |
+| `src` | the C++ sources of `whorl` |
+| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `tests` | unit tests, read-back tests, test cases and the deliberate test bugs under `tests/faults` |
+| `doc` | the reference manual in reStructuredText |
