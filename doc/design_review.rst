@@ -148,7 +148,13 @@ The five cases were found by reading the plan. Each is kept here where it held.
        minimum delay and hides hold violations.
      - Characterisation writes one timing group for each sensitising side
        state, with its ``when`` condition and its own sense.
-     - not built yet: ``plan:review:timing_groups``
+     - holds, shown by ``benches/side_states.sh`` on the sign-off's extracted
+       netlists at tt (1.8 V, 25 C, 0.1 ns ramp, 5 fF): the two side states of
+       xor2_1's A-to-X fall take 148.6 and 75.1 ps, and every table of xnor2_1
+       differs by 1.28 to 1.62 times (an RC estimate of the 75.1 ps edge, two
+       stacked 0.64 um nfets into about 7 fF, gives 67 ps); the fix waits for
+       characterisation
+       (``plan:review:timing_groups``)
    * - 3
      - A chain bench that bounds the stage delay by a fixed limit can't show
        that Liberty is wrong, and the plan does not say which input is chained.
