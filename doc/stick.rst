@@ -99,16 +99,26 @@ of VPWR in the p row is tied to its rail through li1.
 Compaction
 ----------
 
-Columns are placed left to right on a virtual grid. Every shape hangs from the
-columns of its two ends, and a rule that joins two shapes (li1 to li1, poly to
-poly, diffusion to diffusion across a cut, contact to gate, poly contact to
-diffusion, poly to diffusion) becomes the least distance between their
-columns, Euclidean where the shapes are apart in y. Each column is then set at
-the least x that all of them allow, starting from the edge margins of the rule
-table (poly 0.105 um, diffusion 0.135 um, li1 0.085 um), so that the cell
-abuts itself and the kit's cells in every flip. Two shapes that can't be kept
-apart by moving columns (a strap crossing a contact of another net, say) stop
-the compactor with both named.
+Columns are placed left to right on a virtual grid, and every column has an x
+of its own in each row, so that the p and n rows are compacted separately.
+Every shape hangs from the columns of its two ends in its own row; shapes in
+the middle band follow the n row. A rule that joins two shapes (li1 to li1,
+poly to poly, diffusion to diffusion across a cut, contact to gate, poly
+contact to diffusion, poly to diffusion) becomes the least distance between
+their columns, Euclidean where the shapes are apart in y. Every x is then set
+as low as all of these allow, starting from the edge margins of the rule table
+(poly 0.105 um, diffusion 0.135 um, li1 0.085 um), so that the cell abuts
+itself and the kit's cells in every flip. Two shapes that can't be kept apart
+by moving columns (a strap crossing a contact of another net, say) stop the
+compactor with both named.
+
+A gate shared by both rows is drawn as an n part and a p part joined by a jog
+0.075 um under the p row, so that the two parts may sit at different x. Each
+jog first leans to the right, and is turned to the left where that narrows the
+cell. A column holds one x for both rows where a shape joins them: a split
+gate, a gate with a poly contact or with a bar in or under the band (a jog
+beside a contact's pad would leave a notch), and a column with a vertical
+strap from one row to the other.
 
 The n row starts at y 0.235 um and the p row ends at y 2.96 um. A bar that
 passes under the n row or over the p row moves the pieces it spans so that
@@ -117,12 +127,30 @@ their gate ends keep the poly spacing to it. Poly contacts sit in the npc band
 
 Columns are never moved to a track. A pin's li1 is extended on its y track to
 the nearest x track (0.24 um + k times 0.48 um), and the compaction is run
-again until the extensions settle. The width is rounded up to whole sites, and
-the slack is left at the right edge, where it moves no pin.
+again until the extensions settle. A pin whose extension still changes after
+three rounds takes the track at or right of its column, which settles it. The
+width is rounded up to whole sites, and the slack is left at the right edge,
+where it moves no pin.
+
+After placement the compactor stops on what the constraints between columns
+can't see: li1 of a signal within li1 spacing of a rail, poly within the poly
+margin of the row's edge, and two li1 shapes of one net closer than li1
+spacing where no third shape of the net fills the gap.
 
 The compactor prints, and writes to ``build/compact/CELL.rpt``, the sites of
 the drawn cell beside the least that the columns and margins need before the
 pin extensions.
+
+Widths
+------
+
+Both cells compact to 8 sites (``build/compact/CELL.rpt`` of the run of
+``make views-built``). Before the pin extensions both reach 3.46 um, and with
+them 3.77 um. That meets the kit's 8 sites for xor2_1 and misses its 7 sites
+(3.36 um) for xnor2_1. In both cells the li1 of the band sets the width: the
+two input contacts stand side by side (0.06 um more than the contacted pitch),
+the li1 of n1 crosses the band beside the contact of A (0.13 um more), and the
+output crosses it beside the contact of n1 (0.13 um more).
 
 Errors
 ------

@@ -14,8 +14,8 @@ MACRO xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.975000 1.285000 1.145000 1.580000 ;
-        RECT 0.975000 1.580000 1.285000 1.750000 ;
+        RECT 0.865000 1.285000 1.035000 1.580000 ;
+        RECT 0.865000 1.580000 1.285000 1.750000 ;
     END
   END A
   PIN B
@@ -23,7 +23,7 @@ MACRO xnor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.385000 1.210000 0.805000 1.380000 ;
+        RECT 0.155000 1.210000 0.555000 1.380000 ;
         RECT 0.385000 1.380000 0.555000 1.615000 ;
     END
   END B

@@ -9,13 +9,13 @@ rect 1 0 741 201
 rect 741 0 768 49
 << scnmos >>
 rect 79 47 109 175
-rect 197 47 227 175
+rect 175 47 205 175
 rect 439 47 469 175
 rect 523 47 553 175
 rect 607 47 637 175
 << scpmos >>
 rect 79 378 109 546
-rect 197 378 227 546
+rect 175 378 205 546
 rect 439 378 469 546
 rect 523 378 553 546
 rect 607 378 637 546
@@ -23,8 +23,8 @@ rect 607 378 637 546
 rect 27 47 35 175
 rect 35 47 69 60
 rect 69 47 79 175
-rect 109 47 197 175
-rect 227 47 291 175
+rect 109 47 175 175
+rect 205 47 291 175
 rect 291 47 325 98
 rect 325 47 333 175
 rect 387 47 395 175
@@ -52,8 +52,8 @@ rect 35 378 69 411
 rect 69 378 79 546
 rect 109 378 119 546
 rect 119 378 153 411
-rect 153 378 197 546
-rect 227 378 291 546
+rect 153 378 175 546
+rect 205 378 291 546
 rect 291 378 325 500
 rect 325 378 333 546
 rect 387 378 395 546
@@ -97,24 +97,24 @@ rect 291 500 325 534
 rect 563 500 597 534
 << poly >>
 rect 79 21 109 47
-rect 197 21 227 47
+rect 175 21 205 47
 rect 439 21 469 47
 rect 523 21 553 47
 rect 607 21 637 47
 rect 79 175 109 273
-rect 197 175 227 273
+rect 175 175 205 273
 rect 439 175 469 378
 rect 523 175 553 378
 rect 607 175 637 273
-rect 227 244 229 273
-rect 229 244 239 323
-rect 239 244 439 274
+rect 205 244 207 273
+rect 207 244 217 323
+rect 217 244 439 274
 rect 67 257 77 323
 rect 77 257 79 273
 rect 109 257 111 273
 rect 111 257 121 323
-rect 185 257 195 323
-rect 195 257 197 273
+rect 163 257 173 323
+rect 173 257 175 273
 rect 595 257 605 323
 rect 605 257 607 273
 rect 637 257 639 273
@@ -122,21 +122,21 @@ rect 639 257 649 323
 rect 77 307 79 323
 rect 79 307 109 378
 rect 109 307 111 323
-rect 195 307 197 323
-rect 197 307 227 378
-rect 227 307 229 323
+rect 173 307 175 323
+rect 175 307 205 378
+rect 205 307 207 323
 rect 605 307 607 323
 rect 607 307 637 378
 rect 637 307 639 323
 rect 79 546 109 644
-rect 197 546 227 572
+rect 175 546 205 572
 rect 439 546 469 572
 rect 523 546 553 644
 rect 607 546 637 572
 rect 109 614 523 644
 << polycont >>
 rect 77 273 111 307
-rect 195 273 229 307
+rect 173 273 207 307
 rect 605 273 639 307
 << locali >>
 rect 0 -17 31 17
@@ -164,15 +164,15 @@ rect 563 132 597 202
 rect 673 132 707 411
 rect 35 162 69 178
 rect 429 168 563 202
+rect 31 242 77 276
 rect 77 242 111 273
-rect 111 242 161 276
 rect 707 242 737 276
-rect 195 257 229 273
+rect 173 257 207 273
 rect 605 257 639 273
 rect 77 307 111 323
-rect 195 307 229 350
+rect 173 307 207 350
 rect 605 307 639 350
-rect 229 316 257 350
+rect 207 316 257 350
 rect 325 316 605 350
 rect 119 390 153 411
 rect 153 390 291 424
@@ -274,7 +274,7 @@ rect 703 683 737 715
 << labels >>
 rlabel locali s 223 316 257 350 0 A
 port 1 nsew
-rlabel locali s 127 242 161 276 0 B
+rlabel locali s 31 242 65 276 0 B
 port 2 nsew
 rlabel locali s 703 242 737 276 0 Y
 port 3 nsew

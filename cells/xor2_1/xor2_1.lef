@@ -14,8 +14,8 @@ MACRO xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.975000 1.285000 1.145000 1.580000 ;
-        RECT 0.975000 1.580000 1.285000 1.750000 ;
+        RECT 0.865000 1.285000 1.035000 1.580000 ;
+        RECT 0.865000 1.580000 1.285000 1.750000 ;
     END
   END A
   PIN B
@@ -23,7 +23,7 @@ MACRO xor2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.385000 1.210000 0.805000 1.380000 ;
+        RECT 0.155000 1.210000 0.555000 1.380000 ;
         RECT 0.385000 1.380000 0.555000 1.615000 ;
     END
   END B
@@ -79,7 +79,7 @@ MACRO xor2_1
       RECT 1.975000 1.950000 2.985000 2.120000 ;
       RECT 1.975000 2.120000 2.145000 2.645000 ;
       RECT 2.395000 2.420000 2.565000 3.245000 ;
-      RECT 2.815000 0.085000 2.985000 0.545000 ;
+      RECT 2.755000 0.085000 2.925000 0.545000 ;
       RECT 2.815000 2.120000 2.985000 2.645000 ;
       RECT 3.025000 1.380000 3.195000 1.615000 ;
     LAYER mcon ;

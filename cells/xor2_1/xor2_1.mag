@@ -9,13 +9,13 @@ rect 1 0 741 201
 rect 741 0 768 49
 << scnmos >>
 rect 79 47 109 175
-rect 197 47 227 175
+rect 175 47 205 175
 rect 439 47 469 175
-rect 523 47 553 175
+rect 511 47 541 175
 rect 607 47 637 175
 << scpmos >>
 rect 79 378 109 546
-rect 197 378 227 546
+rect 175 378 205 546
 rect 439 378 469 546
 rect 523 378 553 546
 rect 607 378 637 546
@@ -25,22 +25,22 @@ rect 35 47 69 60
 rect 69 47 79 175
 rect 109 47 119 175
 rect 119 47 153 98
-rect 153 47 197 175
-rect 227 47 291 175
+rect 153 47 175 175
+rect 205 47 291 175
 rect 291 47 325 59
 rect 325 47 333 175
 rect 387 47 395 175
 rect 395 47 429 98
 rect 429 47 439 175
-rect 469 47 523 175
-rect 553 47 563 175
-rect 563 47 597 59
-rect 597 47 607 175
+rect 469 47 511 175
+rect 541 47 551 175
+rect 551 47 585 59
+rect 585 47 607 175
 rect 637 47 673 175
 rect 673 47 707 98
 rect 707 47 715 175
 rect 291 93 325 175
-rect 563 93 597 175
+rect 551 93 585 175
 rect 35 94 69 128
 rect 119 132 153 175
 rect 395 132 429 175
@@ -50,8 +50,8 @@ rect 35 162 69 175
 rect 27 378 35 546
 rect 35 378 69 411
 rect 69 378 79 546
-rect 109 378 197 546
-rect 227 378 291 546
+rect 109 378 175 546
+rect 205 378 291 546
 rect 291 378 325 411
 rect 325 378 333 546
 rect 387 378 395 546
@@ -79,7 +79,7 @@ rect 673 513 707 546
 rect 479 534 513 546
 << ndiffc >>
 rect 291 59 325 93
-rect 563 59 597 93
+rect 551 59 585 93
 rect 35 60 69 94
 rect 119 98 153 132
 rect 395 98 429 132
@@ -99,23 +99,24 @@ rect 673 479 707 513
 rect 479 500 513 534
 << poly >>
 rect 79 21 109 47
-rect 197 21 227 47
+rect 175 21 205 47
 rect 439 21 469 47
-rect 523 21 553 47
+rect 511 21 541 47
 rect 607 21 637 47
 rect 79 175 109 273
-rect 197 175 227 273
+rect 175 175 205 273
 rect 439 175 469 378
-rect 523 175 553 378
+rect 511 175 523 363
+rect 523 175 541 378
 rect 607 175 637 273
 rect 67 257 77 323
 rect 77 257 79 273
 rect 109 257 111 273
 rect 111 257 121 323
-rect 185 257 195 323
-rect 195 257 197 273
-rect 227 257 229 273
-rect 229 257 239 348
+rect 163 257 173 323
+rect 173 257 175 273
+rect 205 257 207 273
+rect 207 257 217 348
 rect 595 257 605 323
 rect 605 257 607 273
 rect 637 257 639 273
@@ -123,22 +124,23 @@ rect 639 257 649 323
 rect 77 307 79 323
 rect 79 307 109 378
 rect 109 307 111 323
-rect 195 307 197 323
-rect 197 307 227 378
-rect 227 307 229 348
+rect 173 307 175 323
+rect 175 307 205 378
+rect 205 307 207 348
 rect 605 307 607 323
 rect 607 307 637 378
 rect 637 307 639 323
-rect 239 318 439 348
+rect 217 318 439 348
+rect 541 333 553 378
 rect 79 546 109 644
-rect 197 546 227 572
+rect 175 546 205 572
 rect 439 546 469 572
 rect 523 546 553 644
 rect 607 546 637 572
 rect 109 614 523 644
 << polycont >>
 rect 77 273 111 307
-rect 195 273 229 307
+rect 173 273 207 307
 rect 605 273 639 307
 << locali >>
 rect 0 -17 31 17
@@ -149,9 +151,9 @@ rect 257 -17 291 17
 rect 291 -17 319 59
 rect 353 -17 415 17
 rect 449 -17 511 17
-rect 545 -17 563 17
-rect 563 -17 597 59
-rect 597 -17 607 17
+rect 545 -17 551 17
+rect 551 -17 585 59
+rect 585 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 768 17
 rect 35 17 65 60
@@ -160,7 +162,7 @@ rect 119 82 153 98
 rect 395 82 429 98
 rect 673 82 707 98
 rect 291 93 325 109
-rect 563 93 597 109
+rect 551 93 585 109
 rect 35 94 69 128
 rect 119 132 153 202
 rect 395 132 429 202
@@ -169,15 +171,15 @@ rect 35 162 69 178
 rect 153 168 291 202
 rect 291 168 325 411
 rect 429 168 673 202
+rect 31 242 77 276
 rect 77 242 111 273
-rect 111 242 161 276
 rect 325 242 605 276
 rect 605 242 639 273
-rect 195 257 229 273
+rect 173 257 207 273
 rect 77 307 111 323
-rect 195 307 229 350
+rect 173 307 207 350
 rect 605 307 639 323
-rect 229 316 257 350
+rect 207 316 257 350
 rect 707 316 737 350
 rect 395 390 429 411
 rect 429 390 563 424
@@ -277,7 +279,7 @@ rect 703 683 737 715
 << labels >>
 rlabel locali s 223 316 257 350 0 A
 port 1 nsew
-rlabel locali s 127 242 161 276 0 B
+rlabel locali s 31 242 65 276 0 B
 port 2 nsew
 rlabel locali s 703 316 737 350 0 X
 port 3 nsew

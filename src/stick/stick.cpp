@@ -12,7 +12,7 @@ namespace whorl::stick {
 
 namespace {
 
-constexpr int track_count = 10;   // y tracks 0..9 on a 3.33 um row
+constexpr int track_count = 9;    // y tracks 0..8 lie inside a 3.33 um row
 
 struct Reader {
     std::string origin;
@@ -89,6 +89,8 @@ StickCell parse(const std::string& text, const std::string& origin)
     std::vector<std::pair<int, std::vector<std::string>>> body;
     int p_line = 0;
     int n_line = 0;
+    int ports_line = 0;
+    int nets_line = 0;
 
     std::istringstream stream(text);
     std::string raw;
@@ -130,6 +132,7 @@ StickCell parse(const std::string& text, const std::string& origin)
                 reader.fail("expected 'topology static' or 'topology transmission-gate'");
             cell.topology = words[1];
         } else if (key == "ports") {
+            ports_line = reader.line;
             if (words.size() < 2) reader.fail("expected 'ports NAME ...'");
             for (size_t i = 1; i < words.size(); ++i) {
                 if (!is_name(words[i])) reader.fail("bad port name '" + words[i] + "'");
@@ -138,6 +141,7 @@ StickCell parse(const std::string& text, const std::string& origin)
                 cell.ports.push_back(words[i]);
             }
         } else if (key == "nets") {
+            nets_line = reader.line;
             for (size_t i = 1; i < words.size(); ++i) {
                 if (!is_name(words[i])) reader.fail("bad net name '" + words[i] + "'");
                 cell.nets.push_back(words[i]);
@@ -155,6 +159,9 @@ StickCell parse(const std::string& text, const std::string& origin)
     reader.line = 0;
     for (const char* key : {"cell", "function", "topology", "ports", "p", "n"})
         if (!seen.count(key)) reader.fail(std::string("the file has no '") + key + "' line");
+    cell.p_line = p_line;
+    cell.n_line = n_line;
+    reader.line = ports_line;
 
     // ports in the kit's order: inputs, supplies, output
     std::vector<std::string> expected;
@@ -178,6 +185,7 @@ StickCell parse(const std::string& text, const std::string& origin)
     }
 
     std::set<std::string> known(cell.ports.begin(), cell.ports.end());
+    reader.line = nets_line ? nets_line : ports_line;
     for (const auto& net : cell.nets) {
         if (known.count(net)) reader.fail("inner net '" + net + "' is also a port or listed twice");
         known.insert(net);
@@ -273,7 +281,7 @@ StickCell parse(const std::string& text, const std::string& origin)
                         std::to_string(columns - 1) + ")");
     };
     auto check_track = [&](int track) {
-        if (track < 0 || track >= track_count) reader.fail("track " + std::to_string(track) + " is outside 0..9");
+        if (track < 0 || track >= track_count) reader.fail("track " + std::to_string(track) + " is outside 0..8");
     };
     auto gate_at = [&](int column, const std::string& net) {
         const Item& p = cell.p[column];
@@ -357,7 +365,7 @@ StickCell parse(const std::string& text, const std::string& origin)
         }
     }
 
-    reader.line = 0;
+    reader.line = ports_line;
     for (const auto& port : cell.ports)
         if (!cell.is_supply(port) &&
             std::none_of(cell.pins.begin(), cell.pins.end(), [&](const Pin& pin) { return pin.net == port; }))

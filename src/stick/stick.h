@@ -71,6 +71,8 @@ struct StickCell {
     std::vector<Strap> straps;
     std::vector<Pin> pins;
     std::string path;
+    int p_line = 0;            // lines of the two rows, for the compactor's messages
+    int n_line = 0;
 
     std::vector<std::string> inputs() const;
     bool is_supply(const std::string& net) const;

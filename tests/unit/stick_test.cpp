@@ -402,7 +402,7 @@ TEST(StickError, FunctionReadsNoInput)
 
 // errors that belong to the ports or nets line
 
-TEST(MissStick, PortOutOfKitOrder)
+TEST(StickFixed, PortOutOfKitOrder)
 {
     const int line = ports_line(inverter);
     auto supplies_first = replaced(inverter, "ports A VGND VNB VPB VPWR Y", "ports VGND A VNB VPB VPWR Y");
@@ -413,26 +413,34 @@ TEST(MissStick, PortOutOfKitOrder)
     expect_error_at(inputs_swapped.text, inputs_swapped.line, "kit's order");
 }
 
-TEST(MissStick, MissingSupplyPort)
+TEST(StickFixed, MissingSupplyPort)
 {
     auto bad = replaced(inverter, "ports A VGND VNB VPB VPWR Y", "ports A VGND VNB VPWR Y");
     expect_error_at(bad.text, bad.line, "VPB");
 }
 
-TEST(MissStick, PortWithoutPin)
+TEST(StickFixed, PortWithoutPin)
 {
     auto bad = removed(inverter, "pin Y 2 3");
     expect_error_at(bad.text, ports_line(inverter), "'Y' has no pin");
 }
 
-TEST(MissStick, NetsThatDifferOnlyInCase)
+TEST(StickFixed, NetsThatDifferOnlyInCase)
 {
     auto inner = inserted_after(inverter, "ports A VGND VNB VPB VPWR Y", "nets y");
     expect_error_at(inner.text, inner.line, "differ only in case");
 }
 
+TEST(StickFixed, InnerNetThatIsAPort)
+{
+    auto port = inserted_after(inverter, "ports A VGND VNB VPB VPWR Y", "nets Y");
+    expect_error_at(port.text, port.line, "also a port");
+    auto twice = inserted_after(inverter, "ports A VGND VNB VPB VPWR Y", "nets k k");
+    expect_error_at(twice.text, twice.line, "listed twice");
+}
+
 // track 9 lies at y 3.515 um, above the 3.33 um row, so nothing can be drawn on it
-TEST(MissStick, TrackNineLiesAboveTheRow)
+TEST(StickFixed, TrackNineLiesAboveTheRow)
 {
     auto strap = replaced(inverter, "strap Y v 2 1 6", "strap Y v 2 1 9");
     expect_error_at(strap.text, strap.line, "track 9");
