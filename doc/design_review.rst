@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan of the library was reviewed before any cell was drawn, and a second
-review added five cases later. This table is the project's own record of each
-finding: the failing case, how serious it is, what was done about it, and the
-test or run that covers it. Where nothing covers a finding yet, the row names
-its entry on ``signoff/pending``.
+Thirteen findings on the plan were made before any cell was drawn, and a
+second reading of the plan added five cases later. This table is the project's
+own record of each: the failing case, how serious it is, what was done about
+it, and the test or run that covers it. Where nothing covers a finding yet,
+the row names its entry on ``signoff/pending``.
 
 First review
 ------------
