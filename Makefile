@@ -2,21 +2,28 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
 CELLS := xor2_1 xnor2_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
 BUILD := build
 TOOLS := $(BUILD)/tools
 WHORL := $(TOOLS)/whorl
 RULES := rules/sky130_hs.rules
+KIT_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+KIT_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 JOBS ?= $(shell nproc)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
-LEFS := $(foreach cell,$(CELLS),$(BUILD)/views/$(cell)/$(cell).lef)
+CHECKS := $(CELLS:%=$(BUILD)/check/%.rpt) $(CELLS:%=$(BUILD)/extract/%.rpt)
+LIBS := $(CORNERS:%=$(BUILD)/views/whorlgen__%.lib)
+CELL_VIEWS := $(foreach cell,$(CELLS),$(foreach view,lef v rst,$(BUILD)/views/$(cell)/$(cell).$(view)))
 
-.PHONY: all setup tools test layouts lefs views-built views signoff clean
+.PHONY: all setup tools test layouts check views-built views signoff clean
 
-# the whole job: tools, every view under build/, then the sign-off run
+# the whole job: tools, the precheck and comparison of every cell, every view
+# under build/, then the sign-off run
 all:
 	$(MAKE) tools
-	$(MAKE) views-built
+	$(MAKE) -j$(JOBS) check
+	$(MAKE) -j$(JOBS) views-built
 	signoff run signoff/whorlgen.toml
 
 # Debian's GoogleTest and the klayout module of python3, where either is missing
@@ -36,34 +43,78 @@ test: tools
 	-ctest --test-dir $(TOOLS) -L miss --output-on-failure
 	ctest --test-dir $(TOOLS) -LE miss --output-on-failure -j$(JOBS)
 
-# per cell: compaction and writing alone make the GDS, the build of every layout fault
-define cell_views
+define cell_rules
+# compaction and writing alone make the GDS, the build of every layout fault
 $(BUILD)/gds/$(1).gds: cells/$(1)/$(1).stick $(RULES) $(WHORL)
 	@mkdir -p $$(@D) $(BUILD)/views/$(1) $(BUILD)/compact
 	$(WHORL) compact --rules $(RULES) --stick $$< --gds $$@ \
 	  --mag $(BUILD)/views/$(1)/$(1).mag --report $(BUILD)/compact/$(1).rpt
 
+$(BUILD)/check/$(1).rpt: $(BUILD)/gds/$(1).gds $(RULES) $(WHORL)
+	@mkdir -p $$(@D)
+	$(WHORL) check --rules $(RULES) --gds $$< --report $$@
+
+$(BUILD)/extract/$(1).rpt: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl $(RULES) $(WHORL)
+	@mkdir -p $$(@D)
+	$(WHORL) extract --rules $(RULES) --gds $$< --cdl cells/$(1)/$(1).cdl \
+	  --spice $(BUILD)/extract/$(1).spice --report $$@
+
 $(BUILD)/views/$(1)/$(1).lef: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).stick $(RULES) $(WHORL)
 	@mkdir -p $$(@D)
 	$(WHORL) lef --rules $(RULES) --stick cells/$(1)/$(1).stick --gds $$< --out $$@
+
+$(BUILD)/views/$(1)/$(1).v: $(BUILD)/views/whorlgen__tt_025C_1v80.lib cells/$(1)/$(1).stick $(WHORL)
+	$(WHORL) verilog --lib $$< --stick cells/$(1)/$(1).stick --out $$@
+
+$(BUILD)/views/$(1)/$(1).rst: $(LIBS) $(BUILD)/views/$(1)/$(1).lef cells/$(1)/$(1).stick cells/$(1)/$(1).cdl $(WHORL)
+	$(WHORL) datasheet --stick cells/$(1)/$(1).stick --cdl cells/$(1)/$(1).cdl \
+	  --lef $(BUILD)/views/$(1)/$(1).lef --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
+	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) --out $$@
 endef
-$(foreach cell,$(CELLS),$(eval $(call cell_views,$(cell))))
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+# the sign-off's extraction is the netlist that characterisation simulates; one
+# run extracts every cell
+$(BUILD)/extracted/cells.stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
+	signoff extract signoff/whorlgen.toml $(CELLS)
+	@touch $@
+
+# one characterisation run for each cell and corner, side by side under make -j
+define corner_rules
+$(BUILD)/char/$(1)/$(2)/$(2).char: $(BUILD)/extracted/cells.stamp cells/$(2)/$(2).stick $(WHORL)
+	$(WHORL) char --cell $(2) --corner $(1) --netlist $(BUILD)/extracted/$(2).spice \
+	  --stick cells/$(2)/$(2).stick --out $(BUILD)/char/$(1)/$(2)
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call corner_rules,$(corner),$(cell)))))
+
+$(BUILD)/views/whorlgen__%.lib: $(foreach cell,$(CELLS),$(BUILD)/char/%/$(cell)/$(cell).char) \
+                                 $(foreach cell,$(CELLS),$(BUILD)/views/$(cell)/$(cell).lef)
+	$(WHORL) liberty --corner $* --out $@ $(CELLS:%=$(BUILD)/char/$*/%)
+
+$(BUILD)/views/library.rst: $(LIBS) $(CELL_VIEWS)
+	$(WHORL) library --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
+	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) \
+	  $(foreach cell,$(CELLS),--stick cells/$(cell)/$(cell).stick --cdl cells/$(cell)/$(cell).cdl --lef $(BUILD)/views/$(cell)/$(cell).lef) \
+	  --out $@
 
 layouts: $(GDS)
-lefs: $(LEFS)
-views-built: layouts lefs
+check: $(CHECKS)
+views-built: layouts $(LIBS) $(CELL_VIEWS) $(BUILD)/views/library.rst
 
 # copies the built views into their committed places; run before a commit,
 # never in CI, so that [[rebuilt]] compares what was committed
 views: views-built
+	@mkdir -p lib doc/cells
 	@for cell in $(CELLS); do \
-	  for view in mag lef; do \
-	    cp $(BUILD)/views/$$cell/$$cell.$$view cells/$$cell/$$cell.$$view; \
-	  done; \
+	  for view in mag lef v; do cp $(BUILD)/views/$$cell/$$cell.$$view cells/$$cell/; done; \
+	  cp $(BUILD)/views/$$cell/$$cell.rst doc/cells/$$cell.rst; \
 	done
+	@for corner in $(CORNERS); do cp $(BUILD)/views/whorlgen__$$corner.lib lib/; done
+	cp $(BUILD)/views/library.rst doc/library.rst
 
 signoff:
 	signoff run signoff/whorlgen.toml
 
 clean:
-	rm -rf $(BUILD)/gds $(BUILD)/views $(BUILD)/compact $(BUILD)/signoff
+	rm -rf $(BUILD)/gds $(BUILD)/views $(BUILD)/compact $(BUILD)/check $(BUILD)/extract \
+	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/signoff

@@ -72,13 +72,20 @@ First review
      - high
      - Edge-to-edge measurement with Euclidean corners; a shape at the rule
        passes.
-     - not built yet: ``plan:part:precheck``
+     - the GoogleTest cases ``CheckWidth.*``, ``CheckSpace.*`` (corner to
+       corner among them) and ``CheckEnclosure.*`` at each rule and one grid
+       step either side; the lambda inverter's 0-error case
+       ``check.lambda.inverter`` and its three edits ``check.lambda.*``;
+       ``check.cells.xor2_1`` and ``check.cells.xnor2_1`` (0 errors, as the
+       sign-off's drc)
    * - 7
      - A failed measure in a .control loop leaves a stale value and exits 0.
      - medium
      - One printed line for every table point; the reader fails on a failed
        measure, an error line or a missing point.
-     - not built yet: ``plan:part:characterisation``
+     - ``CharzReader.*`` (a garbled value, a missing point, a failed measure,
+       an error line each fail) and ``charz.short_window``: at 1.5 ns and
+       63.6 fF a window cut to 0.02 of its length makes ``whorl char`` fail
    * - 8
      - The routed block held kit cells, so routed lvs could never run.
      - high
@@ -92,8 +99,14 @@ First review
      - Each fault's build makes only that cell's GDS; contacts are explicit in
        stick files; the li1 gap is ``tests/faults/xor2_li1_gap.py``, which
        narrows one li1 gap of the built xor2_1 to 0.16 um.
-     - signoff faults (``xor2_li1_gap`` fails drc of xor2_1); the xor3_1 licon
-       fault and its ctest case wait for xor3_1 (``plan:fault:xor3_inner_licon``)
+     - signoff faults: ``xor2_li1_gap`` fails drc of xor2_1,
+       ``precheck_li1_gap`` makes ``whorl check`` say li.3, and
+       ``extract_open`` (``tests/faults/xnor2_contact_n12.patch``, built by
+       ``make build/gds/xnor2_1.gds``) makes the comparison report an open on
+       Y; the ctest cases ``check.fault.xor2_li1_gap``,
+       ``extract.fault.xnor2_1_contact_n_12`` and
+       ``extract.fault.*_every_contact``; the xor3_1 licon fault and its ctest
+       case wait for xor3_1 (``plan:fault:xor3_inner_licon``)
    * - 10
      - Characterisation on 2 cores overruns the CI budget.
      - high
@@ -122,7 +135,8 @@ First review
        from ideal sources while its delay in a chain differs from Liberty.
      - medium
      - Chain benches with [[spec]] rows at tt and ss.
-     - not built yet: ``plan:bench:xor2_chain``
+     - signoff spec on ``benches/xor2_chain.sp`` and ``benches/xnor2_chain.sp``
+       (swing and mean stage delay through A and through B, at tt and ss)
 
 Second review
 -------------
@@ -152,25 +166,36 @@ The five cases were found by reading the plan. Each is kept here where it held.
        netlists at tt (1.8 V, 25 C, 0.1 ns ramp, 5 fF): the two side states of
        xor2_1's A-to-X fall take 148.6 and 75.1 ps, and every table of xnor2_1
        differs by 1.28 to 1.62 times (an RC estimate of the 75.1 ps edge, two
-       stacked 0.64 um nfets into about 7 fF, gives 67 ps); the fix waits for
-       characterisation
-       (``plan:review:timing_groups``)
+       stacked 0.64 um nfets into about 7 fF, gives 67 ps); fixed:
+       ``whorl liberty`` writes one timing group for each sensitising side
+       state with its ``when`` and sense, and a default group of the slowest
+       side state of each sense; in ``lib/whorlgen__tt_025C_1v80.lib`` the
+       A-to-X fall of xor2_1 at 0.1317 ns and 8 fF takes 187 ps with B low and
+       118 ps with B high
    * - 3
      - A chain bench that bounds the stage delay by a fixed limit can't show
        that Liberty is wrong, and the plan does not say which input is chained.
      - Every cell is chained through each input in turn, and the difference
        between the simulated stage delay and Liberty's delay at that stage's
        slew and load is bounded at both corners.
-     - not built yet: ``plan:review:bench_against_liberty``
+     - partly: the chain benches run through A and through B and print each
+       stage's delay and input slew, and doc/benches.rst gives the rule; the
+       bound itself is not computed yet (``plan:review:bench_against_liberty``)
    * - 4
      - No step compares energy with the kit, nor each cell's delay.
      - Each datasheet gives delay and energy beside the nearest kit cell from
        both Liberty files at one slew and load; the block report adds power at
        equal input activity.
-     - not built yet: ``plan:review:energy_comparison``
+     - partly: each datasheet gives delay, transition and switching energy
+       beside the nearest kit cell at the same slew and load from the kit's tt
+       Liberty (the platform has no ss Liberty of the kit); power in the block
+       report waits for the blocks (``plan:review:energy_comparison``)
    * - 5
      - Energy of an input edge that leaves the output held is never measured.
      - Each input's edges are also run in the side states where the output
        holds, over input slew, and written as internal power on the input pin
        with its ``when`` condition.
-     - not built yet: ``plan:review:internal_energy``
+     - fixed in ``whorl char`` and ``whorl liberty``, which run such edges over
+       input slew and write them as internal power on the input pin with its
+       ``when`` (the test cell nand2_1 of ``charz.nand2_1``); every input edge
+       of xor2_1 and xnor2_1 moves the output, so they have none

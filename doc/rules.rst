@@ -24,6 +24,13 @@ The file is plain text. A ``#`` starts a comment, which runs to the end of the l
    * - SOURCE
      - one or more files, named from ``$PDK_ROOT`` or ``$FLOW_HOME`` and followed by the rule tag or the part of the file that was read, or for a derived value a word such as ``half_of:poly_space``
 
+A line ``technology NAME`` before the first section names the technology of a
+table, and a table without it is ``sky130``. ``rules/scmos_lambda.rules``
+(``technology scmos``) holds the ten lambda rules of the reference document
+"CMOS Layout, DRC and LVS", section "λ-based design rules", in whole lambda,
+for the lambda cases of the precheck and the extractor. The required keys
+follow from the technology, and the 5 nm grid applies to ``sky130`` alone.
+
 The C++ reader (``whorl::rules::Table``) stops every tool with an error that names the file and line for a line with fewer than four fields, a value that is not an integer, an unknown section, a rule outside a section, a required key in the wrong section, a duplicate key, or a length off the 5 nm grid. A table that lacks required keys fails with the list of the missing keys, and an empty table fails as such. ``Table::required_keys()`` lists the keys that the compactor and the precheck rely on. Further keys may be added freely.
 
 Sources of the design rules

@@ -89,7 +89,50 @@ const RequiredKey required_table[] = {
     {"pstrip_y1", "template"},
 };
 
-constexpr long long grid = 5;
+const RequiredKey lambda_required_table[] = {
+    {"active_width", "rules"},
+    {"active_well_space", "rules"},
+    {"poly_width", "rules"},
+    {"poly_space", "rules"},
+    {"poly_gate_extension", "rules"},
+    {"contact_size", "rules"},
+    {"contact_gate_space", "rules"},
+    {"metal1_width", "rules"},
+    {"metal1_space", "rules"},
+    {"metal1_contact_enclosure", "rules"},
+};
+
+struct Technology {
+    const char* name;
+    const char* unit;
+    const RequiredKey* keys;
+    std::size_t key_count;
+    long long grid;   // 0 where any integer is a length
+};
+
+template <std::size_t N>
+constexpr std::size_t count_of(const RequiredKey (&)[N]) { return N; }
+
+const Technology technology_table[] = {
+    {"sky130", "nm", required_table, count_of(required_table), 5},
+    {"scmos", "lambda", lambda_required_table, count_of(lambda_required_table), 0},
+};
+
+const Technology& default_technology() { return technology_table[0]; }
+
+const Technology* find_technology(const std::string& name) {
+    for (const Technology& entry : technology_table)
+        if (name == entry.name)
+            return &entry;
+    return nullptr;
+}
+
+std::string technology_names() {
+    std::string names;
+    for (const Technology& entry : technology_table)
+        names += std::string(names.empty() ? "" : ", ") + entry.name;
+    return names;
+}
 
 [[noreturn]] void fail_at(const std::string& origin, int line, const std::string& message) {
     throw std::runtime_error(origin + ":" + std::to_string(line) + ": " + message);
@@ -124,10 +167,10 @@ bool is_area(const std::string& key) {
     return key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0;
 }
 
-const char* required_section(const std::string& key) {
-    for (const RequiredKey& entry : required_table)
-        if (key == entry.key)
-            return entry.section;
+const char* required_section(const Technology& technology, const std::string& key) {
+    for (std::size_t i = 0; i < technology.key_count; ++i)
+        if (key == technology.keys[i].key)
+            return technology.keys[i].section;
     return nullptr;
 }
 
@@ -151,6 +194,8 @@ Table Table::parse(const std::string& text, const std::string& origin) {
     std::istringstream in(text);
     std::string raw;
     std::string section;
+    const Technology* technology = &default_technology();
+    int technology_line = 0;
     int line = 0;
     while (std::getline(in, raw)) {
         ++line;
@@ -178,6 +223,21 @@ Table Table::parse(const std::string& text, const std::string& origin) {
             continue;
         }
 
+        // technology line, ahead of every section
+        if (fields[0] == "technology") {
+            if (technology_line)
+                fail_at(origin, line, "second technology line (first on line " + std::to_string(technology_line) + ")");
+            if (!section.empty())
+                fail_at(origin, line, "technology line after a section");
+            if (fields.size() != 2)
+                fail_at(origin, line, "expected technology NAME");
+            technology = find_technology(fields[1]);
+            if (!technology)
+                fail_at(origin, line, "unknown technology '" + fields[1] + "' (known: " + technology_names() + ")");
+            technology_line = line;
+            continue;
+        }
+
         // rule line
         if (section.empty())
             fail_at(origin, line, "rule '" + fields[0] + "' before any section");
@@ -200,10 +260,14 @@ Table Table::parse(const std::string& text, const std::string& origin) {
             fail_at(origin, line, "bad key '" + rule.key + "'");
         if (!parse_integer(fields[1], rule.value))
             fail_at(origin, line, rule.key + ": value '" + fields[1] + "' is not an integer");
-        if (!is_area(rule.key) && rule.value % grid != 0)
-            fail_at(origin, line, rule.key + ": value " + fields[1] + " is off the 5 nm grid");
+        if (technology->grid && !is_area(rule.key) && rule.value % technology->grid != 0)
+            fail_at(origin, line, rule.key + ": value " + fields[1] + " is off the " +
+                                      std::to_string(technology->grid) + " " + technology->unit + " grid");
+        if (!technology->grid && rule.value <= 0)
+            fail_at(origin, line, rule.key + ": value " + fields[1] + " is not a positive number of " +
+                                      technology->unit);
 
-        const char* wanted = required_section(rule.key);
+        const char* wanted = required_section(*technology, rule.key);
         if (wanted && section != wanted)
             fail_at(origin, line, rule.key + " belongs in [" + wanted + "], not [" + section + "]");
 
@@ -218,12 +282,13 @@ Table Table::parse(const std::string& text, const std::string& origin) {
         throw std::runtime_error(origin + ": empty rule table");
 
     std::string missing;
-    for (const RequiredKey& entry : required_table)
-        if (!table.rules_.count(entry.key))
-            missing += std::string(missing.empty() ? "" : " ") + entry.key;
+    for (std::size_t i = 0; i < technology->key_count; ++i)
+        if (!table.rules_.count(technology->keys[i].key))
+            missing += std::string(missing.empty() ? "" : " ") + technology->keys[i].key;
     if (!missing.empty())
-        throw std::runtime_error(origin + ": missing required keys: " + missing);
+        throw std::runtime_error(origin + ": missing required keys: " + missing + " (technology " + technology->name + ")");
 
+    table.technology_ = technology->name;
     return table;
 }
 
@@ -242,14 +307,42 @@ const Rule& Table::rule(const std::string& key) const {
     return found->second;
 }
 
-const std::vector<std::string>& Table::required_keys() {
-    static const std::vector<std::string> keys = [] {
-        std::vector<std::string> names;
-        for (const RequiredKey& entry : required_table)
-            names.push_back(entry.key);
-        return names;
+const std::string& Table::unit() const {
+    static const std::map<std::string, std::string> units = [] {
+        std::map<std::string, std::string> result;
+        for (const Technology& entry : technology_table)
+            result.emplace(entry.name, entry.unit);
+        return result;
     }();
-    return keys;
+    return units.at(technology_);
+}
+
+const std::vector<std::string>& Table::required_keys() {
+    return required_keys(default_technology().name);
+}
+
+const std::vector<std::string>& Table::required_keys(const std::string& technology) {
+    static const std::map<std::string, std::vector<std::string>> keys = [] {
+        std::map<std::string, std::vector<std::string>> result;
+        for (const Technology& entry : technology_table)
+            for (std::size_t i = 0; i < entry.key_count; ++i)
+                result[entry.name].push_back(entry.keys[i].key);
+        return result;
+    }();
+    auto found = keys.find(technology);
+    if (found == keys.end())
+        throw std::runtime_error("unknown technology '" + technology + "' (known: " + technology_names() + ")");
+    return found->second;
+}
+
+const std::vector<std::string>& Table::technologies() {
+    static const std::vector<std::string> names = [] {
+        std::vector<std::string> result;
+        for (const Technology& entry : technology_table)
+            result.push_back(entry.name);
+        return result;
+    }();
+    return names;
 }
 
 }  // namespace whorl::rules

@@ -1,0 +1,147 @@
+Extractor
+=========
+
+``whorl extract`` reads a cell's layout, finds its transistors and nets, writes
+them as SPICE and compares them with the cell's CDL schematic. It runs in
+milliseconds and is meant to catch a wrong circuit before netgen is started.
+
+Devices
+-------
+
+A device is placed wherever poly crosses diffusion. Each connected piece of
+poly AND diffusion is one gate. The gate is a pfet where it overlaps the nwell
+and an nfet everywhere else. The channel runs in the direction in which
+diffusion continues on both sides of the gate. Where that does not decide it,
+the channel runs across the poly, and where the poly does not decide it
+either, L is the gate's smaller side. L is the gate's extent along the
+channel and W is its area divided by L, which for a rectangular gate is its
+extent across the channel. The diffusion pieces (diffusion less poly) on the
+two sides of the gate are its drain and source. Where one side is a supply
+net, it is written as the source. A side without diffusion is a net of its
+own.
+
+Devices are named ``M1``, ``M2`` and so on, from left to right and then from
+bottom to top by their gates.
+
+Nets
+----
+
+Shapes of one layer that overlap or share an edge are one net, while shapes
+that meet only at a corner are not. A contact cut joins every lower shape that
+it overlaps to the upper shapes that it overlaps. Texts
+name the net of the shape under them. A net without a text gets a generated
+name (``net1``, ``net2``). Where one name lies on two separate nets, the
+second is written with a suffix (``Y_2``), so that the SPICE keeps them apart.
+
+The technology is named by the rule table's ``technology`` line, or by
+``--tech``.
+
+=================  ====================================  ==============================
+item               sky130                                scmos (the lambda cases)
+=================  ====================================  ==============================
+unit of W and L    um (1000 layout units)                lambda (1 layout unit)
+devices            sky130_fd_pr__nfet_01v8,              nmos, pmos
+                   sky130_fd_pr__pfet_01v8
+contacts           licon1 joins diff, tap and poly to    contact (licon1) joins active
+                   li1, mcon joins li1 to met1           and poly to metal1 (met1)
+texts              li1 and met1 (drawing, label, pin),   metal1
+                   nwell and pwell (label, pin)
+bulk               the nwell's net for a pfet, the       VDD for a pmos, GND for an
+                   substrate's net (text on pwell) for   nmos, by name
+                   an nfet
+bulk compared      yes                                   no
+layers ignored     nsdm, psdm, npc, areaid.sc,           nselect, pselect
+                   prBoundary, pin layers
+=================  ====================================  ==============================
+
+The lambda cases draw no well or substrate taps, as the reference document
+"CMOS Layout, DRC and LVS" leaves them out (section "What the page leaves
+out"). Their bulk is therefore tied to VDD and GND by name and the comparison
+takes only gate, source and drain.
+
+A shape on any other layer, a text on a layer that names no net, an empty
+layout and a layout without a device are refused.
+
+Comparison
+----------
+
+The CDL reader takes ``.SUBCKT`` with its ports, ``M`` lines with drain, gate,
+source, bulk, model, ``w=`` and ``l=`` in the technology's unit, ``*``
+comments, ``+`` continuations, ``.ENDS`` and ``.END``. Any other element or
+control line, a multiplier other than 1, a model that the technology does not
+name and a size that is not a plain positive number are refused with the file
+and line.
+
+Nets whose name is both a schematic net and a layout text are matched by that
+name, and all other nets by structure. The two circuits are colored by
+repeated refinement (a device by its model and the colors of its nets, a net
+by the devices and terminals on it) and, where classes of equal color remain,
+one pair is fixed at a time and the search backs out of a choice that fails.
+Drain and source are interchangeable. A series stack (devices of one model
+joined through inner nets that carry exactly two channel terminals) may be
+drawn in any order, because each stack is put in a canonical order before
+matching. Parallel devices may be paired either way. A first pass compares
+sizes as well, and a second pass without sizes names the devices whose sizes
+differ.
+
+Where no exact pairing exists, devices are paired so that the fewest schematic
+nets are split and the fewest layout nets are joined, and the report lists
+what remains:
+
+===================  ===============================================================
+line                 meaning
+===================  ===============================================================
+``open N``           schematic net N lies on several layout nets, each given with
+                     the schematic pins it holds
+``short N1 N2``      schematic nets N1 and N2 lie on one layout net
+``extra net N``      a layout net that holds no pin of a schematic net
+``missing net N``    a schematic net that has no layout counterpart
+``label T``          a text on a layout net that holds another schematic net
+``missing label P``  a port of the schematic that no layout text names
+``missing device``   a schematic device without a layout counterpart
+``extra device``     a layout device without a schematic counterpart, with the lower
+                     left corner of its gate
+``size D``           W or L of device D differs (schematic value first)
+``stray label``      a text that lies on no shape of its layer
+===================  ===============================================================
+
+The search stops with an error after 20,000 trials.
+
+Command
+-------
+
+.. code-block:: text
+
+   whorl extract --rules RULES (--gds GDS | --mag MAG) [--cdl CDL]
+                 [--spice OUT] [--report OUT] [--tech sky130|scmos]
+
+With ``--cdl``, the SPICE takes the schematic's port order and the report is
+printed and written to ``--report``. Without it, the ports are the named nets
+in name order and the SPICE goes to standard output where ``--spice`` is not
+given. The first line of each file written names the command.
+
+=========  =============================================================
+exit code  meaning
+=========  =============================================================
+0          the circuits match, or no CDL was given
+1          the circuits differ
+2          an input is missing or garbled, or the search ran out of trials
+=========  =============================================================
+
+Tests
+-----
+
+``tests/unit/extract_test.cpp`` extracts the lambda inverter and checks its
+two devices (nmos W 6, pmos W 12, L 2) against the reference document's
+figures, its four nets and its match with ``tests/cases/lambda/inverter.cdl``.
+The same file plants opens, a short, an extra net, an extra and a missing
+device and sizes that differ in both directions, reorders series stacks and
+swaps parallel devices, and refuses garbled CDL, a missing file, an unknown
+layer and an empty layout. ``tests/extract.cmake`` runs the command on
+xor2_1 and xnor2_1 (10 devices each, nfets W 0.64, pfets W 0.84, L 0.15,
+matching their CDL), on the lambda cases, and on a copy of
+``cells/xnor2_1/xnor2_1.stick`` without the line ``contact n 12``. That copy
+leaves the drain of the n1-gated OAI nfet alone on its diffusion, and the
+comparison must report an open on Y. Two further tests leave out each
+``contact`` line of xor2_1 and xnor2_1 in turn, and each copy must give
+exactly one open.

@@ -1,0 +1,114 @@
+Verilog models and datasheets
+=============================
+
+The Verilog model, the datasheet of each cell and the library's summary page are written from the characterised Liberty, so that every delay and energy in them can be traced to a table entry. Three commands write them::
+
+   whorl verilog --lib build/views/whorlgen__tt_025C_1v80.lib --stick cells/xor2_1/xor2_1.stick \
+                 --out build/views/xor2_1/xor2_1.v
+   whorl datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl \
+                   --lef build/views/xor2_1/xor2_1.lef \
+                   --lib-tt build/views/whorlgen__tt_025C_1v80.lib --lib-ss build/views/whorlgen__ss_100C_1v60.lib \
+                   --kit-lib $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib \
+                   --kit-lef $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef \
+                   --out build/views/xor2_1/xor2_1.rst
+   whorl library --stick ... --cdl ... --lef ... (once for each cell) --lib-tt ... --lib-ss ... \
+                 --kit-lib ... --kit-lef ... --out build/views/library.rst
+
+The first line of every file names the command that wrote it, with the kit's and the flow's folders given as ``$PDK_ROOT`` and ``$FLOW_HOME``. A failed run removes any earlier output.
+
+Stated entry
+------------
+
+Delays are read at one table point of each cell, the entry nearest an input slew of 0.1 ns and a load of four times the cell's largest input capacitance at tt. The nearest point is found on each axis on its own. Of two points at the same distance the lower is taken. All delay tables of a cell's output must share one grid, or no single entry can be stated and the command fails. At ss the same target is used, with the capacitance still taken from tt, so that both corners are read at nearly the same load.
+
+The case library of the tests shows both directions of rounding. Its slews are 0.03, 0.13 and 0.4 ns, so the entry is 0.13 ns (0.03 ns above the target). Its loads are 4, 16 and 50 fF against a target of 4 x 4.6 fF = 18.4 fF, so the entry is 16 fF (2.4 fF below).
+
+Verilog model
+-------------
+
+The module is named as the cell. Its ports are the inputs in the kit's order and then the output. The supplies are ports only when ``USE_POWER_PINS`` is defined, as in the kit's own models, and are otherwise declared as ``supply1`` (VPWR, VPB) and ``supply0`` (VGND, VNB). signoff's logic check compiles the model without the define.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - form
+   * - function
+     - the stick file's function, fully parenthesised, on a continuous assignment that drives the output through a ``buf``
+   * - conditional path
+     - ``if (!B) (A +=> X) = (rise, fall);`` for each timing group with a ``when``, with ``+`` for positive_unate and ``-`` for negative_unate
+   * - unconditional path
+     - ``(A +=> X) = (rise, fall);`` where an input has one timing group and no ``when``
+   * - several groups without ``when``
+     - one non-unate path ``(A => X)`` with the slower rise and the slower fall
+   * - timescale
+     - ``1ns / 1ps``
+
+Liberty's function is compared with the stick file's over every input state, and the command fails when they differ. Liberty's ``when`` conditions are translated with Liberty's own precedence (inversion, then XOR, then AND, then OR) and written with parentheses, because Verilog binds AND before XOR.
+
+The characterised library holds, for each input and sense, one timing group for every sensitising side state and one group without ``when`` that holds the slowest of them. Where conditional groups exist, only they are written, because the groups without ``when`` repeat their worst values. The delays are the tables' values at the stated entry, written without rounding. A simulator rounds them to the 1 ps precision of the timescale. Two comment lines after the first name the Liberty file, the entry with its index positions and the target.
+
+signoff's liberty check requires only that each specify delay lies within its arc's tables. The unit tests read the written model back and require each path's rise and fall to equal the stated entry of the timing group with the same input and condition. A ctest case simulates the model of the case library with specify delays on (``iverilog -gspecify``) and checks each path's delay to 1 ps.
+
+Datasheet
+---------
+
+The datasheet gives the cell's function, its topology from the stick file and its transistor count by model from the CDL. The width in sites is read from the cell's LEF and set beside the nearest kit cell, whose width is read from the platform's merged LEF. Where the whorlgen architecture (section Cells) gives the smallest kit netlist of the function (eq2_1 19 sites, par4_1 21, cmpgt_1 10), that width is a third row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - nearest kit cell
+     - kit netlist, sites
+   * - xor2_1
+     - sky130_fd_sc_hs__xor2_1
+     -
+   * - xnor2_1
+     - sky130_fd_sc_hs__xnor2_1
+     -
+   * - xor3_1
+     - sky130_fd_sc_hs__xor3_1
+     -
+   * - eq2_1
+     - sky130_fd_sc_hs__xnor3_1
+     - 19
+   * - xor2_2
+     - sky130_fd_sc_hs__xor2_2
+     -
+   * - xnor2_2
+     - sky130_fd_sc_hs__xnor2_2
+     -
+   * - xnor3_1
+     - sky130_fd_sc_hs__xnor3_1
+     -
+   * - par4_1
+     - sky130_fd_sc_hs__xor3_1
+     - 21
+   * - cmpgt_1
+     - sky130_fd_sc_hs__maj3_1
+     - 10
+
+Delays, transitions and energies are given at tt and ss at the stated entry of each corner. A delay or transition is that of the slowest side state of its arc, as the groups without ``when`` hold it. The energy of an arc is the internal energy of an output rise plus an output fall in one side state, the largest over the states. Characterisers split the load's charge between the two edges in different ways (the kit's rise energy grows by about half the load's CV², and its fall energy falls by as much), while the sum holds only the cell's own energy, so only the sum is compared.
+
+Where the kit's cell has the same pins and function, each arc is set beside the kit's at the same slew and load, interpolated bilinearly in the kit's tt tables. Where it has not (eq2_1, par4_1 and cmpgt_1), the slowest delay and the largest energy over all arcs of both cells are compared. The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so ss has no kit comparison, and the datasheet says so. Pin capacitances and the mean leakage over the input states complete the page. A Sources table names for each group of figures the file it was read from and the command in that file's first line.
+
+Library page
+------------
+
+``whorl library`` writes one row for each cell: function, topology, transistor count, sites beside the nearest kit cell's, the slowest delay at tt beside the kit's, the slowest delay at ss, and the largest energy at tt beside the kit's, all at the datasheet's entry.
+
+Liberty reader
+--------------
+
+The reader takes the whole Liberty syntax of groups, simple and complex attributes, comments and line continuations, and keeps cells, area, footprint, leakage states, pg_pins and pins with direction, function, capacitance, timing groups (related_pin, timing_sense, timing_type, when and the four delay and transition tables) and internal_power groups. Tables take their indices from their template unless they give their own, and the scalar template is known. Units are converted to ns, pF, nW and pJ, the energy unit being the capacitance unit times the voltage unit squared. A table whose first variable is the load is stored slew by load like every other.
+
+The reader fails, naming the file and line, on
+
+- a file that ends inside a group, a string, a comment or an argument list,
+- a token where a name, ``:``, ``(``, ``,``, ``;`` or ``{`` must stand,
+- a number that does not parse, an index that does not rise, or a table whose values do not fill its indices,
+- a table whose template is not defined, a variable other than input slew and output load, or a unit that is not known,
+- a file that does not hold exactly one library group.
+
+The commands also fail on a missing option or input file, a cell that the Liberty or the LEF does not hold, a width that is not a whole number of 0.48 um sites, a CDL subcircuit without transistors or ``.ENDS``, an arc without cell_rise or cell_fall, and a table point outside the kit's tables.

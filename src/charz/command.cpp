@@ -1,0 +1,241 @@
+#include <algorithm>
+#include <chrono>
+#include <cctype>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "charz/charz.h"
+#include "charz/deck.h"
+#include "charz/liberty.h"
+#include "charz/result.h"
+#include "stick/stick.h"
+
+namespace whorl::charz {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(path + ": cannot open");
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    if (!out) throw std::runtime_error("cannot write " + path);
+    out << text;
+    if (!out) throw std::runtime_error("write failed: " + path);
+}
+
+std::string upper(std::string text)
+{
+    for (auto& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string quote(const std::string& text)
+{
+    std::string quoted = "'";
+    for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return quoted + "'";
+}
+
+struct Options {
+    std::map<std::string, std::string> named;
+    std::vector<std::string> positional;
+};
+
+Options read_options(const std::vector<std::string>& args, const std::set<std::string>& known)
+{
+    Options options;
+    for (size_t i = 0; i < args.size(); ++i) {
+        if (args[i].rfind("--", 0) != 0) {
+            options.positional.push_back(args[i]);
+            continue;
+        }
+        if (!known.count(args[i])) throw std::runtime_error("unknown option " + args[i]);
+        if (i + 1 >= args.size()) throw std::runtime_error(args[i] + " needs a value");
+        if (!options.named.emplace(args[i], args[i + 1]).second) throw std::runtime_error(args[i] + " given twice");
+        ++i;
+    }
+    return options;
+}
+
+const std::string& required(const Options& options, const std::string& name)
+{
+    auto found = options.named.find(name);
+    if (found == options.named.end()) throw std::runtime_error(name + " is required");
+    return found->second;
+}
+
+std::vector<double> number_list(const std::string& text, const std::string& name)
+{
+    std::vector<double> values;
+    std::stringstream stream(text);
+    std::string word;
+    while (std::getline(stream, word, ',')) {
+        char* end = nullptr;
+        double value = std::strtod(word.c_str(), &end);
+        if (word.empty() || *end || !(value >= 0)) throw std::runtime_error(name + ": cannot read '" + word + "'");
+        if (!values.empty() && value <= values.back()) throw std::runtime_error(name + " must rise");
+        values.push_back(value);
+    }
+    if (values.empty()) throw std::runtime_error(name + " is empty");
+    return values;
+}
+
+std::string command_line(const std::string& name, const std::vector<std::string>& args)
+{
+    std::string text = "whorl " + name;
+    for (const auto& arg : args) text += " " + arg;
+    return text;
+}
+
+}  // namespace
+
+std::vector<std::string> subckt_ports(const std::string& text, const std::string& cell, const std::string& origin)
+{
+    // continuation lines joined to the line before
+    std::vector<std::string> cards;
+    std::istringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line)) {
+        if (!line.empty() && line[0] == '+' && !cards.empty()) cards.back() += " " + line.substr(1);
+        else cards.push_back(line);
+    }
+
+    std::vector<std::string> ports;
+    bool found = false;
+    for (const auto& card : cards) {
+        std::istringstream words(card);
+        std::string first, name, port;
+        words >> first >> name;
+        if (upper(first) != ".SUBCKT" || upper(name) != upper(cell)) continue;
+        if (found) throw std::runtime_error(origin + ": .subckt " + cell + " is given twice");
+        found = true;
+        while (words >> port && port.find('=') == std::string::npos) ports.push_back(port);
+    }
+    if (!found) throw std::runtime_error(origin + ": no .subckt " + cell);
+    return ports;
+}
+
+int char_main(const std::vector<std::string>& args)
+{
+    const Options options = read_options(
+        args, {"--cell", "--corner", "--netlist", "--stick", "--out", "--slews", "--loads", "--settle-scale"});
+    if (!options.positional.empty()) throw std::runtime_error("unexpected argument " + options.positional.front());
+    const std::string cell = required(options, "--cell");
+    const Corner& corner = find_corner(required(options, "--corner"));
+    const std::string netlist = required(options, "--netlist");
+    const std::string out = required(options, "--out");
+    const stick::StickCell stick = stick::parse_file(required(options, "--stick"));
+    if (stick.name != cell) throw std::runtime_error("the stick file describes " + stick.name + ", not " + cell);
+
+    Setup setup;
+    setup.cell = cell;
+    setup.corner = corner;
+    setup.function = stick.function;
+    setup.output = stick.output;
+    setup.inputs = stick.inputs();
+    setup.ports = subckt_ports(slurp(netlist), cell, netlist);
+    std::vector<std::string> drawn = stick.ports, simulated = setup.ports;
+    std::sort(drawn.begin(), drawn.end());
+    std::sort(simulated.begin(), simulated.end());
+    if (drawn != simulated) throw std::runtime_error(netlist + ": the ports of " + cell + " differ from the stick file's");
+    setup.states = side_states(Function::parse(stick.function), setup.inputs);
+    setup.grid = default_grid(corner, drive_of(cell));
+    if (options.named.count("--slews")) setup.grid.slews = number_list(options.named.at("--slews"), "--slews");
+    if (options.named.count("--loads")) setup.grid.loads = number_list(options.named.at("--loads"), "--loads");
+    if (options.named.count("--settle-scale")) {
+        setup.settle_scale = number_list(options.named.at("--settle-scale"), "--settle-scale").at(0);
+        if (!(setup.settle_scale > 0)) throw std::runtime_error("--settle-scale must be above zero");
+    }
+    setup.command = command_line("char", args);
+
+    // the kit's models and ngspice, before anything is written
+    const char* kit = std::getenv("PDK_ROOT");
+    if (!kit || !*kit) throw std::runtime_error("PDK_ROOT is not set");
+    if (!fs::exists(fs::path(kit) / "sky130A/libs.tech/combined/sky130.lib.spice"))
+        throw std::runtime_error("no sky130A/libs.tech/combined/sky130.lib.spice under PDK_ROOT");
+    if (std::system("command -v ngspice >/dev/null 2>&1") != 0) throw std::runtime_error("ngspice is not on PATH");
+
+    fs::create_directories(out);
+    setup.netlist = fs::relative(fs::absolute(netlist), fs::absolute(out)).string();
+    const std::string deck = (fs::path(out) / "deck.sp").string();
+    const std::string log_path = (fs::path(out) / "run.log").string();
+    const std::string result_path = (fs::path(out) / (cell + ".char")).string();
+    fs::remove(result_path);
+    write_file(deck, deck_text(setup));
+    write_file((fs::path(out) / ".spiceinit").string(), spiceinit_text());
+
+    // a message on stderr can otherwise land in the middle of a printed number
+    const auto started = std::chrono::steady_clock::now();
+    const std::string run = "cd " + quote(out) + " && stdbuf -oL ngspice -b deck.sp > run.log 2>&1";
+    const int status = std::system(run.c_str());
+    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+
+    RunLog log;
+    try {
+        log = read_log(slurp(log_path), setup);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(std::string(error.what()) + "\nlog in " + log_path);
+    }
+    if (status != 0) throw std::runtime_error("ngspice exited with status " + std::to_string(status) + ", log in " + log_path);
+
+    const Result result = tabulate(log, setup);
+    write_file(result_path, result_text(result));
+    const size_t points = setup.grid.slews.size() * setup.grid.loads.size();
+    std::printf("%s %s: %zu side states by %zu points and %zu held edges by %zu slews, %.1f s, wrote %s\n",
+                cell.c_str(), corner.name.c_str(), setup.sensitising().size(), points, setup.held().size(),
+                setup.grid.slews.size(), seconds, result_path.c_str());
+    return 0;
+}
+
+int liberty_main(const std::vector<std::string>& args)
+{
+    const Options options = read_options(args, {"--corner", "--out", "--lef"});
+    const Corner& corner = find_corner(required(options, "--corner"));
+    const std::string out = required(options, "--out");
+    const std::string lef_pattern =
+        options.named.count("--lef") ? options.named.at("--lef") : "build/views/{cell}/{cell}.lef";
+    if (options.positional.empty()) throw std::runtime_error("no characterisation result given");
+
+    std::vector<LibraryCell> cells;
+    for (const auto& given : options.positional) {
+        std::string path = given;
+        if (fs::is_directory(given)) {
+            std::vector<std::string> found;
+            for (const auto& entry : fs::directory_iterator(given))
+                if (entry.path().extension() == ".char") found.push_back(entry.path().string());
+            if (found.size() != 1) throw std::runtime_error(given + ": expected exactly one .char file");
+            path = found.front();
+        }
+        LibraryCell cell;
+        cell.result = parse_result(slurp(path), path);
+        std::string lef = lef_pattern;
+        for (size_t at; (at = lef.find("{cell}")) != std::string::npos;) lef.replace(at, 6, cell.result.cell);
+        cell.area = lef_area(slurp(lef), cell.result.cell, lef);
+        cells.push_back(cell);
+    }
+
+    const fs::path target(out);
+    if (target.has_parent_path()) fs::create_directories(target.parent_path());
+    write_file(out, liberty_text(cells, corner, command_line("liberty", args)));
+    std::printf("wrote %s with %zu cells\n", out.c_str(), cells.size());
+    return 0;
+}
+
+}  // namespace whorl::charz

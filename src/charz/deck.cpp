@@ -1,0 +1,245 @@
+#include "charz/deck.h"
+
+#include <cctype>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+namespace whorl::charz {
+
+namespace {
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+std::string lower(std::string text)
+{
+    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+std::string node_of(const std::string& port)
+{
+    if (port == "VPWR" || port == "VPB") return "vpwr";
+    if (port == "VGND" || port == "VNB") return "vgnd";
+    return lower(port);
+}
+
+std::string source_of(const std::string& input) { return "vin_" + lower(input); }
+
+// a constant level as a pwl, so that the source can be altered back to an edge
+std::string constant(const std::string& input, bool level, double vdd)
+{
+    std::string volts = level ? number(vdd) : "0";
+    return "alter @" + source_of(input) + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]";
+}
+
+struct Edge {
+    std::string input_word;    // rise or fall, of the input
+    std::string output_word;   // of the output
+};
+
+// one output edge: delay, 20-80 slew, the supply's and the input's charge, and the level at the end
+void measure_edge(std::ostringstream& deck, const Setup& setup, const std::string& input, int number_of_edge,
+                  const Edge& edge, bool timed)
+{
+    const double vdd = setup.corner.vdd;
+    const std::string out = "v(" + lower(setup.output) + ")";
+    const std::string in = "v(" + lower(input) + ")";
+    const std::string suffix = std::to_string(number_of_edge);
+    const std::string from = number_of_edge == 1 ? "ta" : "tb";
+    const std::string to = number_of_edge == 1 ? "tb" : "tc";
+    const std::string after = number_of_edge == 1 ? "" : " td=$&tb";
+    const bool rising = edge.output_word == "rise";
+    if (timed) {
+        deck << "    meas tran delay" << suffix << " trig " << in << " val=" << number(vdd / 2) << " " << edge.input_word
+             << "=1 targ " << out << " val=" << number(vdd / 2) << " " << edge.output_word << "=1" << after << "\n";
+        deck << "    meas tran slew" << suffix << " trig " << out << " val=" << number((rising ? 0.2 : 0.8) * vdd) << " "
+             << edge.output_word << "=1" << after << " targ " << out << " val=" << number((rising ? 0.8 : 0.2) * vdd)
+             << " " << edge.output_word << "=1" << after << "\n";
+    }
+    deck << "    meas tran charge" << suffix << " integ i(vsupply) from=$&" << from << " to=$&" << to << "\n";
+    deck << "    meas tran input" << suffix << " integ i(" << source_of(input) << ") from=$&" << from << " to=$&" << to
+         << "\n";
+    deck << "    meas tran level" << suffix << " find " << out << " at=$&" << to << "\n";
+}
+
+void edge_times(std::ostringstream& deck, const Setup& setup, const std::string& input, const std::string& load)
+{
+    const double scale = setup.corner.settle * setup.settle_scale;
+    const std::string vdd = number(setup.corner.vdd);
+    deck << "    let ramp = $slew / 0.6\n";
+    deck << "    let settle = " << number(scale) << " * (6e-10 + " << load << " * 1e5)\n";
+    deck << "    let ta = 1e-10\n";
+    deck << "    let ta_end = ta + ramp\n";
+    deck << "    let tb = ta_end + settle\n";
+    deck << "    let tb_end = tb + ramp\n";
+    deck << "    let tc = tb_end + settle\n";
+    deck << "    let tstop = tc + 2e-11\n";
+    deck << "    let tmax = tc / 100\n";
+    deck << "    alter @" << source_of(input) << "[pwl] = [ 0 0 $&ta 0 $&ta_end " << vdd << " $&tb " << vdd
+         << " $&tb_end 0 ]\n";
+}
+
+}  // namespace
+
+const std::vector<Corner>& corners()
+{
+    static const std::vector<Corner> table = {
+        {"tt_025C_1v80", "tt", 1.80, 25, 1.0},
+        {"ss_100C_1v60", "ss", 1.60, 100, 2.5},
+    };
+    return table;
+}
+
+const Corner& find_corner(const std::string& name)
+{
+    for (const auto& corner : corners())
+        if (corner.name == name) return corner;
+    throw std::runtime_error("unknown corner " + name + " (tt_025C_1v80 or ss_100C_1v60)");
+}
+
+int drive_of(const std::string& cell)
+{
+    auto underscore = cell.rfind('_');
+    if (underscore == std::string::npos || underscore + 1 == cell.size())
+        throw std::runtime_error(cell + ": the name ends in no drive (_1, _2)");
+    int drive = 0;
+    for (size_t i = underscore + 1; i < cell.size(); ++i) {
+        if (!std::isdigit(static_cast<unsigned char>(cell[i])))
+            throw std::runtime_error(cell + ": the name ends in no drive (_1, _2)");
+        drive = drive * 10 + (cell[i] - '0');
+    }
+    if (drive < 1) throw std::runtime_error(cell + ": drive 0");
+    return drive;
+}
+
+// the slews are every second index of the kit's hs tables; the heaviest load
+// is the max_capacitance of sky130_fd_sc_hs__xor2_1, times the drive
+Grid default_grid(const Corner&, int drive)
+{
+    Grid grid;
+    grid.slews = {0.01, 0.026, 0.0585, 0.1317, 0.2963, 0.6667, 1.5};
+    for (double load : {0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.0636}) grid.loads.push_back(load * drive);
+    return grid;
+}
+
+std::vector<const SideState*> Setup::sensitising() const
+{
+    std::vector<const SideState*> found;
+    for (const auto& state : states)
+        if (state.sensitising) found.push_back(&state);
+    return found;
+}
+
+std::vector<const SideState*> Setup::held() const
+{
+    std::vector<const SideState*> found;
+    for (const auto& state : states)
+        if (!state.sensitising) found.push_back(&state);
+    return found;
+}
+
+std::string spiceinit_text() { return "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset num_threads=1\n"; }
+
+std::string deck_text(const Setup& setup)
+{
+    if (setup.grid.slews.empty() || setup.grid.loads.empty()) throw std::runtime_error("empty grid");
+    const double vdd = setup.corner.vdd;
+    std::ostringstream deck;
+    deck << setup.cell << " at " << setup.corner.name << ", written by " << setup.command << "\n";
+    deck << ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" " << setup.corner.process << "\n";
+    deck << ".include \"" << setup.netlist << "\"\n";
+    deck << ".temp " << number(setup.corner.temp) << "\n";
+    deck << ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n\n";
+
+    deck << "vsupply vpwr 0 " << number(vdd) << "\n";
+    deck << "vground vgnd 0 0\n";
+    for (const auto& input : setup.inputs) deck << source_of(input) << " " << lower(input) << " 0 pwl(0 0 1 0)\n";
+    deck << "xdut";
+    for (const auto& port : setup.ports) deck << " " << node_of(port);
+    deck << " " << setup.cell << "\n";
+    deck << "cload " << lower(setup.output) << " 0 1f\n\n";
+
+    std::string slews, loads;
+    for (double slew : setup.grid.slews) slews += " " + number(slew * 1e-9);
+    for (double load : setup.grid.loads) loads += " " + number(load * 1e-12);
+
+    deck << ".control\n";
+    deck << "set num_threads=1\n";
+    deck << "save " << lower(setup.output);
+    for (const auto& input : setup.inputs) deck << " " << lower(input) << " " << source_of(input) << "#branch";
+    deck << " vsupply#branch\n";
+
+    // measured vectors are dropped after each point, because a failed
+    // measure would otherwise leave the previous point's value in place
+    const std::string timed_names = "delay1 slew1 charge1 input1 level1 delay2 slew2 charge2 input2 level2";
+    const std::string held_names = "charge1 input1 level1 charge2 input2 level2";
+
+    for (const SideState* state : setup.sensitising()) {
+        deck << "\n* " << state->input << " with " << (state->held.empty() ? "no other input" : state->when()) << "\n";
+        for (size_t i = 0; i < state->held.size(); ++i) deck << constant(state->held[i], state->levels[i], vdd) << "\n";
+        deck << "let slew_index = 0\n";
+        deck << "foreach slew" << slews << "\n";
+        deck << "  let load_index = 0\n";
+        deck << "  foreach load" << loads << "\n";
+        edge_times(deck, setup, state->input, "$load");
+        deck << "    alter cload = $load\n";
+        deck << "    tran $&tmax $&tstop 0 $&tmax\n";
+        Edge first{"rise", state->positive ? "rise" : "fall"};
+        Edge second{"fall", state->positive ? "fall" : "rise"};
+        measure_edge(deck, setup, state->input, 1, first, true);
+        measure_edge(deck, setup, state->input, 2, second, true);
+        deck << "    echo point " << state->input << " " << state->bits()
+             << " $&slew_index $&load_index $&ta $&tb $&tc $&delay1 $&slew1 $&charge1 $&input1 $&level1"
+                " $&delay2 $&slew2 $&charge2 $&input2 $&level2\n";
+        deck << "    unlet " << timed_names << "\n";
+        deck << "    destroy all\n";
+        deck << "    let load_index = load_index + 1\n";
+        deck << "  end\n";
+        deck << "  let slew_index = slew_index + 1\n";
+        deck << "end\n";
+    }
+
+    // edges that leave the output held, over input slew at the lightest load
+    const std::string lightest = number(setup.grid.loads.front() * 1e-12);
+    for (const SideState* state : setup.held()) {
+        deck << "\n* " << state->input << " with " << state->when() << ", output held\n";
+        for (size_t i = 0; i < state->held.size(); ++i) deck << constant(state->held[i], state->levels[i], vdd) << "\n";
+        deck << "alter cload = " << lightest << "\n";
+        deck << "let slew_index = 0\n";
+        deck << "foreach slew" << slews << "\n";
+        edge_times(deck, setup, state->input, lightest);
+        deck << "    tran $&tmax $&tstop 0 $&tmax\n";
+        measure_edge(deck, setup, state->input, 1, {"rise", "rise"}, false);
+        measure_edge(deck, setup, state->input, 2, {"fall", "fall"}, false);
+        deck << "    echo held " << state->input << " " << state->bits()
+             << " $&slew_index $&ta $&tb $&tc $&charge1 $&input1 $&level1 $&charge2 $&input2 $&level2\n";
+        deck << "    unlet " << held_names << "\n";
+        deck << "    destroy all\n";
+        deck << "    let slew_index = slew_index + 1\n";
+        deck << "end\n";
+    }
+
+    deck << "\n* leakage in every input state\n";
+    for (const auto& state : input_states(setup.inputs)) {
+        for (const auto& input : setup.inputs) deck << constant(input, state.at(input), vdd) << "\n";
+        deck << "op\n";
+        deck << "let supply = i(vsupply)\n";
+        deck << "let level = v(" << lower(setup.output) << ")\n";
+        deck << "echo leakage " << state_bits(state, setup.inputs) << " $&supply $&level\n";
+        deck << "unlet supply level\n";
+        deck << "destroy all\n";
+    }
+    deck << "\necho charz done\n";
+    deck << "quit\n";
+    deck << ".endc\n";
+    deck << ".end\n";
+    return deck.str();
+}
+
+}  // namespace whorl::charz

@@ -1,0 +1,5 @@
+magic
+tech scmos
+<< active >>
+rect 5 7 17
+<< end >>

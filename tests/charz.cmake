@@ -1,0 +1,89 @@
+# characterisation: the short window of finding 7, the hand calculations,
+# and the Liberty read back by OpenSTA and Yosys
+find_program(charz_signoff signoff)
+find_program(charz_sta sta)
+find_program(charz_yosys yosys)
+find_program(charz_python python3)
+
+set(charz_run ${CMAKE_BINARY_DIR}/run/charz)
+set(charz_project ${charz_run}/project)
+set(charz_netlist ${charz_project}/build/extracted/xor2_1.spice)
+set(charz_lib ${charz_run}/whorlgen__tt_025C_1v80.lib)
+set(charz_cases ${CMAKE_CURRENT_SOURCE_DIR}/cases/charz)
+file(MAKE_DIRECTORY ${charz_project}/build/gds ${charz_project}/signoff ${charz_run}/lef)
+
+# a project of its own, so that signoff extract writes into the build folder
+file(WRITE ${charz_project}/signoff/charz.toml
+  "kind = \"cells\"\nkit = \"sky130\"\n[library]\ncells = [\"xor2_1\"]\n"
+  "layout = \"build/gds/{cell}.gds\"\nschematic = \"${CMAKE_SOURCE_DIR}/cells/{cell}/{cell}.cdl\"\n")
+
+add_test(NAME charz.compact
+  COMMAND $<TARGET_FILE:whorl> compact --rules rules/sky130_hs.rules --stick cells/xor2_1/xor2_1.stick
+          --gds ${charz_project}/build/gds/xor2_1.gds --mag ${charz_run}/xor2_1.mag --report ${charz_run}/xor2_1.rpt
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+add_test(NAME charz.extract
+  COMMAND ${charz_signoff} extract signoff/charz.toml xor2_1
+  WORKING_DIRECTORY ${charz_project})
+set_tests_properties(charz.compact PROPERTIES FIXTURES_SETUP charz_gds)
+set_tests_properties(charz.extract PROPERTIES FIXTURES_REQUIRED charz_gds FIXTURES_SETUP charz_netlist)
+
+# the slowest slew and heaviest load, with a window far too short and then with the usual one
+set(charz_point --cell xor2_1 --corner tt_025C_1v80 --netlist ${charz_netlist} --stick cells/xor2_1/xor2_1.stick
+    --slews 1.5 --loads 0.0636)
+string(REPLACE ";" "|" charz_short "$<TARGET_FILE:whorl>;char;${charz_point};--out;${charz_run}/short;--settle-scale;0.02")
+add_test(NAME charz.short_window
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_short}" "-DMESSAGE=failed measure|off its rail"
+          -P ${charz_cases}/expect_failure.cmake
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+add_test(NAME charz.usual_window
+  COMMAND $<TARGET_FILE:whorl> char ${charz_point} --out ${charz_run}/usual
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(charz.short_window charz.usual_window PROPERTIES FIXTURES_REQUIRED charz_netlist)
+
+# a small grid whose points are points of the full one, and a cell with held side states
+add_test(NAME charz.xor2_1
+  COMMAND $<TARGET_FILE:whorl> char --cell xor2_1 --corner tt_025C_1v80 --netlist ${charz_netlist}
+          --stick cells/xor2_1/xor2_1.stick --slews 0.0585,0.2963 --loads 0.004,0.016 --out ${charz_run}/tt/xor2_1
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(charz.xor2_1 PROPERTIES FIXTURES_REQUIRED charz_netlist FIXTURES_SETUP charz_results)
+add_test(NAME charz.nand2_1
+  COMMAND $<TARGET_FILE:whorl> char --cell nand2_1 --corner tt_025C_1v80 --netlist ${charz_cases}/nand2_1.spice
+          --stick ${charz_cases}/nand2_1.stick --slews 0.0585,0.2963 --loads 0.004,0.016 --out ${charz_run}/tt/nand2_1
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+add_test(NAME charz.lefs
+  COMMAND ${CMAKE_COMMAND} -E copy cells/xor2_1/xor2_1.lef ${charz_cases}/nand2_1.lef ${charz_run}/lef
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(charz.nand2_1 charz.lefs PROPERTIES FIXTURES_SETUP charz_results)
+add_test(NAME charz.liberty
+  COMMAND $<TARGET_FILE:whorl> liberty --corner tt_025C_1v80 --out ${charz_lib} --lef ${charz_run}/lef/{cell}.lef
+          ${charz_run}/tt/xor2_1 ${charz_run}/tt/nand2_1
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(charz.liberty PROPERTIES FIXTURES_REQUIRED charz_results FIXTURES_SETUP charz_liberty)
+
+add_test(NAME charz.opensta COMMAND ${charz_sta} -no_init -no_splash ${charz_cases}/read_liberty.tcl)
+set_tests_properties(charz.opensta PROPERTIES ENVIRONMENT CHARZ_LIB=${charz_lib}
+  PASS_REGULAR_EXPRESSION "cells 2" FAIL_REGULAR_EXPRESSION "[Ww]arning|[Ee]rror")
+add_test(NAME charz.yosys COMMAND ${charz_yosys} -p "read_liberty -lib ${charz_lib}")
+set_tests_properties(charz.yosys PROPERTIES
+  PASS_REGULAR_EXPRESSION "Imported 2 cell types" FAIL_REGULAR_EXPRESSION "[Ww]arning|ERROR")
+
+# gate area times the kit's oxide capacitance, and a plain deck at one table point
+foreach(pin A B)
+  add_test(NAME charz.capacitance.${pin}
+    COMMAND ${charz_python} ${charz_cases}/hand.py capacitance ${charz_netlist} ${charz_lib} xor2_1 ${pin})
+endforeach()
+add_test(NAME charz.delay_point
+  COMMAND ${charz_python} ${charz_cases}/hand.py delay ${charz_cases}/xor2_1_point.sp ${charz_netlist} ${charz_lib}
+          ${charz_run}/point)
+set_tests_properties(charz.opensta charz.yosys charz.capacitance.A charz.capacitance.B charz.delay_point
+  PROPERTIES FIXTURES_REQUIRED "charz_liberty;charz_netlist")
+
+# inputs that cannot be characterised
+string(REPLACE ";" "|" charz_nokit "$<TARGET_FILE:whorl>;char;--cell;xor2_1;--corner;nokit_tt;--netlist;${charz_cases}/nand2_1.spice;--stick;cells/xor2_1/xor2_1.stick;--out;${charz_run}/nokit")
+add_test(NAME charz.unknown_corner
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_nokit}" "-DMESSAGE=unknown corner nokit_tt" -P ${charz_cases}/expect_failure.cmake
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+string(REPLACE ";" "|" charz_other "$<TARGET_FILE:whorl>;char;--cell;xor2_1;--corner;tt_025C_1v80;--netlist;${charz_cases}/nand2_1.spice;--stick;cells/xor2_1/xor2_1.stick;--out;${charz_run}/other")
+add_test(NAME charz.other_netlist
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_other}" "-DMESSAGE=no .subckt xor2_1" -P ${charz_cases}/expect_failure.cmake
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})

@@ -1,0 +1,138 @@
+# the extractor run as the command; this file is also the script of each test (cmake -P, STEP set)
+if(CMAKE_SCRIPT_MODE_FILE)
+  function(run_whorl expected_code output)
+    execute_process(COMMAND ${WHORL} ${ARGN} WORKING_DIRECTORY ${SOURCE}
+      RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)
+    string(REPLACE ";" " " shown "${ARGN}")
+    message("whorl ${shown}\n${out}${err}")
+    if(NOT "${code}" STREQUAL "${expected_code}")
+      message(FATAL_ERROR "exit code ${code}, expected ${expected_code}")
+    endif()
+    set(${output} "${out}${err}" PARENT_SCOPE)
+  endfunction()
+
+  function(compact stick gds)
+    run_whorl(0 ignored compact --rules rules/sky130_hs.rules --stick ${stick} --gds ${gds}
+              --mag ${RUN}/${CELL}.mag --report ${RUN}/${CELL}.rpt)
+  endfunction()
+
+  file(REMOVE_RECURSE ${RUN})
+  file(MAKE_DIRECTORY ${RUN})
+
+  # a drawn cell: 10 devices, nfets 0.64 and pfets 0.84 wide, 0.15 long, and a clean comparison
+  if(STEP STREQUAL "cell")
+    compact(cells/${CELL}/${CELL}.stick ${RUN}/${CELL}.gds)
+    run_whorl(0 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
+              --cdl cells/${CELL}/${CELL}.cdl --spice ${RUN}/${CELL}.spice --report ${RUN}/${CELL}.rpt)
+    file(STRINGS ${RUN}/${CELL}.spice devices REGEX "^M")
+    file(STRINGS ${RUN}/${CELL}.spice nfets REGEX " sky130_fd_pr__nfet_01v8 w=0.64 l=0.15$")
+    file(STRINGS ${RUN}/${CELL}.spice pfets REGEX " sky130_fd_pr__pfet_01v8 w=0.84 l=0.15$")
+    list(LENGTH devices device_count)
+    list(LENGTH nfets nfet_count)
+    list(LENGTH pfets pfet_count)
+    if(NOT device_count EQUAL 10 OR NOT nfet_count EQUAL 5 OR NOT pfet_count EQUAL 5)
+      message(FATAL_ERROR "${device_count} devices (${nfet_count} nfets, ${pfet_count} pfets), expected 10 (5, 5)")
+    endif()
+
+  # the issue's fault: xnor2_1 without the licon of its n-side output node, where the
+  # OAI's n1-gated nfet has its drain; the comparison must report an open on Y
+  elseif(STEP STREQUAL "fault")
+    file(READ ${SOURCE}/cells/xnor2_1/xnor2_1.stick stick)
+    string(FIND "${stick}" "\ncontact n 12\n" at)
+    if(at LESS 0)
+      message(FATAL_ERROR "xnor2_1.stick has no line 'contact n 12'")
+    endif()
+    string(REPLACE "\ncontact n 12\n" "\n" damaged "${stick}")
+    file(WRITE ${RUN}/xnor2_1.stick "${damaged}")
+    compact(${RUN}/xnor2_1.stick ${RUN}/${CELL}.gds)
+    run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
+              --cdl cells/xnor2_1/xnor2_1.cdl --report ${RUN}/${CELL}.rpt)
+    if(NOT out MATCHES "\nopen Y: the layout splits it into ")
+      message(FATAL_ERROR "no open on Y")
+    endif()
+
+  # every diffusion contact of the cell left out in turn: each copy must give exactly one open
+  elseif(STEP STREQUAL "every_contact")
+    file(STRINGS ${SOURCE}/cells/${CELL}/${CELL}.stick lines)
+    file(READ ${SOURCE}/cells/${CELL}/${CELL}.stick stick)
+    set(count 0)
+    foreach(line IN LISTS lines)
+      if(NOT line MATCHES "^contact ")
+        continue()
+      endif()
+      string(REPLACE "\n${line}\n" "\n" damaged "${stick}")
+      if(damaged STREQUAL stick)
+        message(FATAL_ERROR "line '${line}' was not taken out")
+      endif()
+      file(WRITE ${RUN}/${CELL}.stick "${damaged}")
+      compact(${RUN}/${CELL}.stick ${RUN}/${CELL}.gds)
+      run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
+                --cdl cells/${CELL}/${CELL}.cdl)
+      string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray) [^\n]*" problems "${out}")
+      list(LENGTH problems problem_count)
+      if(NOT problem_count EQUAL 1 OR NOT out MATCHES "\nopen ")
+        message(FATAL_ERROR "without '${line}': ${problem_count} lines, expected one open")
+      endif()
+      math(EXPR count "${count} + 1")
+    endforeach()
+    if(count EQUAL 0)
+      message(FATAL_ERROR "no contact line in ${CELL}.stick")
+    endif()
+
+  # the lambda cases against the inverter's schematic
+  elseif(STEP STREQUAL "lambda")
+    run_whorl(${CODE} out extract --rules rules/scmos_lambda.rules --mag tests/cases/lambda/${CELL}.mag
+              --cdl tests/cases/lambda/inverter.cdl --spice ${RUN}/${CELL}.spice)
+    if(NOT out MATCHES "${PATTERN}")
+      message(FATAL_ERROR "no line matches '${PATTERN}'")
+    endif()
+
+  # inputs that must be refused with exit code 2
+  elseif(STEP STREQUAL "refuse")
+    set(mag tests/cases/lambda/inverter.mag)
+    set(cdl tests/cases/lambda/inverter.cdl)
+    if(CELL STREQUAL "garbled_cdl")
+      file(WRITE ${RUN}/garbled.cdl ".SUBCKT inverter A Y VDD GND\nM1 Y A GND GND nmos w=6 l=2\n")
+      set(cdl ${RUN}/garbled.cdl)
+    elseif(CELL STREQUAL "missing_file")
+      set(mag ${RUN}/nofile.mag)
+    elseif(CELL STREQUAL "unknown_layer")
+      file(WRITE ${RUN}/metal9.mag "magic\ntech scmos\n<< metal9 >>\nrect 0 0 4 4\n<< end >>\n")
+      set(mag ${RUN}/metal9.mag)
+    elseif(CELL STREQUAL "empty_layout")
+      file(WRITE ${RUN}/empty.mag "magic\ntech scmos\n<< end >>\n")
+      set(mag ${RUN}/empty.mag)
+    endif()
+    run_whorl(2 out extract --rules rules/scmos_lambda.rules --mag ${mag} --cdl ${cdl})
+    if(NOT out MATCHES "whorl extract: .*${PATTERN}")
+      message(FATAL_ERROR "no message matches '${PATTERN}'")
+    endif()
+  else()
+    message(FATAL_ERROR "unknown STEP '${STEP}'")
+  endif()
+  return()
+endif()
+
+function(extract_test name step cell)
+  cmake_parse_arguments(PARSE_ARGV 3 option "" "CODE;PATTERN" "")
+  add_test(NAME extract.${name}
+    COMMAND ${CMAKE_COMMAND} -DWHORL=$<TARGET_FILE:whorl> -DSOURCE=${CMAKE_SOURCE_DIR}
+            -DRUN=${CMAKE_BINARY_DIR}/run/extract/${name} -DSTEP=${step} -DCELL=${cell}
+            -DCODE=${option_CODE} -DPATTERN=${option_PATTERN} -P ${CMAKE_CURRENT_LIST_FILE})
+endfunction()
+
+foreach(cell xor2_1 xnor2_1)
+  extract_test(${cell} cell ${cell})
+endforeach()
+extract_test(fault.xnor2_1_contact_n_12 fault xnor2_1)
+foreach(cell xor2_1 xnor2_1)
+  extract_test(fault.${cell}_every_contact every_contact ${cell})
+endforeach()
+
+extract_test(lambda.inverter lambda inverter CODE 0 PATTERN "match inverter\ndevices 2 schematic, 2 layout\nnets 4 schematic, 4 layout\n$")
+extract_test(lambda.no_drain_contact lambda no_drain_contact CODE 1
+             PATTERN "nets 4 schematic, 5 layout\nopen Y: the layout splits it into Y \\(M1 drain\\) and net1 \\(M2 drain\\)\n$")
+extract_test(refuse.garbled_cdl refuse garbled_cdl PATTERN "has no .ENDS")
+extract_test(refuse.missing_file refuse missing_file PATTERN "nofile.mag: cannot open")
+extract_test(refuse.unknown_layer refuse unknown_layer PATTERN "unknown layer 'metal9'")
+extract_test(refuse.empty_layout refuse empty_layout PATTERN "empty layout")

@@ -1,0 +1,498 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <functional>
+#include <fstream>
+#include <regex>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include "stick/stick.h"
+#include "views/datasheet.h"
+#include "views/liberty_read.h"
+#include "views/verilog.h"
+#include "views/width.h"
+
+namespace {
+
+using namespace whorl::views;
+
+const std::string source_dir = WHORL_SOURCE_DIR;
+const std::string case_dir = source_dir + "/tests/cases/views";
+const std::string case_tt = case_dir + "/whorlgen_case__tt_025C_1v80.lib";
+const std::string case_ss = case_dir + "/whorlgen_case__ss_100C_1v60.lib";
+const std::string xor2_stick = source_dir + "/cells/xor2_1/xor2_1.stick";
+const std::string xor2_cdl = source_dir + "/cells/xor2_1/xor2_1.cdl";
+const std::string xor2_lef = source_dir + "/cells/xor2_1/xor2_1.lef";
+
+std::string flow_home()
+{
+    const char* value = std::getenv("FLOW_HOME");
+    if (!value || !*value) throw std::runtime_error("FLOW_HOME is not set, so the kit's Liberty and LEF cannot be read");
+    return value;
+}
+
+std::string kit_lib() { return flow_home() + "/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib"; }
+std::string kit_lef() { return flow_home() + "/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef"; }
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    size_t at = text.find(from);
+    if (at == std::string::npos) throw std::logic_error("case text lacks '" + from + "'");
+    return text.replace(at, from.size(), to);
+}
+
+std::string error_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
+
+std::string scratch(const std::string& name)
+{
+    auto folder = std::filesystem::path(WHORL_BINARY_DIR) / "run" / "views_unit";
+    std::filesystem::create_directories(folder);
+    return (folder / name).string();
+}
+
+// xor2_1 with two side states on A, for the order of the groups
+LibertyCell two_state_cell(double first_rise, double second_rise, double first_energy, double second_energy)
+{
+    auto table = [](double value) {
+        LibertyTable result;
+        result.slews = {0.05, 0.2};
+        result.loads = {0.01, 0.03};
+        result.values = {value, value, value, value};
+        return result;
+    };
+    auto timing = [&](const std::string& related, const std::string& when, double rise) {
+        TimingGroup group;
+        group.related_pin = related;
+        group.timing_sense = "positive_unate";
+        group.when = when;
+        group.cell_rise = table(rise);
+        group.cell_fall = table(rise / 2);
+        group.rise_transition = table(rise / 3);
+        group.fall_transition = table(rise / 4);
+        return group;
+    };
+    auto power = [&](const std::string& when, double energy) {
+        InternalPower group;
+        group.related_pin = "A";
+        group.when = when;
+        group.rise_power = table(energy);
+        group.fall_power = table(-energy / 4);
+        return group;
+    };
+    LibertyCell cell;
+    cell.name = "xor2_1";
+    for (const char* name : {"A", "B"}) {
+        LibertyPin input;
+        input.name = name;
+        input.direction = "input";
+        input.capacitance = 0.004;
+        input.has_capacitance = true;
+        cell.pins.push_back(input);
+    }
+    LibertyPin output;
+    output.name = "X";
+    output.direction = "output";
+    output.function = "A ^ B";
+    output.timing = {timing("A", "!B", first_rise), timing("A", "B", second_rise), timing("B", "!A", 0.25)};
+    output.power = {power("!B", first_energy), power("B", second_energy)};
+    cell.pins.push_back(output);
+    return cell;
+}
+
+}  // namespace
+
+TEST(LibertyRead, ReadsTheCaseLibrary)
+{
+    auto library = read_liberty(case_tt);
+    EXPECT_EQ(library.name, "whorlgen_case__tt_025C_1v80");
+    EXPECT_DOUBLE_EQ(library.nom_voltage, 1.8);
+    EXPECT_NE(library.first_comment.find("test input"), std::string::npos);
+    const LibertyCell* cell = library.cell("xor2_1");
+    ASSERT_NE(cell, nullptr);
+    EXPECT_DOUBLE_EQ(cell->area, 12.7872);
+    EXPECT_EQ(cell->leakage.size(), 4u);
+    EXPECT_EQ(cell->pg_pins.size(), 4u);
+    ASSERT_NE(cell->pin("A"), nullptr);
+    EXPECT_DOUBLE_EQ(cell->pin("A")->capacitance, 0.0046);
+    const LibertyPin* output = cell->pin("X");
+    ASSERT_NE(output, nullptr);
+    EXPECT_EQ(output->function, "(A&!B) | (!A&B)");
+    ASSERT_EQ(output->timing.size(), 8u);
+    EXPECT_EQ(output->timing[1].related_pin, "A");
+    EXPECT_EQ(output->timing[1].when, "B");
+    EXPECT_EQ(output->timing[1].timing_sense, "negative_unate");
+    EXPECT_TRUE(output->timing[4].when.empty());
+    const LibertyTable& rise = output->timing[0].cell_rise;
+    ASSERT_EQ(rise.slews.size(), 3u);
+    ASSERT_EQ(rise.loads.size(), 3u);
+    EXPECT_DOUBLE_EQ(rise.slews[1], 0.13);
+    EXPECT_DOUBLE_EQ(rise.loads[2], 0.05);
+    EXPECT_DOUBLE_EQ(rise.at(2, 1), 0.20660);
+    EXPECT_EQ(output->power.size(), 4u);
+}
+
+TEST(LibertyRead, ReadsTheKitLibrary)
+{
+    auto library = read_liberty(kit_lib());
+    EXPECT_EQ(library.cells.size(), 377u);
+    const LibertyCell* cell = library.cell("sky130_fd_sc_hs__xor2_1");
+    ASSERT_NE(cell, nullptr);
+    EXPECT_DOUBLE_EQ(cell->area, 12.7872);
+    EXPECT_DOUBLE_EQ(cell->pin("A")->capacitance, 0.00521);
+    ASSERT_EQ(cell->pin("A")->power.size(), 1u);
+    EXPECT_EQ(cell->pin("A")->power[0].rise_power.slews.size(), 13u);
+    EXPECT_TRUE(cell->pin("A")->power[0].rise_power.loads.empty());
+    const LibertyPin* output = cell->pin("X");
+    ASSERT_EQ(output->timing.size(), 4u);
+    EXPECT_EQ(output->timing[0].when, "(!B)");
+    EXPECT_EQ(output->timing[0].cell_rise.slews.size(), 13u);
+    EXPECT_EQ(output->timing[0].cell_rise.loads.size(), 15u);
+    EXPECT_DOUBLE_EQ(output->timing[0].cell_rise.at(0, 0), 0.06448);
+    EXPECT_DOUBLE_EQ(output->timing[0].cell_fall.at(0, 1), 0.12642);
+}
+
+TEST(LibertyRead, UnitsAreConverted)
+{
+    const std::string text = R"(library (units) {
+    time_unit : "1ps";
+    capacitive_load_unit (1, "ff");
+    leakage_power_unit : "1pW";
+    lu_table_template (grid) {
+        variable_1 : total_output_net_capacitance;
+        variable_2 : input_net_transition;
+        index_1 ("1, 2");
+        index_2 ("1, 2, 3");
+    }
+    cell (c) {
+        leakage_power () { value : 500; }
+        pin (A) { direction : input; capacitance : 2.5; }
+        pin (X) {
+            direction : output;
+            function : "A";
+            timing () {
+                related_pin : "A";
+                cell_rise (grid) {
+                    index_1 ("10, 20");
+                    index_2 ("50, 100, 200");
+                    values ("1, 2, 3", "4, 5, 6");
+                }
+            }
+        }
+    }
+}
+)";
+    auto library = parse_liberty(text, "units");
+    const LibertyCell& cell = *library.cell("c");
+    EXPECT_DOUBLE_EQ(cell.pin("A")->capacitance, 0.0025);
+    EXPECT_DOUBLE_EQ(cell.leakage[0].value, 0.5);
+    const LibertyTable& table = cell.pin("X")->timing[0].cell_rise;
+    // the load-first table is stored slew by load
+    ASSERT_EQ(table.slews.size(), 3u);
+    EXPECT_DOUBLE_EQ(table.slews[1], 0.1);
+    EXPECT_DOUBLE_EQ(table.loads[0], 0.01);
+    EXPECT_DOUBLE_EQ(table.at(1, 0), 0.002);
+    EXPECT_DOUBLE_EQ(table.at(2, 1), 0.006);
+    EXPECT_DOUBLE_EQ(table.interpolate(0.075, 0.015), 0.003);
+    EXPECT_THROW(table.interpolate(0.3, 0.015), std::runtime_error);
+}
+
+TEST(LibertyRead, GarbledOrTruncatedFails)
+{
+    const std::string text = read_text(case_tt);
+    struct Case {
+        std::string name;
+        std::string text;
+        std::string says;
+    };
+    std::vector<Case> cases = {
+        {"truncated", text.substr(0, text.size() / 2), ""},
+        {"last brace", text.substr(0, text.rfind('}')), "the file ends inside group library"},
+        {"value", replaced(text, "0.20660", "0.20x60"), "is not a number"},
+        {"row", replaced(text, "\"0.00400, 0.01600, 0.05000\");\n                    values(\"0.06770",
+                         "\"0.00400, 0.01600, 0.05000\");\n                    values(\"0.06770, 0.1"), "a row of 4 values"},
+        {"colon", replaced(text, "area : 12.7872;", "area 12.7872;"), "expected ':' or '('"},
+        {"semicolon", replaced(text, "area : 12.7872;", "area : 12.7872 cell_footprint : \"xor2\";"), "is not a number"},
+        {"string", replaced(text, "function : \"(A&!B) | (!A&B)\";", "function : \"(A&!B) | (!A&B);"), ""},
+        {"comment", replaced(text, "    delay_model", "    /* open\n    delay_model"), "never closed"},
+        {"template", replaced(text, "cell_rise (\"delay_3x3\")", "cell_rise (\"delay_4x4\")"), "is not defined"},
+        {"unit", replaced(text, "time_unit : \"1ns\";", "time_unit : \"1parsec\";"), "unit that is not known"},
+        {"empty", "", "exactly one library group"},
+    };
+    for (const auto& test : cases) {
+        std::string error = error_of([&] { parse_liberty(test.text, "case.lib"); });
+        EXPECT_FALSE(error.empty()) << test.name << " was read";
+        EXPECT_NE(error.find("case.lib"), std::string::npos) << test.name << ": " << error;
+        EXPECT_NE(error.find(test.says), std::string::npos) << test.name << ": " << error;
+    }
+    EXPECT_THROW(read_liberty(case_dir + "/garbled.lib"), std::runtime_error);
+    EXPECT_THROW(read_liberty(case_dir + "/truncated.lib"), std::runtime_error);
+    EXPECT_THROW(read_liberty(case_dir + "/absent.lib"), std::runtime_error);
+}
+
+TEST(Entry, NearestPointWithUnequalDistancesInBothOrders)
+{
+    // the nearer point above, then below
+    EXPECT_EQ(nearest_index({0.03, 0.13, 0.4}, 0.1), 1u);
+    EXPECT_EQ(nearest_index({0.03, 0.08, 0.4}, 0.1), 1u);
+    EXPECT_EQ(nearest_index({0.05, 0.12}, 0.1), 1u);
+    EXPECT_EQ(nearest_index({0.08, 0.15}, 0.1), 0u);
+    // outside the axis, and a tie to the lower
+    EXPECT_EQ(nearest_index({0.2, 0.4}, 0.1), 0u);
+    EXPECT_EQ(nearest_index({0.01, 0.02}, 0.1), 1u);
+    EXPECT_EQ(nearest_index({0.25, 0.75}, 0.5), 0u);
+}
+
+TEST(Entry, CaseLibraryEntry)
+{
+    auto library = read_liberty(case_tt);
+    auto stick = whorl::stick::parse_file(xor2_stick);
+    Entry entry = stated_entry(*library.cell("xor2_1"), stick);
+    // slew: 0.13 is 0.03 above 0.1, 0.03 is 0.07 below; load: 16 fF is 2.4 below 18.4 fF, 50 fF is 31.6 above
+    EXPECT_EQ(entry.load_pin, "A");
+    EXPECT_DOUBLE_EQ(entry.target_load, 4 * 0.0046);
+    EXPECT_EQ(entry.slew_index, 1u);
+    EXPECT_EQ(entry.load_index, 1u);
+    EXPECT_DOUBLE_EQ(entry.slew, 0.13);
+    EXPECT_DOUBLE_EQ(entry.load, 0.016);
+}
+
+TEST(Entry, LargestInputCapacitanceInBothOrders)
+{
+    const std::string text = replaced(replaced(read_text(case_tt), "capacitance : 0.00460;", "capacitance : @A;"),
+                                      "capacitance : 0.00430;", "capacitance : @B;");
+    auto stick = whorl::stick::parse_file(xor2_stick);
+    for (auto [a, b, pin] : {std::tuple{"0.00460", "0.00430", "A"}, std::tuple{"0.00430", "0.00460", "B"}}) {
+        auto library = parse_liberty(replaced(replaced(text, "@A", a), "@B", b), "case.lib");
+        Entry entry = stated_entry(*library.cell("xor2_1"), stick);
+        EXPECT_EQ(entry.load_pin, pin);
+        EXPECT_DOUBLE_EQ(entry.target_load, 4 * 0.0046);
+    }
+}
+
+TEST(Entry, TablesOnTwoGridsFail)
+{
+    std::string text = replaced(read_text(case_tt), "index_2(\"0.00400, 0.01600, 0.05000\");\n                    values(\"0.06770",
+                                "index_2(\"0.00400, 0.01700, 0.05000\");\n                    values(\"0.06770");
+    auto library = parse_liberty(text, "case.lib");
+    auto stick = whorl::stick::parse_file(xor2_stick);
+    EXPECT_NE(error_of([&] { stated_entry(*library.cell("xor2_1"), stick); }).find("do not share one grid"), std::string::npos);
+}
+
+TEST(Function, LibertyPrecedenceIsKept)
+{
+    EXPECT_EQ(Function("A & B ^ C").verilog(), "A & (B ^ C)");
+    EXPECT_EQ(Function("A B + C'").verilog(), "(A & B) | !C");
+    EXPECT_EQ(Function("(!B)").verilog(), "!B");
+    EXPECT_EQ(Function("A & !B | !(A ^ B) & GTI").verilog(), "(A & !B) | (!(A ^ B) & GTI)");
+    EXPECT_TRUE(same_function(Function("(A&!B) | (!A&B)"), Function("A ^ B"), {"A", "B"}));
+    EXPECT_FALSE(same_function(Function("!(A ^ B)"), Function("A ^ B"), {"A", "B"}));
+    EXPECT_THROW(Function("A &"), std::runtime_error);
+    EXPECT_THROW(Function("A & (B"), std::runtime_error);
+    EXPECT_THROW(Function("A # B"), std::runtime_error);
+}
+
+TEST(Verilog, DelayEqualsTheStatedEntry)
+{
+    auto library = read_liberty(case_tt);
+    const LibertyCell& cell = *library.cell("xor2_1");
+    auto stick = whorl::stick::parse_file(xor2_stick);
+    std::string text = write_verilog(cell, stick, library.path, "whorl verilog --case");
+    EXPECT_EQ(text.substr(0, text.find('\n')), "// whorl verilog --case");
+    EXPECT_NE(text.find("at input slew 0.13 ns (index_1 point 2 of 3) and load 0.016 pF (index_2 point 2 of 3)"),
+              std::string::npos);
+
+    Entry entry = stated_entry(cell, stick);
+    const std::regex path(R"(if \((.*)\) \((\w+) ([+-]?)=> (\w+)\) = \(([0-9.]+), ([0-9.]+)\);)");
+    int paths = 0;
+    std::istringstream lines(text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::smatch match;
+        if (!std::regex_search(line, match, path)) continue;
+        ++paths;
+        const TimingGroup* group = nullptr;
+        for (const auto& timing : cell.pin("X")->timing)
+            if (timing.related_pin == match[2] && !timing.when.empty() && Function(timing.when).verilog() == match[1])
+                group = &timing;
+        ASSERT_NE(group, nullptr) << line;
+        EXPECT_EQ(match[3], group->timing_sense == "positive_unate" ? "+" : "-");
+        EXPECT_EQ(std::stod(match[5]), group->cell_rise.at(entry.slew_index, entry.load_index)) << line;
+        EXPECT_EQ(std::stod(match[6]), group->cell_fall.at(entry.slew_index, entry.load_index)) << line;
+    }
+    EXPECT_EQ(paths, 4);
+    EXPECT_NE(text.find("if (!B) (A +=> X) = (0.1499, 0.1157);"), std::string::npos);
+}
+
+TEST(Verilog, WrittenFileReadsBack)
+{
+    std::string out = scratch("xor2_1.v");
+    ASSERT_EQ(verilog_main({"--lib", case_tt, "--stick", xor2_stick, "--out", out}), 0);
+    std::string text = read_text(out);
+    EXPECT_EQ(text.rfind("// whorl verilog --lib " + case_tt, 0), 0u);
+    EXPECT_NE(text.find("assign X_logic = A ^ B;"), std::string::npos);
+    EXPECT_NE(text.find("supply0 VGND;"), std::string::npos);
+    EXPECT_NE(text.find("supply1 VPWR;"), std::string::npos);
+}
+
+TEST(Verilog, PlainGroupsWithoutWhen)
+{
+    auto stick = whorl::stick::parse_file(xor2_stick);
+    for (auto [first, second] : {std::pair{0.2, 0.3}, std::pair{0.3, 0.2}}) {
+        LibertyCell cell = two_state_cell(first, second, 0.01, 0.02);
+        for (auto& timing : cell.pins[2].timing)
+            if (timing.related_pin == "A") timing.when.clear();
+        std::string text = write_verilog(cell, stick, "two.lib", "whorl verilog --case");
+        // two plain groups of one pin become one path with the slower of each edge
+        EXPECT_NE(text.find("        (A => X) = (0.3, 0.15);\n"), std::string::npos) << text;
+        EXPECT_NE(text.find("        if (!A) (B +=> X) = (0.25, 0.125);\n"), std::string::npos) << text;
+    }
+    LibertyCell one = two_state_cell(0.2, 0.3, 0.01, 0.02);
+    one.pins[2].timing.erase(one.pins[2].timing.begin() + 1);
+    one.pins[2].timing[0].when.clear();
+    EXPECT_NE(write_verilog(one, stick, "two.lib", "c").find("        (A +=> X) = (0.2, 0.1);\n"), std::string::npos);
+    one.pins[2].timing[0].cell_fall = LibertyTable();
+    EXPECT_NE(error_of([&] { write_verilog(one, stick, "two.lib", "c"); }).find("lacks cell_rise or cell_fall"), std::string::npos);
+}
+
+TEST(Verilog, FunctionOrPinsThatDisagreeFail)
+{
+    auto stick = whorl::stick::parse_file(xor2_stick);
+    std::string text = read_text(case_tt);
+    auto wrong = parse_liberty(replaced(text, "function : \"(A&!B) | (!A&B)\";", "function : \"!(A^B)\";"), "case.lib");
+    EXPECT_NE(error_of([&] { write_verilog(*wrong.cell("xor2_1"), stick, "case.lib", "c"); }).find("is not the stick file's"),
+              std::string::npos);
+    auto renamed = parse_liberty(replaced(text, "pin (\"B\")", "pin (\"C\")"), "case.lib");
+    EXPECT_NE(error_of([&] { write_verilog(*renamed.cell("xor2_1"), stick, "case.lib", "c"); }).find("has no pin B"),
+              std::string::npos);
+}
+
+TEST(Verilog, MissingInputFails)
+{
+    std::string out = scratch("missing.v");
+    std::ofstream(out) << "stale\n";
+    EXPECT_NE(error_of([&] { verilog_main({"--lib", case_dir + "/absent.lib", "--stick", xor2_stick, "--out", out}); })
+                  .find("does not exist"),
+              std::string::npos);
+    EXPECT_FALSE(std::filesystem::exists(out));
+    EXPECT_NE(error_of([&] { verilog_main({"--lib", case_tt, "--out", out}); }).find("missing --stick"), std::string::npos);
+    EXPECT_NE(error_of([&] { verilog_main({"--lib", case_dir + "/garbled.lib", "--stick", xor2_stick, "--out", out}); })
+                  .find("garbled.lib:"),
+              std::string::npos);
+}
+
+TEST(Datasheet, SlowestStateAndLargestEnergyInBothOrders)
+{
+    for (auto [first, second, first_energy, second_energy] :
+         {std::tuple{0.2, 0.3, 0.04, 0.02}, std::tuple{0.3, 0.2, 0.02, 0.04}}) {
+        LibertyCell cell = two_state_cell(first, second, first_energy, second_energy);
+        auto arcs = arc_figures(cell, "X", {"A"}, 0.1, 0.02);
+        ASSERT_EQ(arcs.size(), 1u);
+        EXPECT_DOUBLE_EQ(arcs[0].delay_rise, 0.3);
+        EXPECT_DOUBLE_EQ(arcs[0].delay_fall, 0.15);
+        EXPECT_DOUBLE_EQ(arcs[0].transition_rise, 0.1);
+        EXPECT_DOUBLE_EQ(arcs[0].cycle_energy, 0.04 * 0.75);
+    }
+}
+
+TEST(Datasheet, TransistorsAreCounted)
+{
+    auto counts = count_transistors(read_text(xor2_cdl), "xor2_1", "xor2_1.cdl");
+    EXPECT_EQ(counts["nfet_01v8"], 5);
+    EXPECT_EQ(counts["pfet_01v8"], 5);
+    EXPECT_EQ(counts.size(), 2u);
+    EXPECT_THROW(count_transistors(read_text(xor2_cdl), "xnor2_1", "xor2_1.cdl"), std::runtime_error);
+    EXPECT_THROW(count_transistors(".SUBCKT c A X\nM1 X A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "c", "c.cdl"),
+                 std::runtime_error);
+    EXPECT_THROW(count_transistors(".SUBCKT c A X\n.ENDS\n", "c", "c.cdl"), std::runtime_error);
+}
+
+TEST(Datasheet, HoldsTheWidthBesideTheKits)
+{
+    auto cell = read_cell_sources(xor2_stick, {xor2_cdl}, {xor2_lef});
+    auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
+    EXPECT_DOUBLE_EQ(read_lef_width(libraries.kit_lef_text, "sky130_fd_sc_hs__xor2_1", "kit"), 3.84);
+    std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
+    EXPECT_EQ(page.substr(0, page.find('\n')), ".. generated by whorl datasheet --case");
+    EXPECT_NE(page.find("   * - xor2_1\n     - 3.84\n     - 8\n"), std::string::npos) << page;
+    EXPECT_NE(page.find("   * - sky130_fd_sc_hs__xor2_1\n     - 3.84\n     - 8\n"), std::string::npos) << page;
+    EXPECT_NE(page.find("as wide as the kit's nearest cell sky130_fd_sc_hs__xor2_1"), std::string::npos);
+    EXPECT_NE(page.find("10 transistors (5 nfet_01v8 and 5 pfet_01v8)"), std::string::npos);
+    EXPECT_NE(page.find("only at tt_025C_1v80 and tt_100C_1v80"), std::string::npos);
+    EXPECT_NE(page.find("at tt a slew of 0.130 ns and a load of 16.00 fF"), std::string::npos);
+
+    // the case's A-to-X rise at the entry, and the kit's at the same point
+    auto kit = read_liberty(kit_lib());
+    double kit_rise = 0;
+    for (const auto& timing : kit.cell("sky130_fd_sc_hs__xor2_1")->pin("X")->timing)
+        if (timing.related_pin == "A") kit_rise = std::max(kit_rise, timing.cell_rise.interpolate(0.13, 0.016));
+    char expected[128];
+    std::snprintf(expected, sizeof expected, "   * - A to X\n     - rise\n     - 173.1\n     - %.1f\n", kit_rise * 1000);
+    EXPECT_NE(page.find(expected), std::string::npos) << page;
+
+    // a wider abstract
+    std::string wide = scratch("xor2_1_wide.lef");
+    std::ofstream(wide) << "MACRO xor2_1\n  SIZE 4.320000 BY 3.330000 ;\nEND xor2_1\n";
+    auto wider = read_cell_sources(xor2_stick, {xor2_cdl}, {wide});
+    EXPECT_NE(write_datasheet(wider, libraries, "c").find("9 sites wide (4.32 um), 1 site wider than"), std::string::npos);
+    std::ofstream(wide) << "MACRO xor2_1\n  SIZE 4.000000 BY 3.330000 ;\nEND xor2_1\n";
+    auto broken = read_cell_sources(xor2_stick, {xor2_cdl}, {wide});
+    EXPECT_NE(error_of([&] { write_datasheet(broken, libraries, "c"); }).find("not a whole number"), std::string::npos);
+}
+
+TEST(Datasheet, MissingInputFails)
+{
+    std::string out = scratch("missing.rst");
+    std::vector<std::string> args = {"--stick", xor2_stick, "--cdl", xor2_cdl, "--lef", xor2_lef, "--lib-tt", case_tt,
+                                     "--lib-ss", case_ss, "--kit-lib", kit_lib(), "--kit-lef", kit_lef(), "--out", out};
+    ASSERT_EQ(datasheet_main(args), 0);
+    EXPECT_TRUE(std::filesystem::exists(out));
+
+    auto without = [&](const std::string& key, const std::string& value) {
+        auto changed = args;
+        for (size_t k = 0; k + 1 < changed.size(); k += 2)
+            if (changed[k] == key) changed[k + 1] = value;
+        return changed;
+    };
+    for (const char* key : {"--stick", "--cdl", "--lef", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef"}) {
+        std::string error = error_of([&] { datasheet_main(without(key, case_dir + "/absent")); });
+        EXPECT_NE(error.find("does not exist"), std::string::npos) << key << ": " << error;
+        EXPECT_FALSE(std::filesystem::exists(out)) << key;
+    }
+    std::vector<std::string> short_args(args.begin(), args.end() - 4);
+    short_args.insert(short_args.end(), {"--out", out});
+    EXPECT_NE(error_of([&] { datasheet_main(short_args); }).find("missing --kit-lef"), std::string::npos);
+
+    // a Liberty without the cell
+    std::string other = scratch("other.lib");
+    std::ofstream(other) << replaced(read_text(case_ss), "cell (\"xor2_1\")", "cell (\"xor2_9\")");
+    EXPECT_NE(error_of([&] { datasheet_main(without("--lib-ss", other)); }).find("has no cell xor2_1"), std::string::npos);
+}
+
+TEST(Datasheet, LibraryPageHoldsEveryCell)
+{
+    auto cell = read_cell_sources(xor2_stick, {xor2_cdl, source_dir + "/cells/xnor2_1/xnor2_1.cdl"},
+                                  {source_dir + "/cells/xnor2_1/xnor2_1.lef", xor2_lef});
+    EXPECT_EQ(cell.lef_path, xor2_lef);
+    auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
+    std::string page = write_library_page({cell}, libraries, "whorl library --case");
+    EXPECT_EQ(page.substr(0, page.find('\n')), ".. generated by whorl library --case");
+    EXPECT_NE(page.find("   * - xor2_1\n     - ``X = A ^ B``\n     - static\n     - 10\n     - 8\n"
+                        "     - sky130_fd_sc_hs__xor2_1\n     - 8\n     - 173.1\n"),
+              std::string::npos)
+        << page;
+}
