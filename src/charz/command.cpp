@@ -16,6 +16,7 @@
 #include "charz/liberty.h"
 #include "charz/result.h"
 #include "stick/stick.h"
+#include "views/output.h"
 
 namespace whorl::charz {
 
@@ -32,13 +33,6 @@ std::string slurp(const std::string& path)
     return text.str();
 }
 
-void write_file(const std::string& path, const std::string& text)
-{
-    std::ofstream out(path);
-    if (!out) throw std::runtime_error("cannot write " + path);
-    out << text;
-    if (!out) throw std::runtime_error("write failed: " + path);
-}
 
 std::string upper(std::string text)
 {
@@ -178,8 +172,8 @@ int char_main(const std::vector<std::string>& args)
     const std::string log_path = (fs::path(out) / "run.log").string();
     const std::string result_path = (fs::path(out) / (cell + ".char")).string();
     fs::remove(result_path);
-    write_file(deck, deck_text(setup));
-    write_file((fs::path(out) / ".spiceinit").string(), spiceinit_text());
+    views::write_output(deck, deck_text(setup));
+    views::write_output((fs::path(out) / ".spiceinit").string(), spiceinit_text());
 
     // a message on stderr can otherwise land in the middle of a printed number
     const auto started = std::chrono::steady_clock::now();
@@ -196,7 +190,7 @@ int char_main(const std::vector<std::string>& args)
     if (status != 0) throw std::runtime_error("ngspice exited with status " + std::to_string(status) + ", log in " + log_path);
 
     const Result result = tabulate(log, setup);
-    write_file(result_path, result_text(result));
+    views::write_output(result_path, result_text(result));
     const size_t points = setup.grid.slews.size() * setup.grid.loads.size();
     std::printf("%s %s: %zu side states by %zu points and %zu held edges by %zu slews, %.1f s, wrote %s\n",
                 cell.c_str(), corner.name.c_str(), setup.sensitising().size(), points, setup.held().size(),
@@ -231,9 +225,7 @@ int liberty_main(const std::vector<std::string>& args)
         cells.push_back(cell);
     }
 
-    const fs::path target(out);
-    if (target.has_parent_path()) fs::create_directories(target.parent_path());
-    write_file(out, liberty_text(cells, corner, command_line("liberty", args)));
+    views::write_output(out, liberty_text(cells, corner, command_line("liberty", args)));
     std::printf("wrote %s with %zu cells\n", out.c_str(), cells.size());
     return 0;
 }

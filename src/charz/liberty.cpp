@@ -7,6 +7,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "views/width.h"
+
 namespace whorl::charz {
 
 namespace {
@@ -216,33 +218,8 @@ Table slowest(const std::vector<const Table*>& tables)
 
 double lef_area(const std::string& text, const std::string& cell, const std::string& origin)
 {
-    std::istringstream stream(text);
-    std::string line;
-    bool in_macro = false;
-    int number = 0;
-    while (std::getline(stream, line)) {
-        ++number;
-        std::istringstream words(line);
-        std::string first;
-        words >> first;
-        if (first == "MACRO") {
-            std::string name;
-            words >> name;
-            in_macro = name == cell;
-        } else if (in_macro && first == "SIZE") {
-            std::string width, by, height, end;
-            words >> width >> by >> height >> end;
-            char* width_end = nullptr;
-            char* height_end = nullptr;
-            double w = std::strtod(width.c_str(), &width_end);
-            double h = std::strtod(height.c_str(), &height_end);
-            if (width.empty() || height.empty() || *width_end || *height_end || by != "BY" || end != ";" || !(w > 0) ||
-                !(h > 0))
-                throw std::runtime_error(origin + ":" + std::to_string(number) + ": cannot read the SIZE line");
-            return w * h;
-        }
-    }
-    throw std::runtime_error(origin + ": no SIZE of macro " + cell);
+    const auto size = views::read_lef_size(text, cell, origin);
+    return size.width_um * size.height_um;
 }
 
 std::string footprint_of(const std::string& cell)

@@ -8,18 +8,12 @@
 #include "extract/extract.h"
 #include "geom/gds.h"
 #include "geom/mag_read.h"
+#include "views/output.h"
 
 namespace whorl::extract {
 
 namespace {
 
-void write_file(const std::string& path, const std::string& text)
-{
-    std::ofstream out(path);
-    if (!out) throw std::runtime_error("cannot write " + path);
-    out << text;
-    if (!out) throw std::runtime_error("write failed: " + path);
-}
 
 }  // namespace
 
@@ -49,7 +43,7 @@ int extract_main(const std::vector<std::string>& args)
         if (!options.count("--cdl")) {
             std::sort(layout.ports.begin(), layout.ports.end());
             std::string spice = spice_text(layout, tech, command);
-            if (options.count("--spice")) write_file(options["--spice"], spice);
+            if (options.count("--spice")) views::write_output(options["--spice"], spice);
             else std::cout << spice;
             std::cout << "extracted " << layout.name << ": " << layout.devices.size() << " devices\n";
             return 0;
@@ -58,9 +52,9 @@ int extract_main(const std::vector<std::string>& args)
         Circuit schematic = read_cdl(options["--cdl"], tech, cell.name);
         Comparison comparison = compare(schematic, layout, tech);
         layout.ports = schematic.ports;
-        if (options.count("--spice")) write_file(options["--spice"], spice_text(layout, tech, command));
+        if (options.count("--spice")) views::write_output(options["--spice"], spice_text(layout, tech, command));
         std::string report = report_text(comparison, schematic, layout);
-        if (options.count("--report")) write_file(options["--report"], "# " + command + "\n" + report);
+        if (options.count("--report")) views::write_output(options["--report"], "# " + command + "\n" + report);
         std::cout << report;
         return comparison.match ? 0 : 1;
     } catch (const std::exception& error) {

@@ -11,6 +11,7 @@
 
 #include "views/verilog.h"
 #include "views/width.h"
+#include "views/output.h"
 
 namespace whorl::views {
 
@@ -218,20 +219,6 @@ std::string sites_compared(int sites, int kit_sites)
     return std::to_string(difference) + (difference == 1 ? " site " : " sites ") + (sites < kit_sites ? "narrower than" : "wider than");
 }
 
-void write_file(const std::string& path, const std::string& text)
-{
-    std::filesystem::path target(path);
-    if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-    std::ofstream file(path, std::ios::binary);
-    if (!file) throw std::runtime_error("cannot write " + path);
-    file << text;
-    file.close();
-    if (!file) {
-        std::error_code ignored;
-        std::filesystem::remove(path, ignored);
-        throw std::runtime_error("cannot write " + path);
-    }
-}
 
 void require_files(const std::vector<std::pair<std::string, std::string>>& files)
 {
@@ -618,7 +605,7 @@ int datasheet_main(const std::vector<std::string>& args)
     auto cell = read_cell_sources(options.get("--stick"), {options.get("--cdl")}, {options.get("--lef")});
     auto libraries = read_library_sources(options.get("--lib-tt"), options.get("--lib-ss"), options.get("--kit-lib"),
                                           options.get("--kit-lef"));
-    write_file(out_path, write_datasheet(cell, libraries, options.text()));
+    write_output(out_path, write_datasheet(cell, libraries, options.text()));
     return 0;
 }
 
@@ -638,7 +625,7 @@ int library_main(const std::vector<std::string>& args)
     for (const auto& stick : options.all("--stick")) cells.push_back(read_cell_sources(stick, options.all("--cdl"), options.all("--lef")));
     auto libraries = read_library_sources(options.get("--lib-tt"), options.get("--lib-ss"), options.get("--kit-lib"),
                                           options.get("--kit-lef"));
-    write_file(out_path, write_library_page(cells, libraries, options.text()));
+    write_output(out_path, write_library_page(cells, libraries, options.text()));
     return 0;
 }
 

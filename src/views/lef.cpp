@@ -16,6 +16,7 @@
 
 #include "geom/gds.h"
 #include "views/lef_writer.h"
+#include "views/output.h"
 
 namespace whorl::views {
 
@@ -459,16 +460,7 @@ int lef_main(const std::vector<std::string>& args)
     auto cell = geom::read_gds(gds_path, stick.name);
     std::string text = write_lef(cell, stick, lef_template(rules), command);
 
-    std::filesystem::path target(out_path);
-    if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-    std::ofstream file(out_path, std::ios::binary);
-    if (!file) throw std::runtime_error("cannot write " + out_path);
-    file << text;
-    file.close();
-    if (!file) {
-        std::filesystem::remove(out_path, ignored);
-        throw std::runtime_error("cannot write " + out_path);
-    }
+    write_output(out_path, text);
     return 0;
 }
 

@@ -1,4 +1,5 @@
 #include "views/verilog.h"
+#include "views/output.h"
 
 #include <algorithm>
 #include <cctype>
@@ -464,16 +465,7 @@ int verilog_main(const std::vector<std::string>& args)
     if (!cell) throw std::runtime_error(library.path + " has no cell " + stick.name);
     std::string text = write_verilog(*cell, stick, library.path, options.text());
 
-    std::filesystem::path target(out_path);
-    if (target.has_parent_path()) std::filesystem::create_directories(target.parent_path());
-    std::ofstream file(out_path, std::ios::binary);
-    if (!file) throw std::runtime_error("cannot write " + out_path);
-    file << text;
-    file.close();
-    if (!file) {
-        std::filesystem::remove(out_path, ignored);
-        throw std::runtime_error("cannot write " + out_path);
-    }
+    write_output(out_path, text);
     return 0;
 }
 

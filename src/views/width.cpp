@@ -92,8 +92,18 @@ std::vector<WidthRow> read_width_rows(const std::string& text, const std::string
     return rows;
 }
 
-double read_lef_width(const std::string& text, const std::string& cell, const std::string& origin)
+LefSize read_lef_size(const std::string& text, const std::string& cell, const std::string& origin)
 {
+    auto number_of = [](const std::string& word, double& value) {
+        size_t used = 0;
+        try {
+            value = std::stod(word, &used);
+        } catch (const std::exception&) {
+            return false;
+        }
+        return used == word.size() && value > 0;
+    };
+
     std::istringstream stream(text);
     std::string line;
     bool in_macro = false;
@@ -110,19 +120,18 @@ double read_lef_width(const std::string& text, const std::string& cell, const st
         } else if (in_macro && first == "SIZE") {
             std::string width, by, height, end;
             words >> width >> by >> height >> end;
-            size_t used = 0;
-            double value = 0;
-            try {
-                value = std::stod(width, &used);
-            } catch (const std::exception&) {
-                used = 0;
-            }
-            if (used != width.size() || by != "BY" || end != ";" || !(value > 0))
+            LefSize size;
+            if (!number_of(width, size.width_um) || by != "BY" || !number_of(height, size.height_um) || end != ";")
                 throw std::runtime_error(origin + ":" + std::to_string(number) + ": cannot read the SIZE line");
-            return value;
+            return size;
         }
     }
     throw std::runtime_error(origin + ": no SIZE of macro " + cell);
+}
+
+double read_lef_width(const std::string& text, const std::string& cell, const std::string& origin)
+{
+    return read_lef_size(text, cell, origin).width_um;
 }
 
 bool width_met(double width_um, double max_um)

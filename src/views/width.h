@@ -13,7 +13,13 @@ struct WidthRow {
 // the width rows (figure CELL.width_um with a max) of a limits file
 std::vector<WidthRow> read_width_rows(const std::string& text, const std::string& origin);
 
-// the SIZE width of the named macro of a LEF file, in um
+struct LefSize {
+    double width_um = 0;
+    double height_um = 0;
+};
+
+// the SIZE of the named macro of a LEF file
+LefSize read_lef_size(const std::string& text, const std::string& cell, const std::string& origin);
 double read_lef_width(const std::string& text, const std::string& cell, const std::string& origin);
 
 // compared in whole nm, so that a width exactly at the limit is met
