@@ -24,15 +24,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error(path + ": cannot open");
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 
 std::string upper(std::string text)
 {
@@ -144,7 +135,7 @@ int char_main(const std::vector<std::string>& args)
     setup.function = stick.function;
     setup.output = stick.output;
     setup.inputs = stick.inputs();
-    setup.ports = subckt_ports(slurp(netlist), cell, netlist);
+    setup.ports = subckt_ports(views::read_input(netlist), cell, netlist);
     std::vector<std::string> drawn = stick.ports, simulated = setup.ports;
     std::sort(drawn.begin(), drawn.end());
     std::sort(simulated.begin(), simulated.end());
@@ -183,7 +174,7 @@ int char_main(const std::vector<std::string>& args)
 
     RunLog log;
     try {
-        log = read_log(slurp(log_path), setup);
+        log = read_log(views::read_input(log_path), setup);
     } catch (const std::exception& error) {
         throw std::runtime_error(std::string(error.what()) + "\nlog in " + log_path);
     }
@@ -218,10 +209,10 @@ int liberty_main(const std::vector<std::string>& args)
             path = found.front();
         }
         LibraryCell cell;
-        cell.result = parse_result(slurp(path), path);
+        cell.result = parse_result(views::read_input(path), path);
         std::string lef = lef_pattern;
         for (size_t at; (at = lef.find("{cell}")) != std::string::npos;) lef.replace(at, 6, cell.result.cell);
-        cell.area = lef_area(slurp(lef), cell.result.cell, lef);
+        cell.area = lef_area(views::read_input(lef), cell.result.cell, lef);
         cells.push_back(cell);
     }
 

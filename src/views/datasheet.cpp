@@ -362,7 +362,7 @@ CellSources read_cell_sources(const std::string& stick_path, const std::vector<s
     std::string reasons;
     for (const auto& path : cdl_paths) {
         require_files({{path, "CDL file"}});
-        std::string text = read_text(path);
+        std::string text = read_input(path);
         if (text.find(name) == std::string::npos) continue;
         try {
             sources.transistors = count_transistors(text, name, path);
@@ -376,7 +376,7 @@ CellSources read_cell_sources(const std::string& stick_path, const std::vector<s
 
     for (const auto& path : lef_paths) {
         require_files({{path, "LEF file"}});
-        std::string text = read_text(path);
+        std::string text = read_input(path);
         if (text.find("MACRO " + name) == std::string::npos) continue;
         sources.width_um = read_lef_width(text, name, path);
         sources.lef_path = shown_path(path);
@@ -396,7 +396,7 @@ LibrarySources read_library_sources(const std::string& tt_path, const std::strin
     sources.ss = read_liberty(ss_path);
     sources.kit = read_liberty(kit_path);
     sources.kit_lef_path = shown_path(kit_lef_path);
-    sources.kit_lef_text = read_text(kit_lef_path);
+    sources.kit_lef_text = read_input(kit_lef_path);
     return sources;
 }
 

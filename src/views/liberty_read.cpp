@@ -9,6 +9,8 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "views/output.h"
+
 namespace whorl::views {
 
 namespace {
@@ -594,19 +596,10 @@ Library parse_liberty(const std::string& text, const std::string& origin)
     return library;
 }
 
-std::string read_text(const std::string& path)
-{
-    std::ifstream file(path, std::ios::binary);
-    if (!file) throw std::runtime_error(path + ": cannot open");
-    std::stringstream text;
-    text << file.rdbuf();
-    if (!file && !file.eof()) throw std::runtime_error(path + ": cannot read");
-    return text.str();
-}
 
 Library read_liberty(const std::string& path)
 {
-    return parse_liberty(read_text(path), shown_path(path));
+    return parse_liberty(read_input(path), shown_path(path));
 }
 
 std::string shown_path(const std::string& path)

@@ -88,8 +88,6 @@ Library read_liberty(const std::string& path);
 // the index of the axis point nearest target; of two at the same distance, the lower
 size_t nearest_index(const std::vector<double>& axis, double target);
 
-std::string read_text(const std::string& path);
-
 // a path as files name it: $FLOW_HOME and $PDK_ROOT folded back into their variables
 std::string shown_path(const std::string& path);
 

@@ -2,9 +2,20 @@
 
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 namespace whorl::views {
+
+std::string read_input(const std::string& path)
+{
+    std::ifstream file(path, std::ios::binary);
+    if (!file) throw std::runtime_error(path + ": cannot open");
+    std::stringstream text;
+    text << file.rdbuf();
+    if (!file && !file.eof()) throw std::runtime_error(path + ": cannot read");
+    return text.str();
+}
 
 void write_output(const std::string& path, const std::string& text)
 {

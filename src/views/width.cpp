@@ -8,18 +8,11 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "views/output.h"
+
 namespace whorl::views {
 
 namespace {
-
-std::string slurp(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error(path + ": cannot open");
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
 
 std::string option(const std::vector<std::string>& args, const std::string& name)
 {
@@ -144,12 +137,12 @@ int width_main(const std::vector<std::string>& args)
     const std::string limits = option(args, "--limits");
     const std::string lef = option(args, "--lef");
     const std::string cell = option(args, "--cell");
-    const auto rows = read_width_rows(slurp(limits), limits);
+    const auto rows = read_width_rows(read_input(limits), limits);
     const WidthRow* row = nullptr;
     for (const auto& candidate : rows)
         if (candidate.cell == cell) row = &candidate;
     if (!row) throw std::runtime_error(limits + ": no width row for " + cell);
-    const double width = read_lef_width(slurp(lef), cell, lef);
+    const double width = read_lef_width(read_input(lef), cell, lef);
 
     const bool met = width_met(width, row->max_um);
     std::cout << std::fixed << std::setprecision(2) << cell << " " << width << " um (" << width / 0.48

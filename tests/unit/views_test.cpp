@@ -18,6 +18,7 @@
 #include "views/liberty_read.h"
 #include "views/verilog.h"
 #include "views/width.h"
+#include "views/output.h"
 
 namespace {
 
@@ -213,7 +214,7 @@ TEST(LibertyRead, UnitsAreConverted)
 
 TEST(LibertyRead, GarbledOrTruncatedFails)
 {
-    const std::string text = read_text(case_tt);
+    const std::string text = read_input(case_tt);
     struct Case {
         std::string name;
         std::string text;
@@ -273,7 +274,7 @@ TEST(Entry, CaseLibraryEntry)
 
 TEST(Entry, LargestInputCapacitanceInBothOrders)
 {
-    const std::string text = replaced(replaced(read_text(case_tt), "capacitance : 0.00460;", "capacitance : @A;"),
+    const std::string text = replaced(replaced(read_input(case_tt), "capacitance : 0.00460;", "capacitance : @A;"),
                                       "capacitance : 0.00430;", "capacitance : @B;");
     auto stick = whorl::stick::parse_file(xor2_stick);
     for (auto [a, b, pin] : {std::tuple{"0.00460", "0.00430", "A"}, std::tuple{"0.00430", "0.00460", "B"}}) {
@@ -286,7 +287,7 @@ TEST(Entry, LargestInputCapacitanceInBothOrders)
 
 TEST(Entry, TablesOnTwoGridsFail)
 {
-    std::string text = replaced(read_text(case_tt), "index_2(\"0.00400, 0.01600, 0.05000\");\n                    values(\"0.06770",
+    std::string text = replaced(read_input(case_tt), "index_2(\"0.00400, 0.01600, 0.05000\");\n                    values(\"0.06770",
                                 "index_2(\"0.00400, 0.01700, 0.05000\");\n                    values(\"0.06770");
     auto library = parse_liberty(text, "case.lib");
     auto stick = whorl::stick::parse_file(xor2_stick);
@@ -342,7 +343,7 @@ TEST(Verilog, WrittenFileReadsBack)
 {
     std::string out = scratch("xor2_1.v");
     ASSERT_EQ(verilog_main({"--lib", case_tt, "--stick", xor2_stick, "--out", out}), 0);
-    std::string text = read_text(out);
+    std::string text = read_input(out);
     EXPECT_EQ(text.rfind("// whorl verilog --lib " + case_tt, 0), 0u);
     EXPECT_NE(text.find("assign X_logic = A ^ B;"), std::string::npos);
     EXPECT_NE(text.find("supply0 VGND;"), std::string::npos);
@@ -372,7 +373,7 @@ TEST(Verilog, PlainGroupsWithoutWhen)
 TEST(Verilog, FunctionOrPinsThatDisagreeFail)
 {
     auto stick = whorl::stick::parse_file(xor2_stick);
-    std::string text = read_text(case_tt);
+    std::string text = read_input(case_tt);
     auto wrong = parse_liberty(replaced(text, "function : \"(A&!B) | (!A&B)\";", "function : \"!(A^B)\";"), "case.lib");
     EXPECT_NE(error_of([&] { write_verilog(*wrong.cell("xor2_1"), stick, "case.lib", "c"); }).find("is not the stick file's"),
               std::string::npos);
@@ -411,11 +412,11 @@ TEST(Datasheet, SlowestStateAndLargestEnergyInBothOrders)
 
 TEST(Datasheet, TransistorsAreCounted)
 {
-    auto counts = count_transistors(read_text(xor2_cdl), "xor2_1", "xor2_1.cdl");
+    auto counts = count_transistors(read_input(xor2_cdl), "xor2_1", "xor2_1.cdl");
     EXPECT_EQ(counts["nfet_01v8"], 5);
     EXPECT_EQ(counts["pfet_01v8"], 5);
     EXPECT_EQ(counts.size(), 2u);
-    EXPECT_THROW(count_transistors(read_text(xor2_cdl), "xnor2_1", "xor2_1.cdl"), std::runtime_error);
+    EXPECT_THROW(count_transistors(read_input(xor2_cdl), "xnor2_1", "xor2_1.cdl"), std::runtime_error);
     EXPECT_THROW(count_transistors(".SUBCKT c A X\nM1 X A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "c", "c.cdl"),
                  std::runtime_error);
     EXPECT_THROW(count_transistors(".SUBCKT c A X\n.ENDS\n", "c", "c.cdl"), std::runtime_error);
@@ -479,7 +480,7 @@ TEST(Datasheet, MissingInputFails)
 
     // a Liberty without the cell
     std::string other = scratch("other.lib");
-    std::ofstream(other) << replaced(read_text(case_ss), "cell (\"xor2_1\")", "cell (\"xor2_9\")");
+    std::ofstream(other) << replaced(read_input(case_ss), "cell (\"xor2_1\")", "cell (\"xor2_9\")");
     EXPECT_NE(error_of([&] { datasheet_main(without("--lib-ss", other)); }).find("has no cell xor2_1"), std::string::npos);
 }
 
