@@ -5,8 +5,9 @@ cells for SKY130, drawn on the sky130_fd_sc_hs template (3.33 um rows, 0.48 um
 sites) so that its cells abut the kit's cells and route in one block with
 them. Every cell starts as a stick file and a CDL schematic. The project's
 tool `whorl` compacts the stick file into GDS and a Magic layout under the
-rules of `rules/sky130_hs.rules` and writes the LEF abstract. The cells drawn
-so far are xor2_1 and xnor2_1.
+rules of `rules/sky130_hs.rules`, checks and extracts it, writes the LEF
+abstract, and characterises the cells into Liberty, Verilog and datasheets. The
+cells drawn so far are xor2_1 and xnor2_1.
 
 ## Commands
 
@@ -16,14 +17,19 @@ the CMake build of the tools):
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job: builds the tools and every view under `build/`, then runs `signoff run signoff/whorlgen.toml` |
-| `make test` | builds the tools and runs ctest: unit tests, read-back tests and the rule-table tests |
+| `make` | the main job: builds the tools, runs `make check`, builds every view under `build/` (layouts, LEF, the sign-off's extraction, characterisation at both corners, Liberty, Verilog, datasheets), then runs `signoff run signoff/whorlgen.toml` |
+| `make test` | builds the tools and runs ctest: unit tests, read-back tests, the lambda inverter cases, the rule-table and characterisation tests |
+
+`make check` runs the precheck (`whorl check`) and the comparison of the
+extracted layout with the CDL (`whorl extract`) on every drawn cell, and
+`make` stops if either fails. `make build/gds/CELL.gds` compacts and writes one
+cell and runs nothing else, because it is the build of every layout fault.
 
 `make views` copies the views built under `build/views` into their committed
-places (`cells/CELL/CELL.lef`, `cells/CELL/CELL.mag`). Run it before a commit.
-Neither `make` nor CI runs it, so that the sign-off's rebuilt check compares
-the committed files with fresh ones and a stale commit fails.
-`make build/gds/CELL.gds` compacts and writes one cell and runs nothing else.
+places (`cells/CELL/CELL.mag`, `.lef` and `.v`, `lib/whorlgen__CORNER.lib`,
+`doc/cells/CELL.rst` and `doc/library.rst`). Run it before a commit. Neither
+`make` nor CI runs it, so that the sign-off's rebuilt check compares the
+committed files with fresh ones and a stale commit fails.
 
 ## Tools the project needs
 
@@ -40,9 +46,11 @@ CI prints on every run. No release is cut while that list holds a row.
 
 | folder | contents |
 | --- | --- |
-| `cells/CELL` | `CELL.stick` and `CELL.cdl` (sources), `CELL.mag` and `CELL.lef` (built, copied by `make views`) |
-| `rules` | `sky130_hs.rules`, written by `tools/rules_gen.py` from the kit's decks and the sky130hs platform |
+| `cells/CELL` | `CELL.stick` and `CELL.cdl` (sources); `CELL.mag`, `CELL.lef` and `CELL.v` (built, copied by `make views`) |
+| `lib` | the Liberty files at tt_025C_1v80 and ss_100C_1v60 (built, copied by `make views`) |
+| `rules` | `sky130_hs.rules`, written by `tools/rules_gen.py` from the kit's decks and the sky130hs platform, and `scmos_lambda.rules`, the lambda rules of the inverter cases |
+| `benches` | the chain benches of the sign-off's spec rows, and the side-state study |
 | `src` | the C++ sources of `whorl` |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `tests` | unit tests, read-back tests, test cases and the deliberate test bugs under `tests/faults` |
-| `doc` | the reference manual in reStructuredText |
+| `doc` | the reference manual in reStructuredText, from `doc/index.rst`; `doc/cells` holds the datasheets |
