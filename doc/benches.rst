@@ -91,7 +91,9 @@ Figures
      - ps
      - input slew of that stage, 20 % to 80 %
 
-The stage figures have no row. They are kept for the comparison with Liberty.
+The stage figures have no row of their own. ``whorl stagebound`` reads them
+after each run and prints the comparison with Liberty (see Delay against
+Liberty).
 
 Rows
 ----
@@ -122,9 +124,21 @@ the same rows under ``xnor2_chain``.
      - ``xor2_chain.a_stage_ps``, ``xor2_chain.b_stage_ps``
      - at most 500 ps
      - ss_100C_1v60
+   * - ``xor2_chain_a_liberty_excess``, ``xor2_chain_b_liberty_excess``
+     - ``xor2_chain.a_liberty_excess_pct``, ``xor2_chain.b_liberty_excess_pct``
+     - -10 to 10 %
+     - both
+   * - ``xor2_chain_a_liberty_shortfall``, ``xor2_chain_b_liberty_shortfall``
+     - ``xor2_chain.a_liberty_shortfall_pct``, ``xor2_chain.b_liberty_shortfall_pct``
+     - -10 to 10 %
+     - both
 
 The swing rows have both limits because a low level that undershoots the rail
-is negative, and a lone upper limit met only by a negative value fails.
+is negative, and a lone upper limit met only by a negative value fails. The
+Liberty rows have both limits for the same reason, because a chain that is
+faster than Liberty at every stage has a negative excess. Their lower limit
+adds nothing, since an excess below -10 % at every stage is a shortfall above
+10 %.
 
 Note that ``signoff sim --corner`` prints every row at the chosen corner, so a
 run at ss_100C_1v60 shows the 250 ps row as missed. ``signoff run`` judges each
@@ -225,21 +239,140 @@ Delay against Liberty
 ---------------------
 
 A bound on the stage delay alone can pass while Liberty is wrong, because the
-chain's delay is never compared with the table that STA reads. Every stage of
-every chain is therefore compared with Liberty at both corners, and the rule
-is this. For stage k, the input slew is ``ak_first_slew_ps`` (or its second,
-B or xnor2_1 counterpart) and the load is the sum of the Liberty capacitances
-of the pins that the stage drives (one pin for stages 1 to 3, four for stage
-4), taking rise_capacitance on a rising output and fall_capacitance on a
-falling one. The Liberty delay is read from the table of the chained input to the
-output, for the output edge of the bench and the side state of the stage
-(its own timing group where Liberty has one for that state, else the slowest
-state's table), by bilinear interpolation between the grid points. The
-simulated delay must not exceed that Liberty delay by more than 10 % or 5 ps,
-whichever is greater. Where the timing group is the stage's own side state,
-the Liberty delay must not exceed the simulated one by more than the same
-margin either. The margin is wider than the arcs check's 5 % or 2 ps because
+chain's delay is never compared with the table that STA reads. Every measured
+stage of every chain is therefore compared with Liberty at both corners, on
+both edges.
+
+For each stage, the input slew is the stage's own slew figure
+(``a1_first_slew_ps`` for stage 1 of the chain through A on the source's
+rise). The load is the sum of the Liberty ``capacitance`` of the pins that the
+stage drives (one pin for stages 1 to 3, four for stage 4). The Liberty delay
+is read from the table of the chained input to the output, for the stage's
+output edge, in the timing group whose ``when`` holds in the stage's side
+state, by bilinear interpolation between the grid points. The simulated delay
+must not exceed that Liberty delay by more than 10 % or 5 ps, whichever is
+greater, and the Liberty delay must not exceed the simulated one by more than
+the same margin. The margin is wider than the arcs check's 5 % or 2 ps because
 a driven edge is not a straight ramp.
 
-No step makes this comparison yet, and it stands on the pending list as
-``plan:review:bench_against_liberty``.
+``rise_capacitance`` and ``fall_capacitance`` of every pin differ from its
+``capacitance`` by under 0.5 % in both Liberty files. Taken for the stage's
+own edge, they move its Liberty delay by at most 1.5 ps (0.33 %, stage 4 of
+the xnor2_1 chain through B at ss), so ``capacitance`` is taken for both
+edges.
+
+Command
+~~~~~~~
+
+``whorl stagebound`` makes the comparison. It runs as the ``post`` script of
+each chain bench, after every run of the deck, and reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - input
+   * - ``--lib``
+     - the Liberty of the run's corner, ``lib/whorlgen__$SIGNOFF_CORNER.lib``
+   * - ``--deck``
+     - the bench's deck, for its instances and nets
+   * - ``--cells``
+     - a netlist holding the cell's ``.subckt`` line, for its port order
+   * - ``--log``
+     - the run's log, ``$SIGNOFF_DIR/run.log``, for the stage figures
+   * - ``--chain``
+     - the prefix of a chain's nets (``a``, ``b``), once for each chain
+   * - ``--floor-ps``
+     - the delay below which a percentage is taken of this value instead (50 ps)
+
+The stages are found in the deck. Stage k of chain a is the cell that drives
+net ``ak``, and its chained input is the one input that is not tied to
+VGND, VPWR or ground. Stages 1 to the last stage whose output drives another
+cell are measured. The output edge follows from the Liberty function in the
+side state, starting from the source's rise on the first edge, and must agree
+with the ``timing_sense`` of the timing group read.
+
+The command prints one line ``name = number`` for each of the figures below,
+which signoff adds to the bench's figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - meaning
+   * - ``a1_load_ff`` to ``b4_load_ff``
+     - fF
+     - load of the stage from Liberty
+   * - ``a1_first_liberty_ps`` to ``b4_second_liberty_ps``
+     - ps
+     - Liberty delay of the stage at its slew and load
+   * - ``a1_first_excess_pct`` to ``b4_second_excess_pct``
+     - %
+     - simulated delay less Liberty's
+   * - ``a_liberty_excess_pct``, ``b_liberty_excess_pct``
+     - %
+     - the greatest excess of any stage of the chain
+   * - ``a_liberty_shortfall_pct``, ``b_liberty_shortfall_pct``
+     - %
+     - the greatest excess of Liberty's delay over the simulated one
+
+Every percentage is taken of the Liberty delay, or of 50 ps where that is
+less, so that a limit of 10 % is the rule's 10 % or 5 ps.
+
+The command exits non-zero, and signoff voids the run, on a figure that is
+missing, printed twice or not a number, on a Liberty file that can't be read,
+on a stage with no timing group whose ``when`` holds or with two, on a missing
+table, and on a slew or load outside the table's range. It never
+extrapolates.
+
+Results
+~~~~~~~
+
+The figures come from the run named ``stageboundscratch``, a ``signoff run
+--only spec -v`` of a copy of ``signoff/whorlgen.toml`` with the ``post``
+lines and the Liberty rows above (signoff 1.6c, ngspice-45), against the
+committed Liberty files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, %
+     - xor2_1, tt
+     - xor2_1, ss
+     - xnor2_1, tt
+     - xnor2_1, ss
+   * - greatest excess through A
+     - 8.28
+     - 6.43
+     - 5.02
+     - 5.96
+   * - greatest shortfall through A
+     - 1.87
+     - 1.24
+     - 6.54
+     - 6.45
+   * - greatest excess through B
+     - 2.43
+     - 4.72
+     - 3.27
+     - 3.90
+   * - greatest shortfall through B
+     - 0.72
+     - 1.71
+     - 2.14
+     - 2.58
+
+Every row is met, so the bound is kept at 10 % or 5 ps. The largest excess is
+stage 4 of the xor2_1 chain through A rising into the fan-out of four at tt
+(318.5 ps against Liberty's 294.1 ps, at an input slew of 45.4 ps and
+16.2 fF). The largest shortfall is stage 4 of the xnor2_1 chain through A
+falling on the source's fall at tt (130.5 ps against 139.7 ps). Every Liberty
+delay read is above 50 ps, so the floor did not apply.
+
+Two planted faults show that the rows act. With every cell_rise and cell_fall
+of xor2_1 scaled to 0.85 in a copy of both Liberty files, the greatest excess
+rises to 25.2 to 27.4 % through A and 20.5 to 23.2 % through B, and all four
+xor2_1 Liberty rows fail at both corners. With ``--lib`` naming a file that
+does not exist, the post script exits with ``cannot open``, and every row of
+the xnor2_1 bench fails as a run with no value.

@@ -178,9 +178,12 @@ The five cases were found by reading the plan. Each is kept here where it held.
      - Every cell is chained through each input in turn, and the difference
        between the simulated stage delay and Liberty's delay at that stage's
        slew and load is bounded at both corners.
-     - partly: the chain benches run through A and through B and print each
-       stage's delay and input slew, and doc/benches.rst gives the rule; the
-       bound itself is not computed yet (``plan:review:bench_against_liberty``)
+     - fixed: the chain benches run through A and through B, and
+       ``whorl stagebound``, their post script, compares every stage with
+       Liberty's delay at the stage's slew and load; the rows
+       ``*_liberty_excess`` and ``*_liberty_shortfall`` hold both ways within
+       10 % (or 5 ps) at tt and ss, worst 8.3 % on xor2_1 through A at tt
+       (run ``stageboundscratch`` of doc/benches.rst)
    * - 4
      - No step compares energy with the kit, nor each cell's delay.
      - Each datasheet gives delay and energy beside the nearest kit cell from

@@ -9,6 +9,7 @@
 #include "stick/compact.h"
 #include "views/datasheet.h"
 #include "views/lef.h"
+#include "views/stagebound.h"
 #include "views/verilog.h"
 #include "views/width.h"
 
@@ -25,7 +26,8 @@ int usage()
                  "       whorl liberty --corner CORNER --out LIB [--lef PATTERN] FOLDER ...\n"
                  "       whorl verilog --lib LIB --stick STICK --out V\n"
                  "       whorl datasheet --stick STICK --cdl CDL --lef LEF --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF --out RST\n"
-                 "       whorl library --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF (--stick STICK --cdl CDL --lef LEF) ... --out RST\n";
+                 "       whorl library --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF (--stick STICK --cdl CDL --lef LEF) ... --out RST\n"
+                 "       whorl stagebound --lib LIB --deck DECK --cells SPICE --log LOG --chain NAME ... [--floor-ps PS]\n";
     return 2;
 }
 
@@ -43,6 +45,7 @@ int main(int argc, char** argv)
         if (command == "verilog") return whorl::views::verilog_main(args);
         if (command == "datasheet") return whorl::views::datasheet_main(args);
         if (command == "library") return whorl::views::library_main(args);
+        if (command == "stagebound") return whorl::views::stagebound_main(args);
         if (command == "check") return whorl::check::check_main(args);
         if (command == "extract") return whorl::extract::extract_main(args);
         if (command == "char") return whorl::charz::char_main(args);
