@@ -120,9 +120,9 @@ First review
      - Columns are never moved to a track; a pin's li1 is extended to the
        nearest crossing; p and n rows are compacted separately.
      - the compactor's report (``build/compact/CELL.rpt``, sites beside the
-       least the columns need) and the width rows. Still open for xnor2_1,
-       which compacts to 8 sites with its pin extensions
-       (``whorlgen:spec:xnor2_1_width``)
+       least the columns need): xnor2_1 compacts to 7 sites (3.29 um with its
+       pin extensions) and xor2_1 to 8, the kit's widths; the ctest cases
+       ``width.CELL`` against the locked width rows
    * - 12
      - Targets for eq2_1, par4_1 and cmpgt_1 were sums of kit cells.
      - medium

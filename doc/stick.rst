@@ -59,7 +59,7 @@ statement                                     meaning
 ``nets N ...``                                the inner nets
 ``p ITEM ...`` and ``n ITEM ...``             the two diffusion rows, one item a column
 ``contact p|n COLUMN [low|high]``             a diffusion contact on the node at COLUMN
-``polycon NET COLUMN TRACK``                  a poly contact on the gate at COLUMN, in the npc
+``polycon NET COLUMN TRACK [flat]``           a poly contact on the gate at COLUMN, in the npc
                                               band, with its li1 reaching the y track TRACK
 ``bar NET COLUMN COLUMN TRACK``               a horizontal poly joining two gates of NET on a
                                               y track
@@ -88,12 +88,16 @@ and all gates of one piece share one W.
 Y tracks are numbered from 0 at y = 0.185 um, with a pitch of 0.37 um, so
 tracks 3 and 4 lie in the npc band, tracks 1 and 2 over the n row and tracks
 5 to 7 over the p row. Tracks 0 and 8 are used by bars that pass under the n
-row and over the p row.
+row and over the p row. A strap may also run halfway between two tracks
+(``2.5`` is y = 1.11 um); pins, poly contacts and bars stay on whole tracks,
+and a pin's track is a routing track of the platform.
 
 Every diffusion contact is listed, so that a contact can be left out on
 purpose. A contact fills its node with as many licons as fit. ``low`` and
-``high`` place one licon at the bottom or the top of the node, which leaves
-room for a strap to pass the node on a track. A node of VGND in the n row or
+``high`` place one licon at the bottom or the top of the node, and its li1
+encloses the licon to either side rather than above and below, which leaves
+room for a strap to pass the node on a track. ``flat`` does the same for the
+li1 of a poly contact, so that a strap can pass under it in the band. A node of VGND in the n row or
 of VPWR in the p row is tied to its rail through li1.
 
 Compaction
@@ -144,13 +148,21 @@ pin extensions.
 Widths
 ------
 
-Both cells compact to 8 sites (``build/compact/CELL.rpt`` of the run of
-``make views-built``). Before the pin extensions both reach 3.46 um, and with
-them 3.77 um. That meets the kit's 8 sites for xor2_1 and misses its 7 sites
-(3.36 um) for xnor2_1. In both cells the li1 of the band sets the width: the
-two input contacts stand side by side (0.06 um more than the contacted pitch),
-the li1 of n1 crosses the band beside the contact of A (0.13 um more), and the
-output crosses it beside the contact of n1 (0.13 um more).
+``build/compact/CELL.rpt`` of the run of ``make views-built`` gives the widths:
+
+=======  =====  ==========  ================================
+cell     sites  kit sites   reached, um (before / with pins)
+=======  =====  ==========  ================================
+xor2_1   8      8           3.46 / 3.77
+xnor2_1  7      7           3.27 / 3.29
+=======  =====  ==========  ================================
+
+In xor2_1 the li1 of the band sets the width: the two input contacts stand
+side by side, the li1 of n1 crosses the band beside the contact of A, and the
+output crosses it beside the contact of n1. xnor2_1 takes n1 under the band on
+a half track, over the single low licon of VGND and under the flat contact of
+A, and m on another half track below it, which leaves the band to the input
+contacts and the output.
 
 Errors
 ------

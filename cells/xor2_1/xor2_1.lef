@@ -72,14 +72,14 @@ MACRO xor2_1
       RECT 0.175000 1.975000 0.345000 3.245000 ;
       RECT 0.595000 0.410000 0.765000 0.840000 ;
       RECT 0.595000 0.840000 1.625000 1.010000 ;
-      RECT 1.455000 0.085000 1.625000 0.545000 ;
+      RECT 1.375000 0.085000 1.705000 0.465000 ;
       RECT 1.455000 1.010000 1.625000 1.210000 ;
       RECT 1.455000 1.210000 3.195000 1.380000 ;
       RECT 1.455000 1.380000 1.625000 2.645000 ;
       RECT 1.975000 1.950000 2.985000 2.120000 ;
       RECT 1.975000 2.120000 2.145000 2.645000 ;
-      RECT 2.395000 2.420000 2.565000 3.245000 ;
-      RECT 2.755000 0.085000 2.925000 0.545000 ;
+      RECT 2.315000 2.500000 2.645000 3.245000 ;
+      RECT 2.675000 0.085000 3.005000 0.465000 ;
       RECT 2.815000 2.120000 2.985000 2.645000 ;
       RECT 3.025000 1.380000 3.195000 1.615000 ;
     LAYER mcon ;

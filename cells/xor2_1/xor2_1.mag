@@ -147,22 +147,24 @@ rect 0 -17 31 17
 rect 65 -17 69 60
 rect 69 -17 127 17
 rect 161 -17 223 17
-rect 257 -17 291 17
+rect 257 -17 275 17
+rect 275 -17 291 93
 rect 291 -17 319 59
 rect 353 -17 415 17
 rect 449 -17 511 17
-rect 545 -17 551 17
+rect 545 -17 551 93
 rect 551 -17 585 59
-rect 585 -17 607 17
+rect 585 -17 601 93
+rect 601 -17 607 17
 rect 641 -17 703 17
 rect 737 -17 768 17
 rect 35 17 65 60
 rect 319 17 325 59
+rect 325 17 341 93
+rect 535 17 545 93
 rect 119 82 153 98
 rect 395 82 429 98
 rect 673 82 707 98
-rect 291 93 325 109
-rect 551 93 585 109
 rect 35 94 69 128
 rect 119 132 153 202
 rect 395 132 429 202
@@ -190,7 +192,8 @@ rect 291 445 325 479
 rect 395 445 429 479
 rect 563 445 597 479
 rect 673 445 707 479
-rect 479 484 513 500
+rect 463 500 479 683
+rect 513 500 529 649
 rect 35 513 65 649
 rect 65 513 69 683
 rect 291 513 325 529
@@ -204,7 +207,7 @@ rect 69 649 127 683
 rect 161 649 223 683
 rect 257 649 319 683
 rect 353 649 415 683
-rect 449 649 479 683
+rect 449 649 463 683
 rect 545 649 607 683
 rect 641 649 703 683
 rect 737 649 768 683

@@ -126,7 +126,9 @@ private:
 
     Coord r(const char* key) const { return rules_.nm(key); }
     Coord track_y(int track) const { return track_y0_ + track * track_y_pitch_; }
-    Row track_row(int track) const { return track_y(track) > r("npc_y1") ? Row::p : Row::n; }
+    Coord half_track_y(int half) const { return track_y0_ + half * track_y_pitch_ / 2; }
+    Row row_at(Coord y) const { return y > r("npc_y1") ? Row::p : Row::n; }
+    Row track_row(int track) const { return row_at(track_y(track)); }
 
     [[noreturn]] void fail(const std::string& message, int line = 0) const
     {
@@ -348,13 +350,16 @@ void Compactor::add_strip(bool p_strip)
                 licon.what = "contact of " + item.net + " at column " + std::to_string(c);
                 add(licon, c, row);
             }
+            // a single licon at one end of the node takes its li1 enclosure sideways, so
+            // that its li1 stays as low (or high) as the licon and a strap can pass it
             Shape li;
             li.kind = Kind::li1;
             li.net = item.net;
-            li.left_offset = -half_li;
-            li.right_offset = half_li;
-            li.y0 = start - li_reach;
-            li.y1 = start + stack + li_reach;
+            const bool flat = contact->reach != Reach::full;
+            li.left_offset = flat ? -half_licon - li_reach : -half_li;
+            li.right_offset = flat ? half_licon + li_reach : half_li;
+            li.y0 = flat ? start : start - li_reach;
+            li.y1 = flat ? start + stack : start + stack + li_reach;
             if (rail && p_strip) li.y1 = height;
             if (rail && !p_strip) li.y0 = 0;
             li.what = "li1 of " + item.net + " at column " + std::to_string(c);
@@ -427,13 +432,15 @@ void Compactor::build_shapes()
         licon.y1 = licon_y1;
         add(licon, c, Row::n);
 
+        // li1 encloses the licon above and below, or with flat to either side
         Shape li = pad;
         li.kind = Kind::li1;
         li.group = -1;
-        li.left_offset = -half_li;
-        li.right_offset = half_li;
-        li.y0 = std::min(pad_y0, track_y(contact.track) - half_li);
-        li.y1 = std::max(pad_y1, track_y(contact.track) + half_li);
+        const Coord li_reach = r("li_licon_enclosure_dir");
+        li.left_offset = contact.flat ? -half_licon - li_reach : -half_li;
+        li.right_offset = contact.flat ? half_licon + li_reach : half_li;
+        li.y0 = std::min(contact.flat ? licon_y0 : pad_y0, track_y(contact.track) - half_li);
+        li.y1 = std::max(contact.flat ? licon_y1 : pad_y1, track_y(contact.track) + half_li);
         li.what = "li1 of the poly contact of " + contact.net + " at column " + std::to_string(c);
         add(li, c, Row::n);
     }
@@ -533,15 +540,15 @@ void Compactor::build_shapes()
         if (strap.horizontal) {
             li.left_column = strap.from;
             li.right_column = strap.to;
-            li.left_row = li.right_row = track_row(strap.track);
-            li.y0 = track_y(strap.track) - half_li;
-            li.y1 = track_y(strap.track) + half_li;
+            li.left_row = li.right_row = row_at(half_track_y(strap.track));
+            li.y0 = half_track_y(strap.track) - half_li;
+            li.y1 = half_track_y(strap.track) + half_li;
             shapes_.push_back(li);
         } else {
-            li.y0 = track_y(strap.from) - half_li;
-            li.y1 = track_y(strap.to) + half_li;
-            const Row low = track_row(strap.from);
-            const Row high = track_row(strap.to);
+            li.y0 = half_track_y(strap.from) - half_li;
+            li.y1 = half_track_y(strap.to) + half_li;
+            const Row low = row_at(half_track_y(strap.from));
+            const Row high = row_at(half_track_y(strap.to));
             if (low != high) join(strap.track);
             add(li, strap.track, low);
         }

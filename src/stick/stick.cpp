@@ -24,6 +24,13 @@ struct Reader {
         throw std::runtime_error(origin + ":" + std::to_string(line) + ": " + message);
     }
 
+    // a y track, whole or halfway (2.5), counted in half tracks
+    int half_track(const std::string& word) const
+    {
+        const bool half = word.size() > 2 && word.compare(word.size() - 2, 2, ".5") == 0;
+        return 2 * integer(half ? word.substr(0, word.size() - 2) : word, "a track") + (half ? 1 : 0);
+    }
+
     int integer(const std::string& word, const char* what) const
     {
         if (word.empty() || word.find_first_not_of("0123456789") != std::string::npos)
@@ -283,6 +290,9 @@ StickCell parse(const std::string& text, const std::string& origin)
     auto check_track = [&](int track) {
         if (track < 0 || track >= track_count) reader.fail("track " + std::to_string(track) + " is outside 0..8");
     };
+    auto check_half_track = [&](int half, const std::string& word) {
+        if (half < 0 || half > 2 * (track_count - 1)) reader.fail("track " + word + " is outside 0..8");
+    };
     auto gate_at = [&](int column, const std::string& net) {
         const Item& p = cell.p[column];
         const Item& n = cell.n[column];
@@ -314,9 +324,11 @@ StickCell parse(const std::string& text, const std::string& origin)
                     reader.fail("contact " + words[1] + " " + words[2] + " is listed twice");
             cell.contacts.push_back(contact);
         } else if (key == "polycon") {
-            if (words.size() != 4) reader.fail("expected 'polycon NET COLUMN TRACK'");
+            if (words.size() != 4 && !(words.size() == 5 && words[4] == "flat"))
+                reader.fail("expected 'polycon NET COLUMN TRACK [flat]'");
             check_net(words[1]);
-            PolyContact contact{words[1], reader.integer(words[2], "a column"), reader.integer(words[3], "a track"), line};
+            PolyContact contact{words[1], reader.integer(words[2], "a column"), reader.integer(words[3], "a track"),
+                                words.size() == 5, line};
             check_column(contact.column);
             check_track(contact.track);
             gate_at(contact.column, contact.net);
@@ -337,18 +349,25 @@ StickCell parse(const std::string& text, const std::string& origin)
             if (words.size() != 6 || (words[2] != "h" && words[2] != "v"))
                 reader.fail("expected 'strap NET h TRACK COLUMN COLUMN' or 'strap NET v COLUMN TRACK TRACK'");
             check_net(words[1]);
-            Strap strap{words[1], words[2] == "h", reader.integer(words[3], "a track or column"),
-                        reader.integer(words[4], "a column or track"), reader.integer(words[5], "a column or track"),
-                        line};
+            Strap strap{words[1], words[2] == "h", 0, 0, 0, line};
+            if (strap.horizontal) {
+                strap.track = reader.half_track(words[3]);
+                strap.from = reader.integer(words[4], "a column");
+                strap.to = reader.integer(words[5], "a column");
+            } else {
+                strap.track = reader.integer(words[3], "a column");
+                strap.from = reader.half_track(words[4]);
+                strap.to = reader.half_track(words[5]);
+            }
             if (strap.from >= strap.to) reader.fail("a strap runs from a lower index to a higher one");
             if (strap.horizontal) {
-                check_track(strap.track);
+                check_half_track(strap.track, words[3]);
                 check_column(strap.from);
                 check_column(strap.to);
             } else {
                 check_column(strap.track);
-                check_track(strap.from);
-                check_track(strap.to);
+                check_half_track(strap.from, words[4]);
+                check_half_track(strap.to, words[5]);
             }
             cell.straps.push_back(strap);
         } else if (key == "pin") {

@@ -28,6 +28,7 @@ struct PolyContact {
     std::string net;
     int column = 0;
     int track = 0;         // y track that the contact's li1 reaches
+    bool flat = false;     // li1 encloses the licon sideways, so it stays low in the band
     int line = 0;
 };
 
@@ -40,11 +41,13 @@ struct Bar {
     int line = 0;
 };
 
+// y tracks of a strap are counted in half tracks (2 a track), so that a strap
+// may run halfway between two tracks
 struct Strap {
     std::string net;
     bool horizontal = true;
-    int track = 0;         // horizontal: the y track; vertical: the column
-    int from = 0;          // horizontal: first column; vertical: first y track
+    int track = 0;         // horizontal: the y half track; vertical: the column
+    int from = 0;          // horizontal: first column; vertical: first y half track
     int to = 0;
     int line = 0;
 };

@@ -641,6 +641,49 @@ TEST(CompactContacts, LowAndHighHoldOneLiconAtTheEnd)
     EXPECT_EQ(high[0].rect.y1, p_diff[0].rect.y1 - rule("licon_diff_enclosure_dir"));
 }
 
+// one licon at the end of a node takes its li1 enclosure sideways, so its li1 is as tall as the licon
+TEST(CompactContacts, LowAndHighTakeTheirLi1Sideways)
+{
+    const auto result = compact_file(cases + "inv_2.stick");
+    const auto li1 = boxes_on(result.cell, Layer::li1);
+    const auto licon = boxes_on(result.cell, Layer::licon1);
+    const auto low = only(licon, [](const Box& box) { return box.net == "VGND"; });
+    ASSERT_EQ(low.size(), 1u);
+    const auto low_li = only(li1, [&](const Box& box) {
+        return box.net == "VGND" && box.rect.x0 <= low[0].rect.x0 && low[0].rect.x1 <= box.rect.x1 &&
+               box.rect.y1 < rule("cell_height") / 2 && box.rect.y1 > rule("rail_li_width");
+    });
+    ASSERT_EQ(low_li.size(), 1u);
+    EXPECT_EQ(low_li[0].rect.x0, low[0].rect.x0 - rule("li_licon_enclosure_dir"));
+    EXPECT_EQ(low_li[0].rect.x1, low[0].rect.x1 + rule("li_licon_enclosure_dir"));
+    EXPECT_EQ(low_li[0].rect.y1, low[0].rect.y1);
+}
+
+// a flat poly contact keeps its li1 to the licon's height, besides the reach to its track
+TEST(CompactContacts, FlatPolyContactStaysLowInTheBand)
+{
+    const auto result = compact_file(WHORL_SOURCE_DIR + std::string("/cells/xnor2_1/xnor2_1.stick"));
+    const auto li1 = boxes_on(result.cell, Layer::li1);
+    const auto licon = boxes_on(result.cell, Layer::licon1);
+    const auto contact = only(licon, [](const Box& box) { return box.net == "A"; });
+    ASSERT_EQ(contact.size(), 1u);
+    const auto over = only(li1, [&](const Box& box) {
+        return box.net == "A" && box.rect.x0 <= contact[0].rect.x0 && contact[0].rect.x1 <= box.rect.x1 &&
+               box.rect.y0 <= contact[0].rect.y0;
+    });
+    ASSERT_EQ(over.size(), 1u);
+    EXPECT_EQ(over[0].rect.y0, contact[0].rect.y0);
+    EXPECT_EQ(over[0].rect.x0, contact[0].rect.x0 - rule("li_licon_enclosure_dir"));
+
+    // the strap of n1 halfway between tracks 2 and 3 passes a li1 spacing under it
+    const auto n1 = only(li1, [&](const Box& box) {
+        return box.net == "n1" && box.rect.x0 < contact[0].rect.x0 && contact[0].rect.x1 < box.rect.x1 &&
+               box.rect.y1 <= contact[0].rect.y0;
+    });
+    ASSERT_EQ(n1.size(), 1u);
+    EXPECT_EQ(over[0].rect.y0 - n1[0].rect.y1, rule("li_space"));
+}
+
 TEST(CompactContacts, LowOnSignalNodeKeepsItsLi1OffTheRail)
 {
     // the strap reaches track 7, where the one licon at the top of the p node lies

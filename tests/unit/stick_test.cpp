@@ -203,10 +203,10 @@ TEST(StickRead, Xnor2)
     EXPECT_EQ(cell.contacts.size(), 12u);
     EXPECT_EQ(cell.bars.size(), 2u);
     EXPECT_EQ(cell.poly_contacts.size(), 3u);
-    EXPECT_EQ(cell.straps.size(), 8u);
+    EXPECT_EQ(cell.straps.size(), 7u);
     ASSERT_EQ(cell.pins.size(), 3u);
     EXPECT_EQ(cell.pins[2].net, "Y");
-    EXPECT_EQ(cell.pins[2].track, 3);
+    EXPECT_EQ(cell.pins[2].track, 4);
 }
 
 TEST(StickRead, Inverter)
@@ -382,6 +382,49 @@ TEST(StickError, TrackOutOfRange)
     expect_error_at(polycon.text, polycon.line, "track 10");
     auto bar = replaced(xor2, "bar B 1 9 8", "bar B 1 9 10");
     expect_error_at(bar.text, bar.line, "track 10");
+}
+
+TEST(StickRead, StrapsCountHalfTracks)
+{
+    const StickCell cell = whorl::stick::parse_file(xnor2);
+    const auto& straps = cell.straps;
+    auto at = std::find_if(straps.begin(), straps.end(), [](const auto& strap) {
+        return strap.net == "n1" && strap.horizontal && strap.from == 4 && strap.to == 11;
+    });
+    ASSERT_NE(at, straps.end());
+    EXPECT_EQ(at->track, 5);
+    auto column = std::find_if(straps.begin(), straps.end(), [](const auto& strap) {
+        return strap.net == "n1" && !strap.horizontal && strap.track == 11;
+    });
+    ASSERT_NE(column, straps.end());
+    EXPECT_EQ(column->from, 5);
+    EXPECT_EQ(column->to, 6);
+    auto whole = std::find_if(straps.begin(), straps.end(), [](const auto& strap) {
+        return strap.net == "Y" && !strap.horizontal;
+    });
+    ASSERT_NE(whole, straps.end());
+    EXPECT_EQ(whole->from, 2);
+    EXPECT_EQ(whole->to, 10);
+}
+
+TEST(StickRead, FlatPolyContact)
+{
+    const StickCell cell = whorl::stick::parse_file(xnor2);
+    ASSERT_EQ(cell.poly_contacts.size(), 3u);
+    EXPECT_TRUE(cell.poly_contacts[1].flat);
+    EXPECT_FALSE(cell.poly_contacts[0].flat);
+}
+
+TEST(StickError, HalfTrackOutOfRangeOrGarbled)
+{
+    auto past = replaced(inverter, "strap Y v 2 1 6", "strap Y v 2 1 8.5");
+    expect_error_at(past.text, past.line, "track 8.5");
+    auto garbled = replaced(inverter, "strap Y v 2 1 6", "strap Y v 2 1 5.7");
+    expect_error_at(garbled.text, garbled.line, "5.7");
+    auto pin = replaced(inverter, "pin A 1 4", "pin A 1 3.5");
+    expect_error_at(pin.text, pin.line, "3.5");
+    auto flat = replaced(inverter, "polycon A 1 4", "polycon A 1 4 wide");
+    expect_error_at(flat.text, flat.line, "polycon NET COLUMN TRACK [flat]");
 }
 
 TEST(StickError, PinOfSupply)
