@@ -121,15 +121,15 @@ First review
        nearest crossing; p and n rows are compacted separately.
      - the compactor's report (``build/compact/CELL.rpt``, sites beside the
        least the columns need): xnor2_1 compacts to 7 sites (3.29 um with its
-       pin extensions) and xor2_1 to 8, the kit's widths; the ctest cases
-       ``width.CELL`` against the locked width rows
+       pin extensions), the kit's width, and xor2_1 to 7 sites, one less than
+       the kit's; the ctest cases ``width.CELL`` against the locked width rows
    * - 12
      - Targets for eq2_1, par4_1 and cmpgt_1 were sums of kit cells.
      - medium
      - One nearest kit cell each, in the locked width rows.
      - the locked width rows in ``signoff/whorlgen.limits.toml``; the ctest
        cases ``width.CELL`` stand in while the sign-off reads the width from
-       the GDS bounding box (``whorlgen:spec:xor2_1_width``)
+       the GDS bounding box (``whorlgen:spec:xnor2_1_width``)
    * - 13
      - A transmission-gate cell with no restoring stage passes logic and arcs
        from ideal sources while its delay in a chain differs from Liberty.

@@ -32,13 +32,13 @@ AOI21 (ten transistors):
    bar B 1 9 8
    bar A 3 7 4
    polycon B 1 3
-   polycon A 3 4
+   polycon A 7 4 flat
    polycon n1 11 3
    strap n1 v 4 2 5
-   strap n1 h 3 4 11
-   strap X h 2 6 12
+   strap n1 h 2.5 4 11
+   strap X h 1.5 6 12
    ...
-   pin A 3 4
+   pin A 7 4
    pin B 1 3
    pin X 12 4
 
@@ -153,16 +153,16 @@ Widths
 =======  =====  ==========  ================================
 cell     sites  kit sites   reached, um (before / with pins)
 =======  =====  ==========  ================================
-xor2_1   8      8           3.46 / 3.77
+xor2_1   7      8           3.27 / 3.29
 xnor2_1  7      7           3.27 / 3.29
 =======  =====  ==========  ================================
 
-In xor2_1 the li1 of the band sets the width: the two input contacts stand
-side by side, the li1 of n1 crosses the band beside the contact of A, and the
-output crosses it beside the contact of n1. xnor2_1 takes n1 under the band on
-a half track, over the single low licon of VGND and under the flat contact of
-A, and m on another half track below it, which leaves the band to the input
-contacts and the output.
+Both cells keep the middle band for the input contacts and the output. The
+li1 of n1 runs under the band on a half track, over the single low licon of a
+rail node and under the flat contact of A, and the third net of the output
+stage (X in xor2_1, m in xnor2_1) runs on another half track below it. Drawn
+with n1 in the band, both cells took 8 sites (3.46 um before the pin
+extensions), because n1 then crossed the band beside the contact of A.
 
 Errors
 ------

@@ -15,12 +15,20 @@ if li1 is None:
 # the gaps of exactly li.3 between facing vertical edges, lowest and leftmost first
 region = db.Region(top.begin_shapes_rec(li1))
 region.merge()
+def facing(pair):
+    first, second = pair.first, pair.second
+    low = max(min(first.p1.y, first.p2.y), min(second.p1.y, second.p2.y))
+    high = min(max(first.p1.y, first.p2.y), max(second.p1.y, second.p2.y))
+    return high - low
+
+
+# edges that face each other along at least an li1 width, so that the widened shape stays wide
 pairs = [
     pair for pair in region.space_check(171, False, db.Metrics.Projection)
-    if pair.first.dx() == 0 and pair.second.dx() == 0 and pair.distance() == 170
+    if pair.first.dx() == 0 and pair.second.dx() == 0 and pair.distance() == 170 and facing(pair) >= 170
 ]
 if not pairs:
-    sys.exit(f"{path}: no li1 gap of 0.17 um between vertical edges")
+    sys.exit(f"{path}: no li1 gap of 0.17 um between vertical edges that face along 0.17 um")
 pairs.sort(key=lambda pair: (pair.bbox().bottom, pair.bbox().left))
 gap = pairs[0]
 

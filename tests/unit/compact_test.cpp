@@ -542,12 +542,13 @@ TEST(CompactWidth, WholeSites)
     }
 }
 
-TEST(CompactWidth, Xor2IsEightSites)
+// the kit's xor2_1 takes 8 sites
+TEST(CompactWidth, Xor2IsSevenSites)
 {
     const auto result = compact_file(xor2);
-    EXPECT_EQ(result.report.sites, 8);
-    EXPECT_LE(result.report.least_sites, 8);
-    EXPECT_EQ(result.cell.boundary.x1, 8 * rule("site_width"));
+    EXPECT_EQ(result.report.sites, 7);
+    EXPECT_LE(result.report.least_sites, 7);
+    EXPECT_EQ(result.cell.boundary.x1, 7 * rule("site_width"));
 }
 
 // pins

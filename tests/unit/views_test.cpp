@@ -30,7 +30,7 @@ const std::string case_tt = case_dir + "/whorlgen_case__tt_025C_1v80.lib";
 const std::string case_ss = case_dir + "/whorlgen_case__ss_100C_1v60.lib";
 const std::string xor2_stick = source_dir + "/cells/xor2_1/xor2_1.stick";
 const std::string xor2_cdl = source_dir + "/cells/xor2_1/xor2_1.cdl";
-const std::string xor2_lef = source_dir + "/cells/xor2_1/xor2_1.lef";
+const std::string xor2_lef = source_dir + "/tests/cases/views/xor2_1.lef";  // the 8-site xor2_1 of an earlier stick file
 
 std::string flow_home()
 {

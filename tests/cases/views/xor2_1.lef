@@ -1,0 +1,104 @@
+# whorl lef --rules rules/sky130_hs.rules --stick cells/xor2_1/xor2_1.stick --gds build/gds/xor2_1.gds --out build/views/xor2_1/xor2_1.lef
+VERSION 5.7 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO xor2_1
+  CLASS CORE ;
+  FOREIGN xor2_1 0.000000 0.000000 ;
+  ORIGIN 0.000000 0.000000 ;
+  SIZE 3.840000 BY 3.330000 ;
+  SYMMETRY X Y ;
+  SITE unit ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.865000 1.285000 1.035000 1.580000 ;
+        RECT 0.865000 1.580000 1.285000 1.750000 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155000 1.210000 0.555000 1.380000 ;
+        RECT 0.385000 1.380000 0.555000 1.615000 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 -0.245000 3.840000 0.245000 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000000 3.085000 3.840000 3.575000 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.975000 0.410000 2.145000 0.840000 ;
+        RECT 1.975000 0.840000 3.535000 1.010000 ;
+        RECT 3.365000 0.410000 3.535000 0.840000 ;
+        RECT 3.365000 1.010000 3.535000 1.580000 ;
+        RECT 3.365000 1.580000 3.685000 1.750000 ;
+        RECT 3.365000 1.750000 3.535000 2.645000 ;
+    END
+  END X
+  OBS
+    LAYER li1 ;
+      RECT 0.000000 -0.085000 3.840000 0.085000 ;
+      RECT 0.000000 3.245000 3.840000 3.415000 ;
+      RECT 0.175000 0.085000 0.345000 0.890000 ;
+      RECT 0.175000 1.975000 0.345000 3.245000 ;
+      RECT 0.595000 0.410000 0.765000 0.840000 ;
+      RECT 0.595000 0.840000 1.625000 1.010000 ;
+      RECT 1.375000 0.085000 1.705000 0.465000 ;
+      RECT 1.455000 1.010000 1.625000 1.210000 ;
+      RECT 1.455000 1.210000 3.195000 1.380000 ;
+      RECT 1.455000 1.380000 1.625000 2.645000 ;
+      RECT 1.975000 1.950000 2.985000 2.120000 ;
+      RECT 1.975000 2.120000 2.145000 2.645000 ;
+      RECT 2.315000 2.500000 2.645000 3.245000 ;
+      RECT 2.675000 0.085000 3.005000 0.465000 ;
+      RECT 2.815000 2.120000 2.985000 2.645000 ;
+      RECT 3.025000 1.380000 3.195000 1.615000 ;
+    LAYER mcon ;
+      RECT 0.155000 -0.085000 0.325000 0.085000 ;
+      RECT 0.155000 3.245000 0.325000 3.415000 ;
+      RECT 0.635000 -0.085000 0.805000 0.085000 ;
+      RECT 0.635000 3.245000 0.805000 3.415000 ;
+      RECT 1.115000 -0.085000 1.285000 0.085000 ;
+      RECT 1.115000 3.245000 1.285000 3.415000 ;
+      RECT 1.595000 -0.085000 1.765000 0.085000 ;
+      RECT 1.595000 3.245000 1.765000 3.415000 ;
+      RECT 2.075000 -0.085000 2.245000 0.085000 ;
+      RECT 2.075000 3.245000 2.245000 3.415000 ;
+      RECT 2.555000 -0.085000 2.725000 0.085000 ;
+      RECT 2.555000 3.245000 2.725000 3.415000 ;
+      RECT 3.035000 -0.085000 3.205000 0.085000 ;
+      RECT 3.035000 3.245000 3.205000 3.415000 ;
+      RECT 3.515000 -0.085000 3.685000 0.085000 ;
+      RECT 3.515000 3.245000 3.685000 3.415000 ;
+  END
+END xor2_1
+END LIBRARY
