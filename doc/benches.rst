@@ -141,15 +141,16 @@ adds nothing, since an excess below -10 % at every stage is a shortfall above
 10 %.
 
 Note that ``signoff sim --corner`` prints every row at the chosen corner, so a
-run at ss_100C_1v60 shows the 250 ps row as missed. ``signoff run`` judges each
-delay row at its own corner only.
+run of the xor2_1 bench at ss_100C_1v60 shows ``xor2_chain_b_tt`` (250 ps) as
+missed. ``signoff run`` judges each delay row at its own corner only.
 
 Results
 -------
 
-The figures come from ``signoff sim`` of each bench at each corner with the
-rows above (signoff 1.6c, ngspice-45), on signoff's extraction of
-``build/gds/xor2_1.gds`` and ``build/gds/xnor2_1.gds``.
+The figures come from ``signoff run signoff/whorlgen.toml --only spec -v`` and
+from ``signoff sim signoff/whorlgen.toml BENCH --corner CORNER`` of each bench
+at each corner (signoff 1.6c, ngspice-45), both on signoff's extraction of the
+layouts of commit e4b7b67. The two runs agree on every figure.
 
 .. list-table::
    :header-rows: 1
@@ -160,35 +161,37 @@ rows above (signoff 1.6c, ngspice-45), on signoff's extraction of
      - xnor2_1, tt
      - xnor2_1, ss
    * - stage delay through A, ps
-     - 167.7
-     - 246.1
-     - 144.5
-     - 216.0
+     - 164.6
+     - 241.1
+     - 141.1
+     - 210.3
    * - stage delay through B, ps
-     - 183.3
-     - 268.7
-     - 161.5
-     - 239.5
+     - 180.0
+     - 263.5
+     - 157.8
+     - 233.6
    * - highest low level, %
-     - -0.86
-     - -0.48
-     - -0.84
-     - -0.78
+     - -0.74
+     - -0.22
+     - -0.91
+     - -0.85
    * - lowest high level, %
-     - 100.83
-     - 100.92
+     - 100.84
+     - 100.93
      - 100.00
-     - 100.00
+     - 100.01
 
 Every row is met. The slowest stage is stage 4 rising into the fan-out of four
-in the chain through B (xor2_1 349.8 ps at tt and 461.0 ps at ss, xnor2_1
-357.2 ps and 472.4 ps). Chains through B are 9 to 12 % slower than through A
-in both cells.
+in the chain through B (xor2_1 346.6 ps at tt and 456.3 ps at ss, xnor2_1
+353.3 ps and 467.2 ps, ``b4_first_ps`` of the ``signoff sim`` runs). Chains
+through B are 9 to 12 % slower than through A in both cells.
 
-Two planted faults show that the figures move. A 65 kOhm resistor from stage
-2's output to ground lowers ``high_pct`` of the xor2_1 deck to 87.9 % at tt,
-past the row. Tying stage 3's side input to the wrong rail makes its output
-move the wrong way, and the run is void.
+Two planted faults show that the figures move. Each was run as ``signoff sim``
+at tt of a copy of the xor2_1 deck and of ``signoff/whorlgen.toml`` under
+``build/``, on the layouts of commit e4b7b67. A 65 kOhm resistor from stage
+2's output to ground lowers ``high_pct`` to 87.9 %, past the row. Tying stage
+3's side input to the wrong rail makes its output move the wrong way, and the
+run is void.
 
 RC estimate
 -----------
@@ -208,13 +211,13 @@ the four A pins it drives.
      - 4.37 fF
      - two nfets of 0.64 um and two pfets of 0.84 um, Cox from toxe (8.32 and 8.16 fF/um2), L less 2 dlc, cgso and cgdo
    * - A pin, wires
-     - 0.80 fF
+     - 0.75 fF
      - the Cw entries of net A in the extracted netlist
    * - stage output
      - 2.09 fF
-     - drain junctions (1.57 fF at zero bias, taken at 0.75 of that for the reverse bias), overlap 0.37 fF, wires 0.55 fF
+     - drain junctions (1.57 fF at zero bias, taken at 0.75 of that for the reverse bias), overlap 0.37 fF, wires 0.54 fF
    * - load, fan-out of four
-     - 22.8 fF
+     - 22.55 fF
      - four A pins and the stage output
    * - R of one pfet, 0.84 um
      - 9.43 kOhm
@@ -223,15 +226,19 @@ the four A pins it drives.
      - 4.84 kOhm
      - the same (290.8 uA and 258.2 uA)
 
-With 0.69 RC and two devices in each stack, the rise is estimated at 297 ps
-and the fall at 152 ps. The bench gives 318.5 ps (input slew 45 ps) and
-169.0 ps (input slew 132 ps), within 7 % and 11 %. A swapped edge would turn
-the 2:1 ratio of rise to fall around, and a fan-out of one in place of four
-would put the estimate three times lower. The gate term takes Cox W L in
-full, which is an upper bound. The characterised capacitance of pin A at tt is
-4.04 fF, a quarter below the estimate, and with it the estimates are 237 ps
-and 122 ps. The bench is therefore 7 to 34 % slower than the estimates of the
-rise and 11 to 39 % slower than those of the fall, well inside a factor of 2.
+The extracted netlist is ``build/extracted/xor2_1.spice``, written by
+``signoff extract signoff/whorlgen.toml xor2_1 xnor2_1`` on the layouts of
+commit e4b7b67. With 0.69 RC and two devices in each stack, the rise is
+estimated at 293 ps and the fall at 151 ps. The bench gives 315.8 ps (input
+slew 44 ps) and 167.6 ps (input slew 131 ps), ``a4_first_ps`` and
+``a4_second_ps`` of ``signoff sim`` at tt, within 8 % and 11 %. A swapped edge
+would turn the 2:1 ratio of rise to fall around, and a fan-out of one in place
+of four would put the estimate three times lower. The gate term takes Cox W L
+in full, which is an upper bound. The characterised capacitance of pin A at tt
+is 4.00 fF in ``lib/whorlgen__tt_025C_1v80.lib``, 22 % below the estimate of
+5.12 fF, and with it the estimates are 235 ps and 121 ps. The bench is
+therefore 8 to 34 % slower than the estimates of the rise and 11 to 39 %
+slower than those of the fall, well inside a factor of 2.
 A stack is slower than twice one device, because the device nearer the output
 has its source off the rail.
 
@@ -257,9 +264,11 @@ a driven edge is not a straight ramp.
 
 ``rise_capacitance`` and ``fall_capacitance`` of every pin differ from its
 ``capacitance`` by under 0.5 % in both Liberty files. Taken for the stage's
-own edge, they move its Liberty delay by at most 1.5 ps (0.33 %, stage 4 of
+own edge, they move its Liberty delay by at most 1.6 ps (0.33 %, stage 4 of
 the xnor2_1 chain through B at ss), so ``capacitance`` is taken for both
-edges.
+edges. That figure comes from ``whorl stagebound`` on the logs of the
+``signoff sim`` runs of Results, with copies of both Liberty files of commit
+e4b7b67 in which ``capacitance`` is replaced by the rise or the fall value.
 
 Command
 ~~~~~~~
@@ -329,10 +338,10 @@ extrapolates.
 Results
 ~~~~~~~
 
-The figures come from the run named ``stageboundscratch``, a ``signoff run
---only spec -v`` of a copy of ``signoff/whorlgen.toml`` with the ``post``
-lines and the Liberty rows above (signoff 1.6c, ngspice-45), against the
-committed Liberty files.
+The figures come from ``signoff run signoff/whorlgen.toml --only spec -v`` and
+from the ``signoff sim`` runs of Results (signoff 1.6c, ngspice-45), on the
+layouts and the Liberty files of commit e4b7b67. The figures of single stages
+below are printed by the ``post`` script of the ``signoff sim`` runs.
 
 .. list-table::
    :header-rows: 1
@@ -344,35 +353,36 @@ committed Liberty files.
      - xnor2_1, ss
    * - greatest excess through A
      - 8.28
-     - 6.43
-     - 5.02
-     - 5.96
+     - 6.38
+     - 4.83
+     - 5.97
    * - greatest shortfall through A
-     - 1.87
-     - 1.24
-     - 6.54
-     - 6.45
+     - 2.06
+     - 1.64
+     - 6.53
+     - 6.46
    * - greatest excess through B
-     - 2.43
-     - 4.72
+     - 2.28
+     - 4.61
      - 3.27
-     - 3.90
+     - 3.86
    * - greatest shortfall through B
-     - 0.72
-     - 1.71
-     - 2.14
-     - 2.58
+     - 0.79
+     - 1.90
+     - 2.27
+     - 2.72
 
 Every row is met, so the bound is kept at 10 % or 5 ps. The largest excess is
 stage 4 of the xor2_1 chain through A rising into the fan-out of four at tt
-(318.5 ps against Liberty's 294.1 ps, at an input slew of 45.4 ps and
-16.2 fF). The largest shortfall is stage 4 of the xnor2_1 chain through A
-falling on the source's fall at tt (130.5 ps against 139.7 ps). Every Liberty
+(315.8 ps against Liberty's 291.6 ps, at an input slew of 44.2 ps and
+16.0 fF). The largest shortfall is stage 4 of the xnor2_1 chain through A
+falling on the source's fall at tt (129.1 ps against 138.1 ps). Every Liberty
 delay read is above 50 ps, so the floor did not apply.
 
 Two planted faults show that the rows act. With every cell_rise and cell_fall
-of xor2_1 scaled to 0.85 in a copy of both Liberty files, the greatest excess
-rises to 25.2 to 27.4 % through A and 20.5 to 23.2 % through B, and all four
+of xor2_1 scaled to 0.85 in a copy of both Liberty files of commit e4b7b67,
+``whorl stagebound`` on the logs of the ``signoff sim`` runs gives a greatest
+excess of 25.1 to 27.4 % through A and 20.3 to 23.1 % through B, and all four
 xor2_1 Liberty rows fail at both corners. With ``--lib`` naming a file that
 does not exist, the post script exits with ``cannot open``, and every row of
 the xnor2_1 bench fails as a run with no value.

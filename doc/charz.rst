@@ -197,7 +197,8 @@ therefore written in its own parentheses (``(A&!B)|(!(A^B)&GTI)``).
 A timing group is written for each sensitising side state, with its when
 condition and its own timing_sense, so that static timing finds the fastest
 side state for hold and the slowest for setup. On xor2_1 at tt, 0.1317 ns and
-8 fF, the A-to-X fall takes 187 ps with B low and 118 ps with B high. For each
+8 fF, the A-to-X fall takes 182 ps with B low and 118 ps with B high
+(``lib/whorlgen__tt_025C_1v80.lib`` of commit e4b7b67). For each
 input and sense a group without a condition follows, whose tables hold the
 slowest side state of that sense at every point. For xor2_1 and xnor2_1 that
 group repeats the one conditional group of its sense, and OpenSTA and Yosys

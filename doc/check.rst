@@ -24,9 +24,10 @@ Command
    whorl check --rules RULES (--gds GDS | --mag MAG) [--report FILE]
 
 The report is printed and, with ``--report``, written to the file as well. It
-holds one line for each violation and a last line ``N errors``::
+holds one line for each violation and a last line ``N errors``, here for
+xor2_1 of commit e4b7b67 with the li1 gap of ``tests/faults/xor2_li1_gap.py``::
 
-   li.3 li1 measured 0.16 rule 0.17 um box 3.205 1.21 3.365 1.615
+   li.3 li1 measured 0.16 rule 0.17 um box 2.765 1.025 2.925 1.615
    1 errors
 
 A line gives the rule, the layer (or the two layers, inner one first, joined

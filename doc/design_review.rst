@@ -120,9 +120,10 @@ First review
      - Columns are never moved to a track; a pin's li1 is extended to the
        nearest crossing; p and n rows are compacted separately.
      - the compactor's report (``build/compact/CELL.rpt``, sites beside the
-       least the columns need): xnor2_1 compacts to 7 sites (3.29 um with its
-       pin extensions), the kit's width, and xor2_1 to 7 sites, one less than
-       the kit's; the ctest cases ``width.CELL`` against the locked width rows
+       least the columns need) on commit e4b7b67: xnor2_1 compacts to 7 sites
+       (3.29 um with its pin extensions), the kit's width, and xor2_1 to 7
+       sites (3.29 um), one less than the kit's; the ctest cases
+       ``width.CELL`` against the locked width rows
    * - 12
      - Targets for eq2_1, par4_1 and cmpgt_1 were sums of kit cells.
      - medium
@@ -163,15 +164,16 @@ The five cases were found by reading the plan. Each is kept here where it held.
      - Characterisation writes one timing group for each sensitising side
        state, with its ``when`` condition and its own sense.
      - holds, shown by ``benches/side_states.sh`` on the sign-off's extracted
-       netlists at tt (1.8 V, 25 C, 0.1 ns ramp, 5 fF): the two side states of
-       xor2_1's A-to-X fall take 148.6 and 75.1 ps, and every table of xnor2_1
-       differs by 1.28 to 1.62 times (an RC estimate of the 75.1 ps edge, two
-       stacked 0.64 um nfets into about 7 fF, gives 67 ps); fixed:
+       netlists of commit e4b7b67 at tt (1.8 V, 25 C, 0.1 ns ramp, 5 fF): the
+       two side states of xor2_1's A-to-X fall take 142.8 and 75.3 ps, and
+       every table of xnor2_1 differs by 1.32 to 1.56 times (an RC estimate of
+       the 75.3 ps edge, two stacked 0.64 um nfets into about 7 fF, gives
+       67 ps); fixed:
        ``whorl liberty`` writes one timing group for each sensitising side
        state with its ``when`` and sense, and a default group of the slowest
-       side state of each sense; in ``lib/whorlgen__tt_025C_1v80.lib`` the
-       A-to-X fall of xor2_1 at 0.1317 ns and 8 fF takes 187 ps with B low and
-       118 ps with B high
+       side state of each sense; in ``lib/whorlgen__tt_025C_1v80.lib`` of
+       commit e4b7b67 the A-to-X fall of xor2_1 at 0.1317 ns and 8 fF takes
+       182 ps with B low and 118 ps with B high
    * - 3
      - A chain bench that bounds the stage delay by a fixed limit can't show
        that Liberty is wrong, and the plan does not say which input is chained.
@@ -183,7 +185,8 @@ The five cases were found by reading the plan. Each is kept here where it held.
        Liberty's delay at the stage's slew and load; the rows
        ``*_liberty_excess`` and ``*_liberty_shortfall`` hold both ways within
        10 % (or 5 ps) at tt and ss, worst 8.3 % on xor2_1 through A at tt
-       (run ``stageboundscratch`` of doc/benches.rst)
+       (``signoff run signoff/whorlgen.toml --only spec -v`` on commit
+       e4b7b67, Chain benches, section Delay against Liberty)
    * - 4
      - No step compares energy with the kit, nor each cell's delay.
      - Each datasheet gives delay and energy beside the nearest kit cell from
