@@ -96,10 +96,9 @@ public:
     geom::Cell run(CompactReport& report);
 
 private:
+    // y extent of one diffusion piece
     struct Segment {
-        bool p_strip;
         Coord y0, y1;
-        int first, last;
     };
     struct PinStub {
         const Pin* pin;
@@ -258,11 +257,8 @@ void Compactor::add_strip(bool p_strip)
         }
 
         Segment segment;
-        segment.p_strip = p_strip;
         segment.y0 = p_strip ? top - width : bottom;
         segment.y1 = p_strip ? top : bottom + width;
-        segment.first = piece.front();
-        segment.last = piece.back();
         if (!p_strip && segment.y1 > r("nwell_y0") - r("nwell_ndiff_space"))
             fail("n gate W " + std::to_string(width) + " brings the diffusion within the nwell spacing", row_line);
         if (p_strip && segment.y0 < r("nwell_y0") + r("nwell_pdiff_enclosure"))
