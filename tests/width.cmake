@@ -1,5 +1,5 @@
-# stands in for the sign-off's width rows, which read the GDS bounding box with the nwell overhang;
-# a cell wider than its row would be a listed miss (label miss) and stand on signoff/pending
+# whorl width against each drawn cell's locked row; the sign-off's width rows read the GDS bounding box
+# and are the check of the requirement, these cases test the command
 foreach(cell xor2_1 xnor2_1)
   add_test(NAME width.${cell}
     COMMAND $<TARGET_FILE:whorl> width --limits signoff/whorlgen.limits.toml
