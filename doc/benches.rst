@@ -221,12 +221,13 @@ the four A pins it drives.
      - four A pins and the stage output
    * - R of one pfet, 0.84 um
      - 9.43 kOhm
-     - mean of V/I at a drain voltage of 1.8 V (156.6 uA) and 0.9 V (122.2 uA), from a DC run of one device at tt with its gate at the rail
+     - mean of V/I at a drain voltage of 1.8 V (156.6 uA) and 0.9 V (122.2 uA), from ``benches/device_resistance.sp`` (one device at tt with its gate at the rail)
    * - R of one nfet, 0.64 um
      - 4.84 kOhm
      - the same (290.8 uA and 258.2 uA)
 
-The extracted netlist is ``build/extracted/xor2_1.spice``, written by
+The device currents are printed by ``ngspice -b benches/device_resistance.sp``,
+run on commit 0a7ef44. The extracted netlist is ``build/extracted/xor2_1.spice``, written by
 ``signoff extract signoff/whorlgen.toml xor2_1 xnor2_1`` on the layouts of
 commit e4b7b67. With 0.69 RC and two devices in each stack, the rise is
 estimated at 293 ps and the fall at 151 ps. The bench gives 315.8 ps (input

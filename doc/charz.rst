@@ -5,8 +5,8 @@ Characterisation
 writes its tables to a result file. ``whorl liberty`` gathers the result files
 of one corner into a Liberty library. Both work on the netlist that
 ``signoff extract`` writes, because the sign-off's arcs check simulates that
-netlist again and other extractions differ from it by more than the 5 % that
-the check allows::
+netlist again, so both sides of its comparison see the same parasitics. No
+other extraction has been compared with it yet::
 
    signoff extract signoff/whorlgen.toml xor2_1
    whorl char --cell xor2_1 --corner tt_025C_1v80 --netlist build/extracted/xor2_1.spice \
@@ -56,9 +56,10 @@ trtol=0.15``).
 Grid
 ----
 
-Both corners use 7 input slews by 7 loads. A run of xor2_1 takes about 20 s on
-one core at either corner, of which about 7 s is the loading of the models, so
-the ss grid is not reduced.
+Both corners use 7 input slews by 7 loads. On commit 0a7ef44 a run of xor2_1
+took 19.3 s at tt and 19.0 s at ss (the time that ``whorl char`` prints), and
+``ngspice -b`` on a deck that only loads the tt models took 7.6 s, so the ss
+grid is not reduced.
 
 =================  =====================================================
 index              values

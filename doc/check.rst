@@ -399,50 +399,25 @@ schematic is ``inverter.cdl``.
 Comparison with the kit's decks
 -------------------------------
 
-On xor2_1 and xnor2_1 the precheck reports 0 errors, as the sign-off's drc
-(the KLayout deck ``sky130A_mr.drc`` and Magic's ``drc(full)`` style) does, and
-on the li1 gap fault all three report li.3. Small SKY130 layouts under
-areaid.sc, each with one shape at a rule of the table above and one grid step
-past it, were run through all three. The precheck and Magic gave the same rules
-except where the table below says otherwise, and so did the precheck and the
-KLayout deck for every rule that the deck holds.
+On xor2_1 and xnor2_1 the precheck reports 0 errors, and so does the
+sign-off's drc (the KLayout deck ``sky130A_mr.drc`` and Magic's ``drc(full)``
+style) in ``signoff run signoff/whorlgen.toml`` on commit 0a7ef44. On the li1
+gap fault the precheck reports li.3 (``check.fault.xor2_li1_gap``) and the
+sign-off's drc fails xor2_1 (its faults check, same run).
 
-.. list-table::
-   :header-rows: 1
-
-   * - rule
-     - precheck
-     - KLayout deck
-     - Magic
-   * - poly.4, poly.7, poly.8, licon.5a, licon.5c, licon.8, licon.8a, licon.9,
-       licon.11, licon.14, difftap.8, difftap.9
-     - checked
-     - not held
-     - checked
-   * - licon.15
-     - checked on the drawn npc
-     - checked only inside areaid.ce
-     - not checked, because Magic builds its own npc around each poly contact
-   * - licon.4
-     - checked
-     - checked
-     - not checked, because Magic builds its own npc
-   * - licon.1
-     - exactly 0.17 um square
-     - a rectangle at least 0.17 um wide
-     - at least 0.17 um wide
-   * - ct.1
-     - exactly 0.17 um square
-     - exactly 0.17 um square
-     - at least 0.17 um wide, because Magic cuts its own mcon squares
-   * - ct.4
-     - checked
-     - checked
-     - not held
-
-The precheck is therefore stricter than the sign-off's drc on licon.15, on
-licon.1 and, against Magic, on licon.4, ct.1 and ct.4. Its licon.15 stands in
-for the sign-off's lvs, which finds a poly contact outside the npc band open.
+The rule-by-rule comparison with Magic and the KLayout deck on small SKY130
+cases, each with one shape at a rule and one grid step past it, is not built
+yet. It stands on ``signoff/pending`` as ``plan:case:magic_comparison``, and
+until it is built no agreement or difference between the three is claimed
+here. Two things are known without it. First, the KLayout deck holds no rule
+named poly.4, poly.7, poly.8, licon.5a, licon.5c, licon.8, licon.8a, licon.9,
+licon.11, licon.14, difftap.8, difftap.9 or licon.15 (a search of the deck's
+rule names in ``$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc``),
+which is why the table takes these rules from Magic's tech file. Second, the
+precheck is strict by design in two places. It requires licon and mcon to be
+exactly 0.17 um square (licon.1, ct.1), and it checks licon.15 against the
+drawn npc, so that a poly contact outside the npc band fails here before the
+sign-off's lvs finds it open.
 
 Tests
 -----

@@ -1,8 +1,9 @@
 Design review
 =============
 
-Thirteen findings on the plan were made before any cell was drawn, and a
-second reading of the plan added five cases later. This table is the project's
+Thirteen findings on the plan were made before any cell was drawn, a
+second reading of the plan added five cases, and later findings are numbered
+on from 14. This table is the project's
 own record of each: the failing case, how serious it is, what was done about
 it, and the test or run that covers it. Where nothing covers a finding yet,
 the row names its entry on ``signoff/pending``.
@@ -122,15 +123,14 @@ First review
      - the compactor's report (``build/compact/CELL.rpt``, sites beside the
        least the columns need) on commit e4b7b67: xnor2_1 compacts to 7 sites
        (3.29 um with its pin extensions), the kit's width, and xor2_1 to 7
-       sites (3.29 um), one less than the kit's; the ctest cases
-       ``width.CELL`` against the locked width rows
+       sites (3.29 um), one less than the kit's; the width rows of signoff's
+       spec check
    * - 12
      - Targets for eq2_1, par4_1 and cmpgt_1 were sums of kit cells.
      - medium
      - One nearest kit cell each, in the locked width rows.
-     - the locked width rows in ``signoff/whorlgen.limits.toml``; the ctest
-       cases ``width.CELL`` stand in while the sign-off reads the width from
-       the GDS bounding box (``whorlgen:spec:xnor2_1_width``)
+     - the locked width rows in ``signoff/whorlgen.limits.toml``, judged by
+       signoff's spec check (see finding 14)
    * - 13
      - A transmission-gate cell with no restoring stage passes logic and arcs
        from ideal sources while its delay in a chain differs from Liberty.
@@ -205,3 +205,29 @@ The five cases were found by reading the plan. Each is kept here where it held.
        input slew and write them as internal power on the input pin with its
        ``when`` (the test cell nand2_1 of ``charz.nand2_1``); every input edge
        of xor2_1 and xnor2_1 moves the output, so they have none
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - The width rows were set at the kit cell's sites times 0.48 um, while
+       signoff's width_um is the bounding box of the GDS, which takes in the
+       template's nwell overhang of 0.19 um on each side. No 7-site cell,
+       the kit's own sky130_fd_sc_hs__xnor2_1 included (3.74 um read that
+       way), could meet xnor2_1's row of 3.36 um, and the pending list
+       carried a 'tool:' row that blamed the command for the limit.
+     - medium
+     - The lock was reissued with each width row at the nearest kit cell's
+       bounding box (sites times 0.48 um plus 0.38 um) and copied into
+       ``signoff/whorlgen.limits.toml``. The requirement is unchanged: no
+       cell is wider than its nearest kit cell. The 'tool:' row was removed.
+     - the width rows of signoff's spec check

@@ -148,7 +148,7 @@ pin extensions.
 Widths
 ------
 
-``build/compact/CELL.rpt`` of the run of ``make views-built`` gives the widths:
+``build/compact/CELL.rpt`` of ``make views-built`` on commit 0a7ef44 gives the widths:
 
 =======  =====  ==========  ================================
 cell     sites  kit sites   reached, um (before / with pins)
@@ -162,7 +162,8 @@ li1 of n1 runs under the band on a half track, over the single low licon of a
 rail node and under the flat contact of A, and the third net of the output
 stage (X in xor2_1, m in xnor2_1) runs on another half track below it. Drawn
 with n1 in the band, both cells took 8 sites (3.46 um before the pin
-extensions), because n1 then crossed the band beside the contact of A.
+extensions, ``whorl compact`` on the stick files of commit 3d400af, rerun on
+commit 0a7ef44), because n1 then crossed the band beside the contact of A.
 
 Errors
 ------

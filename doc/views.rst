@@ -89,7 +89,7 @@ The datasheet gives the cell's function, its topology from the stick file and it
      - sky130_fd_sc_hs__maj3_1
      - 10
 
-Delays, transitions and energies are given at tt and ss at the stated entry of each corner. A delay or transition is that of the slowest side state of its arc, as the groups without ``when`` hold it. The energy of an arc is the internal energy of an output rise plus an output fall in one side state, the largest over the states. Characterisers split the load's charge between the two edges in different ways (the kit's rise energy grows by about half the load's CV², and its fall energy falls by as much), while the sum holds only the cell's own energy, so only the sum is compared.
+Delays, transitions and energies are given at tt and ss at the stated entry of each corner. A delay or transition is that of the slowest side state of its arc, as the groups without ``when`` hold it. The energy of an arc is the internal energy of an output rise plus an output fall in one side state, the largest over the states. Characterisers split the load's charge between the two edges in different ways, while the sum holds only the cell's own energy, so only the sum is compared.
 
 Where the kit's cell has the same pins and function, each arc is set beside the kit's at the same slew and load, interpolated bilinearly in the kit's tt tables. Where it has not (eq2_1, par4_1 and cmpgt_1), the slowest delay and the largest energy over all arcs of both cells are compared. The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so ss has no kit comparison, and the datasheet says so. Pin capacitances and the mean leakage over the input states complete the page. A Sources table names for each group of figures the file it was read from and the command in that file's first line.
 
