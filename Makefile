@@ -44,10 +44,11 @@ test: tools
 	ctest --test-dir $(TOOLS) -LE miss --output-on-failure -j$(JOBS)
 
 define cell_rules
-# compaction and writing alone make the GDS, the build of every layout fault
-$(BUILD)/gds/$(1).gds: cells/$(1)/$(1).stick $(RULES) $(WHORL)
-	@mkdir -p $$(@D) $(BUILD)/views/$(1) $(BUILD)/compact
-	$(WHORL) compact --rules $(RULES) --stick $$< --gds $$@ \
+# compaction and writing alone make the GDS, the build of every layout fault; the GDS
+# and the .mag are one grouped target, so that a failed run deletes both
+$(BUILD)/gds/$(1).gds $(BUILD)/views/$(1)/$(1).mag &: cells/$(1)/$(1).stick $(RULES) $(WHORL)
+	@mkdir -p $(BUILD)/gds $(BUILD)/views/$(1) $(BUILD)/compact
+	$(WHORL) compact --rules $(RULES) --stick $$< --gds $(BUILD)/gds/$(1).gds \
 	  --mag $(BUILD)/views/$(1)/$(1).mag --report $(BUILD)/compact/$(1).rpt
 
 $(BUILD)/check/$(1).rpt: $(BUILD)/gds/$(1).gds $(RULES) $(WHORL)

@@ -89,6 +89,8 @@ check_case(check.missing_mag 2 "check|--rules|${check_lambda_rules}|--mag|${chec
   MATCH "nokit\\.mag: cannot open")
 check_case(check.missing_gds 2 "check|--rules|${check_sky_rules}|--gds|${check_run}/nokit.gds"
   MATCH "nokit\\.gds")
+check_case(check.project_mag 2 "check|--rules|${check_sky_rules}|--mag|${CMAKE_SOURCE_DIR}/cells/xor2_1/xor2_1.mag"
+  MATCH "^whorl check: [^\n]*xor2_1\\.mag:[0-9]+: magscale 1 2 is not read, --mag takes the lambda cases only\n$")
 check_case(check.no_layout 2 "check|--rules|${check_lambda_rules}" MATCH "usage: whorl check")
 check_case(check.two_layouts 2
   "check|--rules|${check_lambda_rules}|--mag|${check_lambda}/inverter.mag|--gds|${check_run}/nokit.gds"

@@ -32,19 +32,12 @@ add_test(NAME views.verilog.delays COMMAND ${views_vvp} -n ${views_run}/tb.vvp)
 set_tests_properties(views.verilog.delays PROPERTIES FIXTURES_REQUIRED views_bench
   PASS_REGULAR_EXPRESSION "views tb: pass" FAIL_REGULAR_EXPRESSION "views tb: fail")
 
-# garbled and truncated Liberty fail with the file and line
-add_test(NAME views.verilog.garbled
-  COMMAND $<TARGET_FILE:whorl> verilog --lib ${views_cases}/garbled.lib --stick cells/xor2_1/xor2_1.stick
-          --out ${views_run}/garbled.v
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-set_tests_properties(views.verilog.garbled PROPERTIES
-  PASS_REGULAR_EXPRESSION "garbled.lib:31: cell_rise value '0.1O990' is not a number")
-add_test(NAME views.verilog.truncated
-  COMMAND $<TARGET_FILE:whorl> verilog --lib ${views_cases}/truncated.lib --stick cells/xor2_1/xor2_1.stick
-          --out ${views_run}/truncated.v
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-set_tests_properties(views.verilog.truncated PROPERTIES
-  PASS_REGULAR_EXPRESSION "truncated.lib:31: the file ends inside the arguments of 'values'")
+# garbled and truncated Liberty fail with exit status 2, the file and the line
+whorl_case(views.verilog.garbled 2 ERR "^whorl verilog: [^\n]*garbled.lib:31: cell_rise value '0.1O990' is not a number\n$"
+  QUIET OUT ARGS verilog --lib ${views_cases}/garbled.lib --stick cells/xor2_1/xor2_1.stick --out ${views_run}/garbled.v)
+whorl_case(views.verilog.truncated 2 ERR
+  "^whorl verilog: [^\n]*truncated.lib:31: the file ends inside the arguments of 'values'\n$"
+  QUIET OUT ARGS verilog --lib ${views_cases}/truncated.lib --stick cells/xor2_1/xor2_1.stick --out ${views_run}/truncated.v)
 
 # datasheet and library page of the case, beside the kit's cell
 add_test(NAME views.datasheet.case
@@ -52,13 +45,10 @@ add_test(NAME views.datasheet.case
           --lef cells/xor2_1/xor2_1.lef --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
           --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/xor2_1.rst
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-add_test(NAME views.datasheet.missing
-  COMMAND $<TARGET_FILE:whorl> datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
-          --lef cells/xor2_1/xor2_1.lef --lib-tt ${views_case_tt} --lib-ss ${views_cases}/absent.lib
-          --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/missing.rst
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-set_tests_properties(views.datasheet.missing PROPERTIES
-  PASS_REGULAR_EXPRESSION "the ss Liberty [^ ]*absent.lib does not exist")
+whorl_case(views.datasheet.missing 2 ERR "^whorl datasheet: the ss Liberty [^ ]*absent.lib does not exist\n$" QUIET OUT
+  ARGS datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
+       --lib-tt ${views_case_tt} --lib-ss ${views_cases}/absent.lib --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef}
+       --out ${views_run}/missing.rst)
 add_test(NAME views.library.case
   COMMAND $<TARGET_FILE:whorl> library --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
           --lef cells/xor2_1/xor2_1.lef --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}

@@ -5,11 +5,12 @@
 
 namespace whorl::charz {
 
-// whorl char --cell CELL --corner CORNER --netlist SPICE --stick STICK --out FOLDER
-//            [--slews NS,NS,...] [--loads PF,PF,...] [--settle-scale FACTOR]
+inline constexpr const char* char_usage =
+    "whorl char --cell CELL --corner CORNER --netlist SPICE --stick STICK --out FOLDER"
+    " [--slews NS,NS,...] [--loads PF,PF,...] [--settle-scale FACTOR]";
 int char_main(const std::vector<std::string>& args);
 
-// whorl liberty --corner CORNER --out LIB [--lef PATTERN] RESULT...
+inline constexpr const char* liberty_usage = "whorl liberty --corner CORNER --out LIB [--lef PATTERN] RESULT ...";
 int liberty_main(const std::vector<std::string>& args);
 
 // the ports of .subckt CELL in a SPICE netlist

@@ -6,8 +6,6 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
-#include <map>
-#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -36,34 +34,6 @@ std::string quote(const std::string& text)
     std::string quoted = "'";
     for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
     return quoted + "'";
-}
-
-struct Options {
-    std::map<std::string, std::string> named;
-    std::vector<std::string> positional;
-};
-
-Options read_options(const std::vector<std::string>& args, const std::set<std::string>& known)
-{
-    Options options;
-    for (size_t i = 0; i < args.size(); ++i) {
-        if (args[i].rfind("--", 0) != 0) {
-            options.positional.push_back(args[i]);
-            continue;
-        }
-        if (!known.count(args[i])) throw std::runtime_error("unknown option " + args[i]);
-        if (i + 1 >= args.size()) throw std::runtime_error(args[i] + " needs a value");
-        if (!options.named.emplace(args[i], args[i + 1]).second) throw std::runtime_error(args[i] + " given twice");
-        ++i;
-    }
-    return options;
-}
-
-const std::string& required(const Options& options, const std::string& name)
-{
-    auto found = options.named.find(name);
-    if (found == options.named.end()) throw std::runtime_error(name + " is required");
-    return found->second;
 }
 
 std::vector<double> number_list(const std::string& text, const std::string& name)
@@ -119,14 +89,12 @@ std::vector<std::string> subckt_ports(const std::string& text, const std::string
 
 int char_main(const std::vector<std::string>& args)
 {
-    const Options options = read_options(
-        args, {"--cell", "--corner", "--netlist", "--stick", "--out", "--slews", "--loads", "--settle-scale"});
-    if (!options.positional.empty()) throw std::runtime_error("unexpected argument " + options.positional.front());
-    const std::string cell = required(options, "--cell");
-    const Corner& corner = find_corner(required(options, "--corner"));
-    const std::string netlist = required(options, "--netlist");
-    const std::string out = required(options, "--out");
-    const stick::StickCell stick = stick::parse_file(required(options, "--stick"));
+    const views::CommandLine options(char_usage, args);
+    const std::string cell = options.get("--cell");
+    const Corner& corner = find_corner(options.get("--corner"));
+    const std::string netlist = options.get("--netlist");
+    const std::string out = options.get("--out");
+    const stick::StickCell stick = stick::parse_file(options.get("--stick"));
     if (stick.name != cell) throw std::runtime_error("the stick file describes " + stick.name + ", not " + cell);
 
     Setup setup;
@@ -142,10 +110,10 @@ int char_main(const std::vector<std::string>& args)
     if (drawn != simulated) throw std::runtime_error(netlist + ": the ports of " + cell + " differ from the stick file's");
     setup.states = side_states(Function::parse(stick.function), setup.inputs);
     setup.grid = default_grid(corner, drive_of(cell));
-    if (options.named.count("--slews")) setup.grid.slews = number_list(options.named.at("--slews"), "--slews");
-    if (options.named.count("--loads")) setup.grid.loads = number_list(options.named.at("--loads"), "--loads");
-    if (options.named.count("--settle-scale")) {
-        setup.settle_scale = number_list(options.named.at("--settle-scale"), "--settle-scale").at(0);
+    if (options.has("--slews")) setup.grid.slews = number_list(options.get("--slews"), "--slews");
+    if (options.has("--loads")) setup.grid.loads = number_list(options.get("--loads"), "--loads");
+    if (options.has("--settle-scale")) {
+        setup.settle_scale = number_list(options.get("--settle-scale"), "--settle-scale").at(0);
         if (!(setup.settle_scale > 0)) throw std::runtime_error("--settle-scale must be above zero");
     }
     setup.command = command_line("char", args);
@@ -162,7 +130,6 @@ int char_main(const std::vector<std::string>& args)
     const std::string deck = (fs::path(out) / "deck.sp").string();
     const std::string log_path = (fs::path(out) / "run.log").string();
     const std::string result_path = (fs::path(out) / (cell + ".char")).string();
-    fs::remove(result_path);
     views::write_output(deck, deck_text(setup));
     views::write_output((fs::path(out) / ".spiceinit").string(), spiceinit_text());
 
@@ -191,15 +158,13 @@ int char_main(const std::vector<std::string>& args)
 
 int liberty_main(const std::vector<std::string>& args)
 {
-    const Options options = read_options(args, {"--corner", "--out", "--lef"});
-    const Corner& corner = find_corner(required(options, "--corner"));
-    const std::string out = required(options, "--out");
-    const std::string lef_pattern =
-        options.named.count("--lef") ? options.named.at("--lef") : "build/views/{cell}/{cell}.lef";
-    if (options.positional.empty()) throw std::runtime_error("no characterisation result given");
+    const views::CommandLine options(liberty_usage, args);
+    const Corner& corner = find_corner(options.get("--corner"));
+    const std::string out = options.get("--out");
+    const std::string lef_pattern = options.has("--lef") ? options.get("--lef") : "build/views/{cell}/{cell}.lef";
 
     std::vector<LibraryCell> cells;
-    for (const auto& given : options.positional) {
+    for (const auto& given : options.arguments()) {
         std::string path = given;
         if (fs::is_directory(given)) {
             std::vector<std::string> found;

@@ -2,7 +2,6 @@
 
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <iostream>
 #include <limits>
 #include <map>
@@ -12,6 +11,7 @@
 #include "check/measure.h"
 #include "geom/gds.h"
 #include "geom/mag_read.h"
+#include "views/output.h"
 
 namespace whorl::check {
 
@@ -364,47 +364,14 @@ std::string format(const Report& report)
 
 int check_main(const std::vector<std::string>& args)
 {
-    const char* usage = "usage: whorl check --rules RULES (--gds GDS | --mag MAG) [--report FILE]\n";
-    std::string rules_path, gds_path, mag_path, report_path;
-    for (std::size_t i = 0; i < args.size(); ++i) {
-        const std::string& flag = args[i];
-        std::string* target = flag == "--rules"    ? &rules_path
-                              : flag == "--gds"    ? &gds_path
-                              : flag == "--mag"    ? &mag_path
-                              : flag == "--report" ? &report_path
-                                                   : nullptr;
-        if (!target || i + 1 >= args.size() || !target->empty()) {
-            std::cerr << usage;
-            return 2;
-        }
-        *target = args[++i];
-    }
-    if (rules_path.empty() || gds_path.empty() == mag_path.empty()) {
-        std::cerr << usage;
-        return 2;
-    }
-
-    Report report;
-    try {
-        rules::Table table = rules::Table::load(rules_path);
-        geom::Cell cell = gds_path.empty() ? geom::read_mag(mag_path) : geom::read_gds(gds_path);
-        report = run(cell, table);
-    } catch (const std::exception& error) {
-        std::cerr << "whorl check: " << error.what() << "\n";
-        return 2;
-    }
+    const views::CommandLine options(check_usage, args);
+    rules::Table table = rules::Table::load(options.get("--rules"));
+    geom::Cell cell = options.has("--gds") ? geom::read_gds(options.get("--gds")) : geom::read_mag(options.get("--mag"));
+    Report report = run(cell, table);
 
     std::string text = format(report);
+    if (options.has("--report")) views::write_output(options.get("--report"), text);
     std::cout << text;
-    if (!report_path.empty()) {
-        std::ofstream out(report_path);
-        out << text;
-        out.close();
-        if (!out) {
-            std::cerr << "whorl check: " << report_path << ": cannot write the report\n";
-            return 2;
-        }
-    }
     return report.violations.empty() ? 0 : 1;
 }
 

@@ -56,8 +56,8 @@ Report run(const geom::Cell& cell, const rules::Table& table, const std::vector<
 std::string format(const Report& report);
 std::string format(const Violation& violation, const std::string& unit);
 
-// whorl check --rules RULES (--gds GDS | --mag MAG) [--report FILE]
-// 0 without violations, 1 with any, 2 for unusable input
+// 0 without violations, 1 with any; unusable input throws
+inline constexpr const char* check_usage = "whorl check --rules RULES (--gds GDS | --mag LAMBDA_CASE.mag) [--report FILE]";
 int check_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::check

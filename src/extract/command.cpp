@@ -1,8 +1,5 @@
 #include <algorithm>
-#include <fstream>
 #include <iostream>
-#include <map>
-#include <stdexcept>
 
 #include "extract/compare.h"
 #include "extract/extract.h"
@@ -12,55 +9,34 @@
 
 namespace whorl::extract {
 
-namespace {
-
-
-}  // namespace
-
 int extract_main(const std::vector<std::string>& args)
 {
-    try {
-        std::map<std::string, std::string> options;
-        const std::vector<std::string> known = {"--rules", "--gds", "--mag", "--cdl", "--spice", "--report", "--tech"};
-        if (args.size() % 2 != 0) throw std::runtime_error("options come in pairs");
-        for (size_t i = 0; i < args.size(); i += 2) {
-            if (std::find(known.begin(), known.end(), args[i]) == known.end())
-                throw std::runtime_error("unknown option " + args[i]);
-            if (options.count(args[i])) throw std::runtime_error(args[i] + " given twice");
-            options[args[i]] = args[i + 1];
-        }
-        if (!options.count("--rules")) throw std::runtime_error("--rules is required");
-        if (options.count("--gds") == options.count("--mag")) throw std::runtime_error("give exactly one of --gds and --mag");
+    const views::CommandLine options(extract_usage, args);
+    std::string tech_name = options.has("--tech") ? options.get("--tech") : technology_of_rules(options.get("--rules"));
+    const Technology& tech = technology(tech_name);
+    geom::Cell cell = options.has("--gds") ? geom::read_gds(options.get("--gds")) : geom::read_mag(options.get("--mag"));
+    Circuit layout = extract(cell, tech);
 
-        std::string tech_name = options.count("--tech") ? options["--tech"] : technology_of_rules(options["--rules"]);
-        const Technology& tech = technology(tech_name);
-        geom::Cell cell = options.count("--gds") ? geom::read_gds(options["--gds"]) : geom::read_mag(options["--mag"]);
-        Circuit layout = extract(cell, tech);
+    std::string command = "whorl extract";
+    for (const auto& arg : args) command += " " + arg;
 
-        std::string command = "whorl extract";
-        for (const auto& arg : args) command += " " + arg;
-
-        if (!options.count("--cdl")) {
-            std::sort(layout.ports.begin(), layout.ports.end());
-            std::string spice = spice_text(layout, tech, command);
-            if (options.count("--spice")) views::write_output(options["--spice"], spice);
-            else std::cout << spice;
-            std::cout << "extracted " << layout.name << ": " << layout.devices.size() << " devices\n";
-            return 0;
-        }
-
-        Circuit schematic = read_cdl(options["--cdl"], tech, cell.name);
-        Comparison comparison = compare(schematic, layout, tech);
-        layout.ports = schematic.ports;
-        if (options.count("--spice")) views::write_output(options["--spice"], spice_text(layout, tech, command));
-        std::string report = report_text(comparison, schematic, layout);
-        if (options.count("--report")) views::write_output(options["--report"], "# " + command + "\n" + report);
-        std::cout << report;
-        return comparison.match ? 0 : 1;
-    } catch (const std::exception& error) {
-        std::cerr << "whorl extract: " << error.what() << "\n";
-        return 2;
+    if (!options.has("--cdl")) {
+        std::sort(layout.ports.begin(), layout.ports.end());
+        std::string spice = spice_text(layout, tech, command);
+        if (options.has("--spice")) views::write_output(options.get("--spice"), spice);
+        else std::cout << spice;
+        std::cout << "extracted " << layout.name << ": " << layout.devices.size() << " devices\n";
+        return 0;
     }
+
+    Circuit schematic = read_cdl(options.get("--cdl"), tech, cell.name);
+    Comparison comparison = compare(schematic, layout, tech);
+    layout.ports = schematic.ports;
+    if (options.has("--spice")) views::write_output(options.get("--spice"), spice_text(layout, tech, command));
+    std::string report = report_text(comparison, schematic, layout);
+    if (options.has("--report")) views::write_output(options.get("--report"), "# " + command + "\n" + report);
+    std::cout << report;
+    return comparison.match ? 0 : 1;
 }
 
 }  // namespace whorl::extract

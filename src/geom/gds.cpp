@@ -9,6 +9,8 @@
 #include <set>
 #include <stdexcept>
 
+#include "views/output.h"
+
 namespace whorl::geom {
 
 namespace {
@@ -43,10 +45,7 @@ constexpr std::size_t max_points = 8190;
 
 class Writer {
 public:
-    explicit Writer(const std::string& file_path) : path_(file_path), out_(file_path, std::ios::binary)
-    {
-        if (!out_) throw std::runtime_error(file_path + ": cannot open for writing");
-    }
+    explicit Writer(const std::string& file_path) : path_(file_path) {}
 
     void record(std::uint16_t type, const std::vector<std::uint8_t>& data = {})
     {
@@ -54,7 +53,7 @@ public:
         if (length > 0xFFFF) throw std::runtime_error(path_ + ": GDS record too long");
         put16(static_cast<std::uint16_t>(length));
         put16(type);
-        out_.write(reinterpret_cast<const char*>(data.data()), static_cast<std::streamsize>(data.size()));
+        bytes_.append(data.begin(), data.end());
     }
 
     void int16s(std::uint16_t type, const std::vector<std::int16_t>& values)
@@ -96,11 +95,8 @@ public:
         record(type, data);
     }
 
-    void close()
-    {
-        out_.close();
-        if (!out_) throw std::runtime_error(path_ + ": write failed");
-    }
+    // the whole stream at once, so that a failed run writes nothing
+    void close() { views::write_output(path_, bytes_); }
 
 private:
     static void append16(std::vector<std::uint8_t>& data, std::uint16_t value)
@@ -111,8 +107,8 @@ private:
 
     void put16(std::uint16_t value)
     {
-        char bytes[2] = {static_cast<char>(value >> 8), static_cast<char>(value & 0xFF)};
-        out_.write(bytes, 2);
+        bytes_ += static_cast<char>(value >> 8);
+        bytes_ += static_cast<char>(value & 0xFF);
     }
 
     // excess-64 base-16 real with a 56-bit mantissa
@@ -142,7 +138,7 @@ private:
     }
 
     std::string path_;
-    std::ofstream out_;
+    std::string bytes_;
 };
 
 double decode_real8(const std::uint8_t* bytes)

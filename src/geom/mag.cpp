@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <fstream>
 #include <limits>
 #include <map>
 #include <sstream>
@@ -10,6 +9,8 @@
 #include <tuple>
 
 #include <boost/polygon/polygon.hpp>
+
+#include "views/output.h"
 
 namespace whorl::geom {
 
@@ -330,11 +331,7 @@ void write_mag(const Cell& cell, const std::string& path)
     }
     text << "<< end >>\n";
 
-    std::ofstream out(path);
-    if (!out) throw std::runtime_error(path + ": cannot open for writing");
-    out << text.str();
-    out.close();
-    if (!out) throw std::runtime_error(path + ": write failed");
+    views::write_output(path, text.str());
 }
 
 }  // namespace whorl::geom

@@ -131,7 +131,7 @@ Cell parse_mag(const std::string& text, const std::string& origin, const std::st
             if (fields.size() != 3) fail_at(origin, line, "garbled magscale line");
             if (fields[1] != fields[2])
                 fail_at(origin, line, "magscale " + fields[1] + " " + fields[2] +
-                                          " is not read, the cases are drawn in whole lambda");
+                                          " is not read, --mag takes the lambda cases only");
             continue;
         }
 

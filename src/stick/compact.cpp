@@ -2,7 +2,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <iostream>
 #include <map>
 #include <numeric>
@@ -11,6 +10,7 @@
 
 #include "geom/gds.h"
 #include "geom/mag.h"
+#include "views/output.h"
 
 namespace whorl::stick {
 
@@ -845,14 +845,6 @@ geom::Cell Compactor::run(CompactReport& report)
     return cell;
 }
 
-std::string option(const std::vector<std::string>& args, const std::string& name, bool required = true)
-{
-    for (size_t i = 0; i + 1 < args.size(); i += 2)
-        if (args[i] == name) return args[i + 1];
-    if (required) throw std::runtime_error("missing option " + name);
-    return "";
-}
-
 }  // namespace
 
 geom::Cell compact(const StickCell& stick, const rules::Table& rules, CompactReport& report)
@@ -863,17 +855,13 @@ geom::Cell compact(const StickCell& stick, const rules::Table& rules, CompactRep
 
 int compact_main(const std::vector<std::string>& args)
 {
-    if (args.size() % 2 != 0) throw std::runtime_error("options come in pairs");
-    for (size_t i = 0; i < args.size(); i += 2)
-        if (args[i] != "--rules" && args[i] != "--stick" && args[i] != "--gds" && args[i] != "--mag" &&
-            args[i] != "--report")
-            throw std::runtime_error("unknown option " + args[i]);
-    const auto table = rules::Table::load(option(args, "--rules"));
-    const auto stick = parse_file(option(args, "--stick"));
+    const views::CommandLine options(compact_usage, args);
+    const auto table = rules::Table::load(options.get("--rules"));
+    const auto stick = parse_file(options.get("--stick"));
     CompactReport report;
     const auto cell = compact(stick, table, report);
-    geom::write_gds(cell, option(args, "--gds"));
-    geom::write_mag(cell, option(args, "--mag"));
+    geom::write_gds(cell, options.get("--gds"));
+    geom::write_mag(cell, options.get("--mag"));
 
     std::ostringstream text;
     text << "cell " << stick.name << "\n"
@@ -881,12 +869,7 @@ int compact_main(const std::vector<std::string>& args)
          << "least_sites " << report.least_sites << "\n"
          << "reached_nm " << report.reached << "\n"
          << "reached_with_pins_nm " << report.reached_with_pins << "\n";
-    std::string report_path = option(args, "--report", false);
-    if (!report_path.empty()) {
-        std::ofstream file(report_path);
-        if (!file) throw std::runtime_error("cannot write " + report_path);
-        file << text.str();
-    }
+    if (options.has("--report")) views::write_output(options.get("--report"), text.str());
     std::cout << text.str();
     return 0;
 }

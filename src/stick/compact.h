@@ -18,7 +18,7 @@ struct CompactReport {
 
 geom::Cell compact(const StickCell& stick, const rules::Table& rules, CompactReport& report);
 
-// whorl compact --rules RULES --stick STICK --gds GDS --mag MAG [--report FILE]
+inline constexpr const char* compact_usage = "whorl compact --rules RULES --stick STICK --gds GDS --mag MAG [--report FILE]";
 int compact_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::stick

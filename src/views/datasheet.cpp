@@ -591,41 +591,22 @@ std::string write_library_page(const std::vector<CellSources>& cells, const Libr
 
 int datasheet_main(const std::vector<std::string>& args)
 {
-    const std::string usage =
-        "whorl datasheet --stick S --cdl C --lef L --lib-tt T --lib-ss S --kit-lib K --kit-lef KL --out RST";
-    CommandLine options("datasheet", args, {"--stick", "--cdl", "--lef", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef", "--out"},
-                        {}, usage);
-    const std::string& out_path = options.get("--out");
-    for (const char* key : {"--stick", "--cdl", "--lef", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef"}) options.get(key);
-
-    // a failed run leaves no page behind
-    std::error_code ignored;
-    std::filesystem::remove(out_path, ignored);
-
+    CommandLine options(datasheet_usage, args);
     auto cell = read_cell_sources(options.get("--stick"), {options.get("--cdl")}, {options.get("--lef")});
     auto libraries = read_library_sources(options.get("--lib-tt"), options.get("--lib-ss"), options.get("--kit-lib"),
                                           options.get("--kit-lef"));
-    write_output(out_path, write_datasheet(cell, libraries, options.text()));
+    write_output(options.get("--out"), write_datasheet(cell, libraries, options.text()));
     return 0;
 }
 
 int library_main(const std::vector<std::string>& args)
 {
-    const std::string usage =
-        "whorl library --stick S... --cdl C... --lef L... --lib-tt T --lib-ss S --kit-lib K --kit-lef KL --out RST";
-    CommandLine options("library", args, {"--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef", "--out"},
-                        {"--stick", "--cdl", "--lef"}, usage);
-    const std::string& out_path = options.get("--out");
-    for (const char* key : {"--stick", "--cdl", "--lef", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef"}) options.get(key);
-
-    std::error_code ignored;
-    std::filesystem::remove(out_path, ignored);
-
+    CommandLine options(library_usage, args);
     std::vector<CellSources> cells;
     for (const auto& stick : options.all("--stick")) cells.push_back(read_cell_sources(stick, options.all("--cdl"), options.all("--lef")));
     auto libraries = read_library_sources(options.get("--lib-tt"), options.get("--lib-ss"), options.get("--kit-lib"),
                                           options.get("--kit-lef"));
-    write_output(out_path, write_library_page(cells, libraries, options.text()));
+    write_output(options.get("--out"), write_library_page(cells, libraries, options.text()));
     return 0;
 }
 

@@ -66,9 +66,11 @@ LibrarySources read_library_sources(const std::string& tt_path, const std::strin
 std::string write_datasheet(const CellSources& cell, const LibrarySources& libraries, const std::string& command);
 std::string write_library_page(const std::vector<CellSources>& cells, const LibrarySources& libraries, const std::string& command);
 
-// whorl datasheet --stick S --cdl C --lef L --lib-tt T --lib-ss S --kit-lib K --kit-lef KL --out RST
+inline constexpr const char* datasheet_usage =
+    "whorl datasheet --stick STICK --cdl CDL --lef LEF --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF --out RST";
 int datasheet_main(const std::vector<std::string>& args);
-// whorl library --stick S... --cdl C... --lef L... --lib-tt T --lib-ss S --kit-lib K --kit-lef KL --out RST
+inline constexpr const char* library_usage =
+    "whorl library --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF (--stick STICK --cdl CDL --lef LEF) ... --out RST";
 int library_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::views

@@ -427,28 +427,13 @@ std::string write_lef(const geom::Cell& cell, const stick::StickCell& stick, con
 
 int lef_main(const std::vector<std::string>& args)
 {
-    const std::string usage = "usage: whorl lef --rules RULES --stick STICK --gds GDS --out LEF";
-    std::map<std::string, std::string> options;
-    for (std::size_t i = 0; i < args.size(); i += 2) {
-        const std::string& key = args[i];
-        if (key != "--rules" && key != "--stick" && key != "--gds" && key != "--out")
-            throw std::runtime_error("unknown argument '" + key + "'; " + usage);
-        if (i + 1 >= args.size()) throw std::runtime_error(key + " needs a value; " + usage);
-        if (!options.emplace(key, args[i + 1]).second) throw std::runtime_error(key + " is given twice");
-    }
-    for (const char* key : {"--rules", "--stick", "--gds", "--out"})
-        if (!options.count(key)) throw std::runtime_error(std::string("missing ") + key + "; " + usage);
-
-    const std::string& rules_path = options["--rules"];
-    const std::string& stick_path = options["--stick"];
-    const std::string& gds_path = options["--gds"];
-    const std::string& out_path = options["--out"];
+    CommandLine options(lef_usage, args);
+    const std::string& rules_path = options.get("--rules");
+    const std::string& stick_path = options.get("--stick");
+    const std::string& gds_path = options.get("--gds");
+    const std::string& out_path = options.get("--out");
     const std::string command =
         "whorl lef --rules " + rules_path + " --stick " + stick_path + " --gds " + gds_path + " --out " + out_path;
-
-    // a failed run leaves no abstract behind
-    std::error_code ignored;
-    std::filesystem::remove(out_path, ignored);
 
     for (const auto& [path, what] : {std::pair{rules_path, "rule table"}, std::pair{stick_path, "stick file"},
                                      std::pair{gds_path, "GDS file"}})

@@ -5,7 +5,7 @@
 
 namespace whorl::views {
 
-// whorl lef --rules RULES --stick STICK --gds GDS --out LEF
+inline constexpr const char* lef_usage = "whorl lef --rules RULES --stick STICK --gds GDS --out LEF";
 int lef_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::views

@@ -494,10 +494,7 @@ ChainBound bound_chain(const std::vector<Stage>& stages, double floor_ps)
 
 int stagebound_main(const std::vector<std::string>& args)
 {
-    const std::string usage =
-        "usage: whorl stagebound --lib LIB --deck DECK --cells SPICE --log LOG --chain NAME ... [--floor-ps PS]";
-    CommandLine options("stagebound", args, {"--lib", "--deck", "--cells", "--log", "--floor-ps"}, {"--chain"}, usage);
-    for (const char* key : {"--lib", "--deck", "--cells", "--log", "--chain"}) options.get(key);
+    CommandLine options(stagebound_usage, args);
     double floor_ps = 0;
     if (options.has("--floor-ps") && (!parse_number(options.get("--floor-ps"), floor_ps) || floor_ps < 0))
         throw std::runtime_error("--floor-ps '" + options.get("--floor-ps") + "' is not a number of ps of at least 0");

@@ -70,7 +70,8 @@ struct ChainBound {
 
 ChainBound bound_chain(const std::vector<Stage>& stages, double floor_ps);
 
-// whorl stagebound --lib LIB --deck DECK --cells SPICE --log LOG --chain NAME ... [--floor-ps PS]
+inline constexpr const char* stagebound_usage =
+    "whorl stagebound --lib LIB --deck DECK --cells SPICE --log LOG --chain NAME ... [--floor-ps PS]";
 int stagebound_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::views

@@ -13,36 +13,6 @@
 
 namespace whorl::views {
 
-CommandLine::CommandLine(const std::string& name, const std::vector<std::string>& args, const std::vector<std::string>& single,
-                         const std::vector<std::string>& repeated, const std::string& usage)
-    : usage_(usage), text_("whorl " + name)
-{
-    for (size_t i = 0; i < args.size(); i += 2) {
-        const std::string& key = args[i];
-        bool once = std::count(single.begin(), single.end(), key) > 0;
-        bool many = std::count(repeated.begin(), repeated.end(), key) > 0;
-        if (!once && !many) throw std::runtime_error("unknown option " + key + "; " + usage);
-        if (i + 1 >= args.size()) throw std::runtime_error(key + " needs a value; " + usage);
-        if (once && values_.count(key)) throw std::runtime_error(key + " is given twice");
-        values_[key].push_back(args[i + 1]);
-        text_ += " " + key + " " + shown_path(args[i + 1]);
-    }
-}
-
-const std::string& CommandLine::get(const std::string& key) const
-{
-    auto found = values_.find(key);
-    if (found == values_.end()) throw std::runtime_error("missing " + key + "; " + usage_);
-    return found->second.front();
-}
-
-std::vector<std::string> CommandLine::all(const std::string& key) const
-{
-    auto found = values_.find(key);
-    if (found == values_.end()) throw std::runtime_error("missing " + key + "; " + usage_);
-    return found->second;
-}
-
 struct Function::Node {
     char kind = 'v';   // v name, c constant, ! & | ^
     std::string name;
@@ -445,15 +415,9 @@ std::string write_verilog(const LibertyCell& cell, const stick::StickCell& stick
 
 int verilog_main(const std::vector<std::string>& args)
 {
-    const std::string usage = "whorl verilog --lib LIB --stick STICK --out V";
-    CommandLine options("verilog", args, {"--lib", "--stick", "--out"}, {}, usage);
-    const std::string& out_path = options.get("--out");
+    CommandLine options(verilog_usage, args);
     const std::string& lib_path = options.get("--lib");
     const std::string& stick_path = options.get("--stick");
-
-    // a failed run leaves no model behind
-    std::error_code ignored;
-    std::filesystem::remove(out_path, ignored);
 
     for (const auto& [path, what] : {std::pair{lib_path, "Liberty file"}, std::pair{stick_path, "stick file"}})
         if (!std::filesystem::is_regular_file(path))
@@ -465,7 +429,7 @@ int verilog_main(const std::vector<std::string>& args)
     if (!cell) throw std::runtime_error(library.path + " has no cell " + stick.name);
     std::string text = write_verilog(*cell, stick, library.path, options.text());
 
-    write_output(out_path, text);
+    write_output(options.get("--out"), text);
     return 0;
 }
 

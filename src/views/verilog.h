@@ -10,24 +10,6 @@
 
 namespace whorl::views {
 
-// --key value pairs; keys in repeated may be given more than once
-class CommandLine {
-public:
-    CommandLine(const std::string& name, const std::vector<std::string>& args, const std::vector<std::string>& single,
-                const std::vector<std::string>& repeated, const std::string& usage);
-
-    const std::string& get(const std::string& key) const;
-    std::vector<std::string> all(const std::string& key) const;
-    bool has(const std::string& key) const { return values_.count(key) > 0; }
-    // the command as the first line of a file gives it
-    const std::string& text() const { return text_; }
-
-private:
-    std::map<std::string, std::vector<std::string>> values_;
-    std::string usage_;
-    std::string text_;
-};
-
 // a boolean function in Liberty's syntax (! ' ^ & * | + and a space for AND,
 // inversion first, then XOR, then AND, then OR)
 class Function {
@@ -69,7 +51,7 @@ Entry stated_entry(const LibertyCell& cell, const stick::StickCell& stick, doubl
 std::string write_verilog(const LibertyCell& cell, const stick::StickCell& stick, const std::string& library_path,
                           const std::string& command);
 
-// whorl verilog --lib LIB --stick STICK --out V
+inline constexpr const char* verilog_usage = "whorl verilog --lib LIB --stick STICK --out V";
 int verilog_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::views

@@ -12,17 +12,6 @@
 
 namespace whorl::views {
 
-namespace {
-
-std::string option(const std::vector<std::string>& args, const std::string& name)
-{
-    for (size_t i = 0; i + 1 < args.size(); i += 2)
-        if (args[i] == name) return args[i + 1];
-    throw std::runtime_error("missing option " + name);
-}
-
-}  // namespace
-
 std::vector<WidthRow> read_width_rows(const std::string& text, const std::string& origin)
 {
     // [[spec]] tables of key = value lines; only width rows are kept
@@ -134,9 +123,10 @@ bool width_met(double width_um, double max_um)
 
 int width_main(const std::vector<std::string>& args)
 {
-    const std::string limits = option(args, "--limits");
-    const std::string lef = option(args, "--lef");
-    const std::string cell = option(args, "--cell");
+    CommandLine options(width_usage, args);
+    const std::string& limits = options.get("--limits");
+    const std::string& lef = options.get("--lef");
+    const std::string& cell = options.get("--cell");
     const auto rows = read_width_rows(read_input(limits), limits);
     const WidthRow* row = nullptr;
     for (const auto& candidate : rows)

@@ -25,7 +25,8 @@ double read_lef_width(const std::string& text, const std::string& cell, const st
 // compared in whole nm, so that a width exactly at the limit is met
 bool width_met(double width_um, double max_um);
 
-// whorl width --limits LIMITS --lef LEF --cell CELL
+// 0 when the width is met, 1 when it is over
+inline constexpr const char* width_usage = "whorl width --limits LIMITS --lef LEF --cell CELL";
 int width_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::views

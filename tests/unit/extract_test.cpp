@@ -14,6 +14,7 @@
 #include "extract/netlist.h"
 #include "extract/technology.h"
 #include "geom/mag_read.h"
+#include "views/output.h"
 
 using namespace whorl::extract;
 using whorl::geom::Cell;
@@ -511,7 +512,7 @@ TEST(ExtractCdl, GarbledInputsFail)
               std::string::npos);
 }
 
-// the command's exit codes: 0 match, 1 mismatch, 2 an input that cannot be read
+// the command's exit codes: 0 match, 1 mismatch; an input that cannot be read throws, and whorl exits 2
 
 TEST(ExtractCommand, ExitCodes)
 {
@@ -529,17 +530,17 @@ TEST(ExtractCommand, ExitCodes)
     EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--spice", folder + "/alone.spice"}), 0);
 
     std::ofstream(folder + "/garbled.cdl") << ".SUBCKT inverter A Y VDD GND\nM1 Y A GND GND nmos w=6\n.ENDS\n";
-    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", folder + "/garbled.cdl"}), 2);
-    EXPECT_EQ(run({"--rules", rules, "--mag", folder + "/nofile.mag", "--cdl", cdl}), 2);
-    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", folder + "/nofile.cdl"}), 2);
-    EXPECT_EQ(run({"--rules", folder + "/nofile.rules", "--mag", lambda_dir + "inverter.mag"}), 2);
-    EXPECT_EQ(run({"--rules", rules, "--gds", folder + "/nofile.gds"}), 2);
-    EXPECT_EQ(run({"--rules", rules}), 2);
-    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--tech", "nokit"}), 2);
-    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--colour", "red"}), 2);
+    EXPECT_THROW(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", folder + "/garbled.cdl"}), std::exception);
+    EXPECT_THROW(run({"--rules", rules, "--mag", folder + "/nofile.mag", "--cdl", cdl}), std::exception);
+    EXPECT_THROW(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", folder + "/nofile.cdl"}), std::exception);
+    EXPECT_THROW(run({"--rules", folder + "/nofile.rules", "--mag", lambda_dir + "inverter.mag"}), std::exception);
+    EXPECT_THROW(run({"--rules", rules, "--gds", folder + "/nofile.gds"}), std::exception);
+    EXPECT_THROW(run({"--rules", rules}), whorl::views::UsageError);
+    EXPECT_THROW(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--tech", "nokit"}), std::exception);
+    EXPECT_THROW(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--colour", "red"}), whorl::views::UsageError);
 
     std::ofstream(folder + "/metal9.mag") << "magic\ntech scmos\n<< metal9 >>\nrect 0 0 4 4\n<< end >>\n";
-    EXPECT_EQ(run({"--rules", rules, "--mag", folder + "/metal9.mag"}), 2);
+    EXPECT_THROW(run({"--rules", rules, "--mag", folder + "/metal9.mag"}), std::exception);
     std::ofstream(folder + "/empty.mag") << "magic\ntech scmos\n<< end >>\n";
-    EXPECT_EQ(run({"--rules", rules, "--mag", folder + "/empty.mag"}), 2);
+    EXPECT_THROW(run({"--rules", rules, "--mag", folder + "/empty.mag"}), std::exception);
 }

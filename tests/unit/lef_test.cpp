@@ -539,11 +539,13 @@ TEST(Lef, CellNameMismatchFails)
 TEST(LefMain, MissingArgumentFails)
 {
     std::string error = main_error({"--rules", "r", "--stick", "s", "--gds", "g"});
-    EXPECT_NE(error.find("missing --out"), std::string::npos) << error;
+    EXPECT_EQ(error, "missing option --out");
     error = main_error({"--rules", "r", "--stick", "s", "--gds", "g", "--out"});
-    EXPECT_NE(error.find("--out needs a value"), std::string::npos) << error;
+    EXPECT_EQ(error, "option --out needs a value");
     error = main_error({"--rule", "r"});
-    EXPECT_NE(error.find("unknown argument '--rule'"), std::string::npos) << error;
+    EXPECT_EQ(error, "unknown option --rule");
+    error = main_error({"--rules", "r", "--stick", "s", "--gds", "g", "--out", "o", "--gds", "h"});
+    EXPECT_EQ(error, "option --gds given twice");
 }
 
 TEST(LefMain, MissingInputsFail)
@@ -561,13 +563,13 @@ TEST(LefMain, MissingInputsFail)
     EXPECT_NE(error.find("the rule table"), std::string::npos) << error;
 }
 
-TEST(LefMain, FailedRunLeavesNoAbstract)
+TEST(LefMain, FailedRunKeepsTheEarlierAbstract)
 {
-    std::string out = scratch("stale.lef");
-    write_text(out, "stale\n");
+    std::string out = scratch("earlier.lef");
+    write_text(out, "earlier\n");
     std::string error = main_error({"--rules", "r", "--stick", scratch("absent.stick"), "--gds", "g", "--out", out});
     EXPECT_NE(error, "");
-    EXPECT_FALSE(std::filesystem::exists(out));
+    EXPECT_EQ(read_text(out), "earlier\n");
 }
 
 TEST(LefMain, GarbledStickFails)

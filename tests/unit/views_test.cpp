@@ -385,12 +385,12 @@ TEST(Verilog, FunctionOrPinsThatDisagreeFail)
 TEST(Verilog, MissingInputFails)
 {
     std::string out = scratch("missing.v");
-    std::ofstream(out) << "stale\n";
+    std::ofstream(out) << "earlier\n";
     EXPECT_NE(error_of([&] { verilog_main({"--lib", case_dir + "/absent.lib", "--stick", xor2_stick, "--out", out}); })
                   .find("does not exist"),
               std::string::npos);
-    EXPECT_FALSE(std::filesystem::exists(out));
-    EXPECT_NE(error_of([&] { verilog_main({"--lib", case_tt, "--out", out}); }).find("missing --stick"), std::string::npos);
+    EXPECT_EQ(read_input(out), "earlier\n");
+    EXPECT_EQ(error_of([&] { verilog_main({"--lib", case_tt, "--out", out}); }), "missing option --stick");
     EXPECT_NE(error_of([&] { verilog_main({"--lib", case_dir + "/garbled.lib", "--stick", xor2_stick, "--out", out}); })
                   .find("garbled.lib:"),
               std::string::npos);
@@ -461,7 +461,7 @@ TEST(Datasheet, MissingInputFails)
     std::vector<std::string> args = {"--stick", xor2_stick, "--cdl", xor2_cdl, "--lef", xor2_lef, "--lib-tt", case_tt,
                                      "--lib-ss", case_ss, "--kit-lib", kit_lib(), "--kit-lef", kit_lef(), "--out", out};
     ASSERT_EQ(datasheet_main(args), 0);
-    EXPECT_TRUE(std::filesystem::exists(out));
+    const std::string written = read_input(out);
 
     auto without = [&](const std::string& key, const std::string& value) {
         auto changed = args;
@@ -472,11 +472,12 @@ TEST(Datasheet, MissingInputFails)
     for (const char* key : {"--stick", "--cdl", "--lef", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef"}) {
         std::string error = error_of([&] { datasheet_main(without(key, case_dir + "/absent")); });
         EXPECT_NE(error.find("does not exist"), std::string::npos) << key << ": " << error;
-        EXPECT_FALSE(std::filesystem::exists(out)) << key;
+        EXPECT_EQ(read_input(out), written) << key;
     }
     std::vector<std::string> short_args(args.begin(), args.end() - 4);
     short_args.insert(short_args.end(), {"--out", out});
-    EXPECT_NE(error_of([&] { datasheet_main(short_args); }).find("missing --kit-lef"), std::string::npos);
+    EXPECT_EQ(error_of([&] { datasheet_main(short_args); }), "missing option --kit-lef");
+    EXPECT_EQ(read_input(out), written);
 
     // a Liberty without the cell
     std::string other = scratch("other.lib");
