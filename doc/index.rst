@@ -13,6 +13,7 @@ the result. The machine's ``signoff`` command signs the library off.
    :maxdepth: 1
 
    library
+   whorl
    stick
    rules
    geom

@@ -14,7 +14,7 @@ The Verilog model, the datasheet of each cell and the library's summary page are
    whorl library --stick ... --cdl ... --lef ... (once for each cell) --lib-tt ... --lib-ss ... \
                  --kit-lib ... --kit-lef ... --out build/views/library.rst
 
-The first line of every file names the command that wrote it, with the kit's and the flow's folders given as ``$PDK_ROOT`` and ``$FLOW_HOME``. A failed run removes any earlier output.
+The first line of every file names the command that wrote it, with the kit's and the flow's folders given as ``$PDK_ROOT`` and ``$FLOW_HOME``. A failed run, whether an input is missing or garbled or an option is missing, leaves an earlier output as it was and writes no part of a new one.
 
 Stated entry
 ------------
@@ -111,4 +111,4 @@ The reader fails, naming the file and line, on
 - a table whose template is not defined, a variable other than input slew and output load, or a unit that is not known,
 - a file that does not hold exactly one library group.
 
-The commands also fail on a missing option or input file, a cell that the Liberty or the LEF does not hold, a width that is not a whole number of 0.48 um sites, a CDL subcircuit without transistors or ``.ENDS``, an arc without cell_rise or cell_fall, and a table point outside the kit's tables.
+The commands also fail, with exit status 2, on a missing option or input file, a cell that the Liberty or the LEF does not hold, a width that is not a whole number of 0.48 um sites, a CDL subcircuit without transistors or ``.ENDS``, an arc without cell_rise or cell_fall, and a table point outside the kit's tables.
