@@ -26,10 +26,16 @@ all:
 	$(MAKE) -j$(JOBS) views-built
 	signoff run signoff/whorlgen.toml
 
-# Debian's GoogleTest and the klayout module of python3, where either is missing
+# Debian's GoogleTest and the klayout module of $PYTHON_EXE, the Python that the tests
+# run, each installed only where it is missing and announced first
 setup:
-	@dpkg -s libgtest-dev >/dev/null 2>&1 || { apt-get update && apt-get install -y googletest libgtest-dev; }
-	@python3 -c "import klayout.db" 2>/dev/null || python3 -m pip install klayout
+	@test -n "$(PYTHON_EXE)" || { echo "setup: PYTHON_EXE is not set; the tests run Python from it" >&2; exit 1; }
+	@dpkg -s libgtest-dev >/dev/null 2>&1 || { \
+	  echo "setup: GoogleTest is missing (the unit tests need it); installing googletest and libgtest-dev with apt-get"; \
+	  apt-get update && apt-get install -y googletest libgtest-dev; }
+	@"$(PYTHON_EXE)" -c "import klayout.db" 2>/dev/null || { \
+	  echo "setup: $(PYTHON_EXE) has no klayout module (the read-back tests need it); installing klayout with pip"; \
+	  "$(PYTHON_EXE)" -m pip install klayout; }
 
 tools: setup
 	cmake -S . -B $(TOOLS) -DCMAKE_BUILD_TYPE=Release
@@ -38,9 +44,16 @@ tools: setup
 $(WHORL):
 	$(MAKE) tools
 
-# listed misses run first and are printed without failing; every other test must pass
+# listed misses (tests labelled miss) run first and are printed without failing; every
+# other test must pass
 test: tools
-	-ctest --test-dir $(TOOLS) -L miss --output-on-failure
+	@misses=$$(ctest --test-dir $(TOOLS) -N -L miss | sed -n 's/^Total Tests: //p'); \
+	if [ "$${misses:-0}" -gt 0 ]; then \
+	  echo "test: $$misses listed misses, run without failing make test"; \
+	  ctest --test-dir $(TOOLS) -L miss --output-on-failure || true; \
+	else \
+	  echo "test: no listed misses"; \
+	fi
 	ctest --test-dir $(TOOLS) -LE miss --output-on-failure -j$(JOBS)
 
 define cell_rules

@@ -12,13 +12,23 @@ cells drawn so far are xor2_1 and xnor2_1.
 ## Commands
 
 On a fresh machine of the project's kind, these two commands do all the
-set-up (GoogleTest from Debian's packages, the klayout module for python3,
-the CMake build of the tools):
+set-up and build the tools with CMake:
 
 | command | what it does |
 | --- | --- |
 | `make` | the main job: builds the tools, runs `make check`, builds every view under `build/` (layouts, LEF, the sign-off's extraction, characterisation at both corners, Liberty, Verilog, datasheets), then runs `signoff run signoff/whorlgen.toml` |
-| `make test` | builds the tools and runs ctest: unit tests, read-back tests, the lambda inverter cases, the rule-table and characterisation tests |
+| `make test` | builds the tools and runs ctest: unit tests, read-back tests, the lambda inverter cases, the rule-table, characterisation, view and command-line tests |
+
+Both start with `make setup`, which installs what the build and the tests
+need where it is missing: GoogleTest from Debian's packages with `apt-get`
+(googletest and libgtest-dev), and the klayout module into `$PYTHON_EXE` with
+`pip`. It prints what it is about to install, and why, before it runs either.
+
+`make test` runs the listed misses first. A listed miss is a test case of a
+known failure that is kept in the suite: it carries the ctest label `miss`,
+`make test` runs it and prints its result without failing, and it has its
+row on `signoff/pending`. When no listed miss exists, `make test` prints
+`test: no listed misses`. Every other test must pass.
 
 `make check` runs the precheck (`whorl check`) and the comparison of the
 extracted layout with the CDL (`whorl extract`) on every drawn cell, and
@@ -35,7 +45,12 @@ committed files with fresh ones and a stale commit fails.
 
 The machine provides Magic, Netgen, KLayout (with the klayout module in
 `$PYTHON_EXE`), ngspice, OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130
-kit under `$PDK_ROOT`, CMake and a C++17 compiler.
+kit under `$PDK_ROOT`, CMake, GNU make 4.3 or later (the Makefile uses grouped
+targets) and a C++17 compiler. The tests also run OpenSTA (`sta`) and Yosys,
+which read the characterised Liberty, Icarus Verilog (`iverilog` and `vvp`),
+which simulates the Verilog model, and `signoff extract`, which makes the
+netlist of the characterisation tests (charz.extract). A missing tool fails
+its tests.
 
 The project is signed off by the machine's `signoff` command, which the project
 needs and does not contain. Only a last line of `SIGNOFF PASS` is signed off.
