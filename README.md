@@ -30,6 +30,10 @@ known failure that is kept in the suite: it carries the ctest label `miss`,
 row on `signoff/pending`. When no listed miss exists, `make test` prints
 `test: no listed misses`. Every other test must pass.
 
+On 2 cores, `time taskset -c 0,1 make test JOBS=2` in a fresh clone of commit
+3ac093f took 3 min 50 s: about 2 min 50 s to configure and build the tools,
+and 63 s of ctest for 478 tests.
+
 `make check` runs the precheck (`whorl check`) and the comparison of the
 extracted layout with the CDL (`whorl extract`) on every drawn cell, and
 `make` stops if either fails. `make build/gds/CELL.gds` compacts and writes one
