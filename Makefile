@@ -54,9 +54,9 @@ $(BUILD)/check/$(1).rpt: $(BUILD)/gds/$(1).gds $(RULES) $(WHORL)
 	@mkdir -p $$(@D)
 	$(WHORL) check --rules $(RULES) --gds $$< --report $$@
 
-$(BUILD)/extract/$(1).rpt: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl $(RULES) $(WHORL)
+$(BUILD)/extract/$(1).rpt: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).cdl cells/$(1)/$(1).stick $(RULES) $(WHORL)
 	@mkdir -p $$(@D)
-	$(WHORL) extract --rules $(RULES) --gds $$< --cdl cells/$(1)/$(1).cdl \
+	$(WHORL) extract --rules $(RULES) --gds $$< --cdl cells/$(1)/$(1).cdl --stick cells/$(1)/$(1).stick \
 	  --spice $(BUILD)/extract/$(1).spice --report $$@
 
 $(BUILD)/views/$(1)/$(1).lef: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).stick $(RULES) $(WHORL)

@@ -84,9 +84,25 @@ matching. Parallel devices may be paired either way. A first pass compares
 sizes as well, and a second pass without sizes names the devices whose sizes
 differ.
 
+The subcircuit's name, its ports and their order are compared as well. The
+name on the ``.SUBCKT`` line must be the layout's cell name, which is the top
+cell of a GDS file and the file name of a ``.mag`` file. Where the CDL holds
+several subcircuits, the one of the cell's name is taken. A CDL with a single
+subcircuit is taken whatever its name, and its name is then compared. Every
+text of the layout must name a port of the subcircuit, and every port must be
+named by a text of the layout. In a SKY130 cell these are the signal pins on li1 and the
+supplies and bodies ``VGND``, ``VPWR`` (met1), ``VNB`` (pwell) and ``VPB``
+(nwell). With ``--stick``, the ports must also be the stick file's ports, in
+its order. That order is the kit's: the inputs, then ``VGND VNB VPB VPWR``,
+then the output (for example ``A B VGND VNB VPB VPWR X`` for xor2_1). The
+order is compared on the ports that the subcircuit and the stick file share,
+so a missing port is reported once, as a missing port, and not again as an
+order. Without ``--stick`` the order is not compared, and the report says so
+on its ``ports`` line.
+
 Where no exact pairing exists, devices are paired so that the fewest schematic
-nets are split and the fewest layout nets are joined, and the report lists
-what remains:
+nets are split and the fewest layout nets are joined. The report gives one
+line for each difference that remains:
 
 ===================  ===============================================================
 line                 meaning
@@ -98,6 +114,13 @@ line                 meaning
 ``missing net N``    a schematic net that has no layout counterpart
 ``label T``          a text on a layout net that holds another schematic net
 ``missing label P``  a port of the schematic that no layout text names
+``missing port P``   a layout text or a port of the stick file that is not a port
+                     of the schematic
+``extra port P``     a port of the schematic and a layout text that the stick file
+                     does not list
+``port order``       the schematic's ports, then the stick file's order
+``name N``           the subcircuit is named N and the layout's cell has another
+                     name
 ``missing device``   a schematic device without a layout counterpart
 ``extra device``     a layout device without a schematic counterpart, with the lower
                      left corner of its gate
@@ -112,20 +135,28 @@ Command
 
 .. code-block:: text
 
-   whorl extract --rules RULES (--gds GDS | --mag MAG) [--cdl CDL]
+   whorl extract --rules RULES (--gds GDS | --mag MAG) [--cdl CDL [--stick STICK]]
                  [--spice OUT] [--report OUT] [--tech sky130|scmos]
 
 With ``--cdl``, the SPICE takes the schematic's port order and the report is
-printed and written to ``--report``. Without it, the ports are the named nets
-in name order and the SPICE goes to standard output where ``--spice`` is not
-given. The first line of each file written names the command.
+printed and written to ``--report``. The report begins with the verdict and
+the subcircuit's name, the device and net counts and the schematic's ports,
+followed by one line for each difference. Without ``--cdl``, the ports are the
+named nets in name order and the SPICE goes to standard output where
+``--spice`` is not given. The first line of each file written names the
+command.
+
+``--stick`` takes the cell's stick file, whose ``ports`` line gives the kit's
+order. Its cell must be the layout's cell, and it is refused without
+``--cdl``. ``make check`` passes the stick file of each cell.
 
 =========  =============================================================
 exit code  meaning
 =========  =============================================================
 0          the circuits match, or no CDL was given
 1          the circuits differ
-2          an input is missing or garbled, or the search ran out of trials
+2          an input is missing or garbled, the stick file describes another
+           cell, or the search ran out of trials
 =========  =============================================================
 
 Tests
@@ -139,9 +170,22 @@ device and sizes that differ in both directions, reorders series stacks and
 swaps parallel devices, and refuses garbled CDL, a missing file, an unknown
 layer and an empty layout. ``tests/extract.cmake`` runs the command on
 xor2_1 and xnor2_1 (10 devices each, nfets W 0.64, pfets W 0.84, L 0.15,
-matching their CDL), on the lambda cases, and on a copy of
+matching their CDL), on the lambda cases (each copied to ``inverter.mag``,
+because a ``.mag`` file names its cell by its file name), and on a copy of
 ``cells/xnor2_1/xnor2_1.stick`` without the line ``contact n 12``. That copy
 leaves the drain of the n1-gated OAI nfet alone on its diffusion, and the
 comparison must report an open on Y. Two further tests leave out each
 ``contact`` line of xor2_1 and xnor2_1 in turn, and each copy must give
-exactly one open.
+exactly one open. The runs on xor2_1 and xnor2_1 pass their stick files and
+must match with the ports in the stick's order.
+
+The ports and the name are tested on CDL copies of xor2_1 in
+``tests/cases/extract``, each run against xor2_1 as compacted for the
+read-back tests. Each must be a mismatch with exit code 1 and its report line:
+X left out of the port list (with and without ``--stick``), X listed first
+(with ``--stick``), the subcircuit named xnor2_1, and a port Z that the layout
+does not label (with ``--stick``). The stick file of xnor2_1, a missing stick
+file and a stick file without a ``function`` line must be refused with exit
+code 2. The unit tests take the inverter with a port left out (a signal and a
+supply), a port added, two ports swapped at either end, ports that the stick
+file and the schematic do not share, and a name that differs on either side.

@@ -23,7 +23,11 @@ if(CMAKE_SCRIPT_MODE_FILE)
   if(STEP STREQUAL "cell")
     compact(cells/${CELL}/${CELL}.stick ${RUN}/${CELL}.gds)
     run_whorl(0 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
-              --cdl cells/${CELL}/${CELL}.cdl --spice ${RUN}/${CELL}.spice --report ${RUN}/${CELL}.rpt)
+              --cdl cells/${CELL}/${CELL}.cdl --stick cells/${CELL}/${CELL}.stick
+              --spice ${RUN}/${CELL}.spice --report ${RUN}/${CELL}.rpt)
+    if(NOT out MATCHES "^match ${CELL}\n.*\nports A B VGND VNB VPB VPWR [XY], order compared with the stick file\n$")
+      message(FATAL_ERROR "no match with the stick's port order")
+    endif()
     file(STRINGS ${RUN}/${CELL}.spice devices REGEX "^M")
     file(STRINGS ${RUN}/${CELL}.spice nfets REGEX " sky130_fd_pr__nfet_01v8 w=0.64 l=0.15$")
     file(STRINGS ${RUN}/${CELL}.spice pfets REGEX " sky130_fd_pr__pfet_01v8 w=0.84 l=0.15$")
@@ -68,7 +72,7 @@ if(CMAKE_SCRIPT_MODE_FILE)
       compact(${RUN}/${CELL}.stick ${RUN}/${CELL}.gds)
       run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
                 --cdl cells/${CELL}/${CELL}.cdl)
-      string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray) [^\n]*" problems "${out}")
+      string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray|name|port) [^\n]*" problems "${out}")
       list(LENGTH problems problem_count)
       if(NOT problem_count EQUAL 1 OR NOT out MATCHES "\nopen ")
         message(FATAL_ERROR "without '${line}': ${problem_count} lines, expected one open")
@@ -79,10 +83,29 @@ if(CMAKE_SCRIPT_MODE_FILE)
       message(FATAL_ERROR "no contact line in ${CELL}.stick")
     endif()
 
-  # the lambda cases against the inverter's schematic
+  # the lambda cases against the inverter's schematic; a .mag names its cell by its
+  # file name, so each case is copied to inverter.mag first
   elseif(STEP STREQUAL "lambda")
-    run_whorl(${CODE} out extract --rules rules/scmos_lambda.rules --mag tests/cases/lambda/${CELL}.mag
+    file(READ ${SOURCE}/tests/cases/lambda/${CELL}.mag drawing)
+    file(WRITE ${RUN}/inverter.mag "${drawing}")
+    run_whorl(${CODE} out extract --rules rules/scmos_lambda.rules --mag ${RUN}/inverter.mag
               --cdl tests/cases/lambda/inverter.cdl --spice ${RUN}/${CELL}.spice)
+    if(NOT out MATCHES "${PATTERN}")
+      message(FATAL_ERROR "no line matches '${PATTERN}'")
+    endif()
+
+  # CDL copies of xor2_1 whose ports or name differ, against the compacted xor2_1;
+  # each must be a mismatch (exit code 1) with its report line
+  elseif(STEP STREQUAL "ports")
+    set(stick_option)
+    if(STICK)
+      set(stick_option --stick ${STICK})
+    endif()
+    run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${GDS}
+              --cdl tests/cases/extract/${CELL}.cdl ${stick_option} --report ${RUN}/${CELL}.rpt)
+    if(NOT out MATCHES "^mismatch ")
+      message(FATAL_ERROR "the report does not begin with 'mismatch'")
+    endif()
     if(NOT out MATCHES "${PATTERN}")
       message(FATAL_ERROR "no line matches '${PATTERN}'")
     endif()
@@ -102,8 +125,16 @@ if(CMAKE_SCRIPT_MODE_FILE)
     elseif(CELL STREQUAL "empty_layout")
       file(WRITE ${RUN}/empty.mag "magic\ntech scmos\n<< end >>\n")
       set(mag ${RUN}/empty.mag)
+    elseif(CELL STREQUAL "garbled_stick")
+      file(WRITE ${RUN}/garbled.stick "cell xor2_1\nports A B VGND VNB VPB VPWR X\n")
+      set(STICK ${RUN}/garbled.stick)
     endif()
-    run_whorl(2 out extract --rules rules/scmos_lambda.rules --mag ${mag} --cdl ${cdl})
+    if(GDS)
+      run_whorl(2 out extract --rules rules/sky130_hs.rules --gds ${GDS} --cdl cells/xor2_1/xor2_1.cdl
+                --stick ${STICK})
+    else()
+      run_whorl(2 out extract --rules rules/scmos_lambda.rules --mag ${mag} --cdl ${cdl})
+    endif()
     if(NOT out MATCHES "whorl extract: .*${PATTERN}")
       message(FATAL_ERROR "no message matches '${PATTERN}'")
     endif()
@@ -114,11 +145,15 @@ if(CMAKE_SCRIPT_MODE_FILE)
 endif()
 
 function(extract_test name step cell)
-  cmake_parse_arguments(PARSE_ARGV 3 option "" "CODE;PATTERN" "")
+  cmake_parse_arguments(PARSE_ARGV 3 option "" "CODE;PATTERN;GDS;STICK" "")
   add_test(NAME extract.${name}
     COMMAND ${CMAKE_COMMAND} -DWHORL=$<TARGET_FILE:whorl> -DSOURCE=${CMAKE_SOURCE_DIR}
             -DRUN=${CMAKE_BINARY_DIR}/run/extract/${name} -DSTEP=${step} -DCELL=${cell}
-            -DCODE=${option_CODE} -DPATTERN=${option_PATTERN} -P ${CMAKE_CURRENT_LIST_FILE})
+            -DCODE=${option_CODE} -DPATTERN=${option_PATTERN} -DGDS=${option_GDS} -DSTICK=${option_STICK}
+            -P ${CMAKE_CURRENT_LIST_FILE})
+  if(option_GDS)
+    set_tests_properties(extract.${name} PROPERTIES FIXTURES_REQUIRED cells_xor2_1)
+  endif()
 endfunction()
 
 foreach(cell xor2_1 xnor2_1)
@@ -129,9 +164,28 @@ foreach(cell xor2_1 xnor2_1)
   extract_test(fault.${cell}_every_contact every_contact ${cell})
 endforeach()
 
-extract_test(lambda.inverter lambda inverter CODE 0 PATTERN "match inverter\ndevices 2 schematic, 2 layout\nnets 4 schematic, 4 layout\n$")
+extract_test(lambda.inverter lambda inverter CODE 0
+             PATTERN "^match inverter\ndevices 2 schematic, 2 layout\nnets 4 schematic, 4 layout\nports A Y VDD GND, order not compared without a stick file\n$")
 extract_test(lambda.no_drain_contact lambda no_drain_contact CODE 1
-             PATTERN "nets 4 schematic, 5 layout\nopen Y: the layout splits it into Y \\(M1 drain\\) and net1 \\(M2 drain\\)\n$")
+             PATTERN "nets 4 schematic, 5 layout\nports A Y VDD GND, order not compared without a stick file\nopen Y: the layout splits it into Y \\(M1 drain\\) and net1 \\(M2 drain\\)\n$")
+
+# the CDL's ports and name against the layout's labels and the stick file
+set(extract_xor2_gds ${CMAKE_BINARY_DIR}/run/cells/xor2_1/xor2_1.gds)
+extract_test(ports.no_output ports xor2_1_no_x GDS ${extract_xor2_gds}
+             PATTERN "\nmissing port X: the layout labels it, the schematic's ports lack it\n")
+extract_test(ports.no_output_stick ports xor2_1_no_x GDS ${extract_xor2_gds} STICK cells/xor2_1/xor2_1.stick
+             PATTERN "\nmissing port X: the layout labels it and the stick lists it, the schematic's ports lack it\n")
+extract_test(ports.order ports xor2_1_reordered GDS ${extract_xor2_gds} STICK cells/xor2_1/xor2_1.stick
+             PATTERN "\nport order X A B VGND VNB VPB VPWR: the stick's order is A B VGND VNB VPB VPWR X\n")
+extract_test(ports.name ports xor2_1_renamed GDS ${extract_xor2_gds}
+             PATTERN "^mismatch xnor2_1\n.*\nname xnor2_1: the layout's cell is xor2_1\n")
+extract_test(ports.extra ports xor2_1_extra_port GDS ${extract_xor2_gds} STICK cells/xor2_1/xor2_1.stick
+             PATTERN "\nmissing label Z: no layout text names the port and the stick does not list it\n")
+extract_test(refuse.other_stick refuse other_stick GDS ${extract_xor2_gds} STICK cells/xnor2_1/xnor2_1.stick
+             PATTERN "xnor2_1\\.stick: cell xnor2_1, where the layout's cell is xor2_1")
+extract_test(refuse.garbled_stick refuse garbled_stick GDS ${extract_xor2_gds} PATTERN "garbled\\.stick: .*'function'")
+extract_test(refuse.missing_stick refuse missing_stick GDS ${extract_xor2_gds} STICK tests/cases/extract/nofile.stick
+             PATTERN "nofile\\.stick")
 extract_test(refuse.garbled_cdl refuse garbled_cdl PATTERN "has no .ENDS")
 extract_test(refuse.missing_file refuse missing_file PATTERN "nofile.mag: cannot open")
 extract_test(refuse.unknown_layer refuse unknown_layer PATTERN "unknown layer 'metal9'")

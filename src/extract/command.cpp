@@ -8,20 +8,17 @@
 #include "extract/extract.h"
 #include "geom/gds.h"
 #include "geom/mag_read.h"
+#include "stick/stick.h"
 #include "views/output.h"
 
 namespace whorl::extract {
-
-namespace {
-
-
-}  // namespace
 
 int extract_main(const std::vector<std::string>& args)
 {
     try {
         std::map<std::string, std::string> options;
-        const std::vector<std::string> known = {"--rules", "--gds", "--mag", "--cdl", "--spice", "--report", "--tech"};
+        const std::vector<std::string> known = {"--rules", "--gds", "--mag", "--cdl",
+                                                "--stick", "--spice", "--report", "--tech"};
         if (args.size() % 2 != 0) throw std::runtime_error("options come in pairs");
         for (size_t i = 0; i < args.size(); i += 2) {
             if (std::find(known.begin(), known.end(), args[i]) == known.end())
@@ -31,11 +28,22 @@ int extract_main(const std::vector<std::string>& args)
         }
         if (!options.count("--rules")) throw std::runtime_error("--rules is required");
         if (options.count("--gds") == options.count("--mag")) throw std::runtime_error("give exactly one of --gds and --mag");
+        if (options.count("--stick") && !options.count("--cdl")) throw std::runtime_error("--stick needs --cdl");
 
         std::string tech_name = options.count("--tech") ? options["--tech"] : technology_of_rules(options["--rules"]);
         const Technology& tech = technology(tech_name);
         geom::Cell cell = options.count("--gds") ? geom::read_gds(options["--gds"]) : geom::read_mag(options["--mag"]);
         Circuit layout = extract(cell, tech);
+
+        // the stick file gives the kit's port order, and it must describe this cell
+        std::vector<std::string> port_order;
+        if (options.count("--stick")) {
+            stick::StickCell stick = stick::parse_file(options["--stick"]);
+            if (stick.name != cell.name)
+                throw std::runtime_error(options["--stick"] + ": cell " + stick.name + ", where the layout's cell is " +
+                                         cell.name);
+            port_order = stick.ports;
+        }
 
         std::string command = "whorl extract";
         for (const auto& arg : args) command += " " + arg;
@@ -50,7 +58,7 @@ int extract_main(const std::vector<std::string>& args)
         }
 
         Circuit schematic = read_cdl(options["--cdl"], tech, cell.name);
-        Comparison comparison = compare(schematic, layout, tech);
+        Comparison comparison = compare(schematic, layout, tech, port_order);
         layout.ports = schematic.ports;
         if (options.count("--spice")) views::write_output(options["--spice"], spice_text(layout, tech, command));
         std::string report = report_text(comparison, schematic, layout);

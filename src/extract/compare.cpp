@@ -820,12 +820,57 @@ int used_nets(const Circuit& circuit)
     return static_cast<int>(std::count(used.begin(), used.end(), true));
 }
 
+bool listed(const std::vector<std::string>& list, const std::string& name)
+{
+    return std::find(list.begin(), list.end(), name) != list.end();
+}
+
+// Every port must be a layout text and, with a port order, a port of the stick file,
+// and the other way round. The order is compared on the ports that both lists hold.
+void port_problems(const std::vector<std::string>& ports, const std::set<std::string>& labels,
+                   const std::vector<std::string>& order, std::vector<std::string>& problems)
+{
+    bool with_order = !order.empty();
+    for (const auto& port : ports) {
+        bool in_order = !with_order || listed(order, port);
+        if (!labels.count(port))
+            problems.push_back("missing label " + port + ": no layout text names the port" +
+                               (in_order ? "" : " and the stick does not list it"));
+        else if (!in_order)
+            problems.push_back("extra port " + port + ": the stick does not list it");
+    }
+
+    // named by the layout or the stick, absent from the .SUBCKT line
+    std::vector<std::string> absent;
+    for (const auto& label : labels)
+        if (!listed(ports, label)) absent.push_back(label);
+    for (const auto& port : order)
+        if (!listed(ports, port) && !labels.count(port)) absent.push_back(port);
+    for (const auto& name : absent) {
+        std::vector<std::string> sources;
+        if (labels.count(name)) sources.push_back("the layout labels it");
+        if (listed(order, name)) sources.push_back("the stick lists it");
+        problems.push_back("missing port " + name + ": " + joined(sources, " and ") + ", the schematic's ports lack it");
+    }
+
+    std::vector<std::string> drawn, wanted;
+    for (const auto& port : ports)
+        if (listed(order, port)) drawn.push_back(port);
+    for (const auto& port : order)
+        if (listed(ports, port)) wanted.push_back(port);
+    if (drawn != wanted)
+        problems.push_back("port order " + joined(ports, " ") + ": the stick's order is " + joined(order, " "));
+}
+
 }  // namespace
 
-Comparison compare(const Circuit& schematic, const Circuit& layout, const Technology& tech)
+Comparison compare(const Circuit& schematic, const Circuit& layout, const Technology& tech,
+                   const std::vector<std::string>& port_order)
 {
     Comparison result;
     bool with_bulk = tech.compare_bulk;
+    if (schematic.name != layout.name)
+        result.problems.push_back("name " + schematic.name + ": the layout's cell is " + layout.name);
 
     // names that both sides carry anchor their nets
     std::set<std::string> layout_labels;
@@ -960,8 +1005,8 @@ Comparison compare(const Circuit& schematic, const Circuit& layout, const Techno
                 result.problems.push_back("missing net " + schematic.nets[s].name);
         }
     }
-    for (const auto& port : schematic.ports)
-        if (!layout_labels.count(port)) result.problems.push_back("missing label " + port + ": no layout text names the port");
+    port_problems(schematic.ports, layout_labels, port_order, result.problems);
+    result.order_compared = !port_order.empty();
     for (const auto& note : layout.notes) result.problems.push_back("stray " + note);
 
     result.schematic_nets = used_nets(schematic);
@@ -976,6 +1021,9 @@ std::string report_text(const Comparison& comparison, const Circuit& schematic, 
     out << (comparison.match ? "match" : "mismatch") << " " << schematic.name << "\n";
     out << "devices " << schematic.devices.size() << " schematic, " << layout.devices.size() << " layout\n";
     out << "nets " << comparison.schematic_nets << " schematic, " << comparison.layout_nets << " layout\n";
+    out << "ports " << (schematic.ports.empty() ? "none" : joined(schematic.ports, " "))
+        << (comparison.order_compared ? ", order compared with the stick file\n"
+                                      : ", order not compared without a stick file\n");
     for (const auto& line : comparison.problems) out << line << "\n";
     return out.str();
 }

@@ -13,7 +13,8 @@ namespace whorl::extract {
 // a shape on a layer that the technology does not know, and a text on no net layer.
 Circuit extract(const geom::Cell& cell, const Technology& tech);
 
-// whorl extract --rules RULES (--gds GDS | --mag MAG) [--cdl CDL] [--spice OUT] [--report OUT] [--tech NAME]
+// whorl extract --rules RULES (--gds GDS | --mag MAG) [--cdl CDL [--stick STICK]] [--spice OUT] [--report OUT]
+//               [--tech NAME]
 // returns 0 on a match (or with no CDL), 1 on a mismatch, 2 on an input that cannot be read
 int extract_main(const std::vector<std::string>& args);
 

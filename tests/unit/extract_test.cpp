@@ -197,6 +197,9 @@ TEST(ExtractLambda, MissingDrainContactMakesAFifthNetAndAnOpen)
         for (int net : {device.drain, device.gate, device.source, device.bulk}) pins += net == lone;
     EXPECT_EQ(pins, 1);
 
+    // a .mag names its cell by its file name, and this case is the inverter
+    EXPECT_EQ(layout.name, "no_drain_contact");
+    layout.name = "inverter";
     auto lines = compare_lines(lambda_schematic(inverter_cdl()), layout, scmos());
     ASSERT_EQ(lines.size(), 1u) << all(lines);
     EXPECT_EQ(lines[0], "open Y: the layout splits it into Y (M1 drain) and " + net_name(layout, lone) + " (M2 drain)");
@@ -240,8 +243,9 @@ TEST(ExtractCompare, ExtraLabelledNet)
     std::string mag = edited(inverter_mag(), "metal1", "rect 19 20 22 23\n");
     mag = edited(mag, "labels", "rlabel metal1 20 21 20 21 0 Z\n");
     auto lines = compare_lines(lambda_schematic(inverter_cdl()), lambda_layout(mag), scmos());
-    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    ASSERT_EQ(lines.size(), 2u) << all(lines);
     EXPECT_EQ(lines[0], "extra net Z");
+    EXPECT_EQ(lines[1], "missing port Z: the layout labels it, the schematic's ports lack it");
 }
 
 TEST(ExtractCompare, ExtraDeviceAndItsNets)
@@ -302,6 +306,108 @@ TEST(ExtractCompare, PortWithoutLabel)
     std::string mag = without(inverter_mag(), "rlabel metal1 15 24 15 24 0 Y");
     auto lines = compare_lines(lambda_schematic(inverter_cdl()), lambda_layout(mag), scmos());
     EXPECT_TRUE(has_line(lines, "missing label Y")) << all(lines);
+}
+
+// ports and name against the layout's texts and the stick's port order
+
+TEST(ExtractPorts, LabelledNetMissingFromThePorts)
+{
+    std::string cdl = inverter_cdl();
+    cdl.replace(cdl.find(".SUBCKT inverter A Y VDD GND"), 28, ".SUBCKT inverter A VDD GND");
+    auto lines = compare_lines(lambda_schematic(cdl), lambda_layout(inverter_mag()), scmos());
+    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    EXPECT_EQ(lines[0], "missing port Y: the layout labels it, the schematic's ports lack it");
+}
+
+TEST(ExtractPorts, SupplyMissingFromThePorts)
+{
+    std::string cdl = inverter_cdl();
+    cdl.replace(cdl.find(".SUBCKT inverter A Y VDD GND"), 28, ".SUBCKT inverter A Y GND");
+    auto lines = compare_lines(lambda_schematic(cdl), lambda_layout(inverter_mag()), scmos());
+    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    EXPECT_EQ(lines[0], "missing port VDD: the layout labels it, the schematic's ports lack it");
+}
+
+TEST(ExtractPorts, PortThatNoTextNames)
+{
+    std::string cdl = inverter_cdl();
+    cdl.replace(cdl.find(".SUBCKT inverter A Y VDD GND"), 28, ".SUBCKT inverter A Y VDD GND Z");
+    auto lines = compare_lines(lambda_schematic(cdl), lambda_layout(inverter_mag()), scmos());
+    EXPECT_EQ(all(lines), "missing net Z\nmissing label Z: no layout text names the port\n");
+}
+
+TEST(ExtractPorts, OrderOfTheStick)
+{
+    const std::vector<std::string> order = {"A", "Y", "VDD", "GND"};
+    Circuit layout = lambda_layout(inverter_mag());
+    Comparison comparison = compare(lambda_schematic(inverter_cdl()), layout, scmos(), order);
+    EXPECT_TRUE(comparison.match) << all(comparison.problems);
+    EXPECT_TRUE(comparison.order_compared);
+
+    // the first two ports swapped, then the last two
+    std::string cdl = inverter_cdl();
+    cdl.replace(cdl.find(".SUBCKT inverter A Y VDD GND"), 28, ".SUBCKT inverter Y A VDD GND");
+    auto lines = compare(lambda_schematic(cdl), layout, scmos(), order).problems;
+    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    EXPECT_EQ(lines[0], "port order Y A VDD GND: the stick's order is A Y VDD GND");
+    cdl = inverter_cdl();
+    cdl.replace(cdl.find(".SUBCKT inverter A Y VDD GND"), 28, ".SUBCKT inverter A Y GND VDD");
+    lines = compare(lambda_schematic(cdl), layout, scmos(), order).problems;
+    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    EXPECT_EQ(lines[0], "port order A Y GND VDD: the stick's order is A Y VDD GND");
+
+    // without an order any sequence of the right ports matches
+    Comparison unordered = compare(lambda_schematic(cdl), layout, scmos());
+    EXPECT_TRUE(unordered.match) << all(unordered.problems);
+    EXPECT_FALSE(unordered.order_compared);
+}
+
+TEST(ExtractPorts, StickAndSchematicListDifferentPorts)
+{
+    Circuit layout = lambda_layout(inverter_mag());
+    Circuit schematic = lambda_schematic(inverter_cdl());
+
+    // a port of the stick that neither the schematic nor the layout has
+    auto lines = compare(schematic, layout, scmos(), {"A", "Y", "VDD", "GND", "Q"}).problems;
+    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    EXPECT_EQ(lines[0], "missing port Q: the stick lists it, the schematic's ports lack it");
+
+    // a labelled port of the schematic that the stick lacks
+    lines = compare(schematic, layout, scmos(), {"A", "VDD", "GND"}).problems;
+    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    EXPECT_EQ(lines[0], "extra port Y: the stick does not list it");
+
+    // the port the layout labels and the stick lists, missing from the schematic only
+    std::string cdl = inverter_cdl();
+    cdl.replace(cdl.find(".SUBCKT inverter A Y VDD GND"), 28, ".SUBCKT inverter A VDD GND");
+    lines = compare(lambda_schematic(cdl), layout, scmos(), {"A", "Y", "VDD", "GND"}).problems;
+    ASSERT_EQ(lines.size(), 1u) << all(lines);
+    EXPECT_EQ(lines[0], "missing port Y: the layout labels it and the stick lists it, the schematic's ports lack it");
+}
+
+TEST(ExtractPorts, NameOfTheCell)
+{
+    std::string cdl = inverter_cdl();
+    cdl.replace(cdl.find(".SUBCKT inverter"), 16, ".SUBCKT buffer");
+    Comparison comparison = compare(lambda_schematic(cdl), lambda_layout(inverter_mag()), scmos());
+    ASSERT_EQ(comparison.problems.size(), 1u) << all(comparison.problems);
+    EXPECT_EQ(comparison.problems[0], "name buffer: the layout's cell is inverter");
+
+    // the other way round: the layout's cell has another name
+    comparison = compare(lambda_schematic(inverter_cdl()), lambda_layout(inverter_mag(), "buffer"), scmos());
+    ASSERT_EQ(comparison.problems.size(), 1u) << all(comparison.problems);
+    EXPECT_EQ(comparison.problems[0], "name inverter: the layout's cell is buffer");
+}
+
+TEST(ExtractPorts, ReportNamesThePortsAndTheOrder)
+{
+    Circuit layout = lambda_layout(inverter_mag());
+    Circuit schematic = lambda_schematic(inverter_cdl());
+    std::string ordered = report_text(compare(schematic, layout, scmos(), {"A", "Y", "VDD", "GND"}), schematic, layout);
+    EXPECT_NE(ordered.find("\nports A Y VDD GND, order compared with the stick file\n"), std::string::npos) << ordered;
+    std::string unordered = report_text(compare(schematic, layout, scmos()), schematic, layout);
+    EXPECT_NE(unordered.find("\nports A Y VDD GND, order not compared without a stick file\n"), std::string::npos)
+        << unordered;
 }
 
 TEST(ExtractCompare, LabelOnNoShape)
@@ -537,6 +643,14 @@ TEST(ExtractCommand, ExitCodes)
     EXPECT_EQ(run({"--rules", rules}), 2);
     EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--tech", "nokit"}), 2);
     EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--colour", "red"}), 2);
+
+    // the stick: another cell's file, one given without a CDL, one that cannot be read
+    std::string stick = source_dir + "/cells/xor2_1/xor2_1.stick";
+    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", cdl, "--stick", stick}), 2);
+    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--stick", stick}), 2);
+    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", cdl, "--stick",
+                   folder + "/nofile.stick"}),
+              2);
 
     std::ofstream(folder + "/metal9.mag") << "magic\ntech scmos\n<< metal9 >>\nrect 0 0 4 4\n<< end >>\n";
     EXPECT_EQ(run({"--rules", rules, "--mag", folder + "/metal9.mag"}), 2);
