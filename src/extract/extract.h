@@ -15,8 +15,8 @@ Circuit extract(const geom::Cell& cell, const Technology& tech);
 
 // returns 0 on a match (or with no CDL) and 1 on a mismatch; an input that cannot be read throws
 inline constexpr const char* extract_usage =
-    "whorl extract --rules RULES (--gds GDS | --mag LAMBDA_CASE.mag) [--cdl CDL] [--spice OUT] [--report OUT]"
-    " [--tech NAME]";
+    "whorl extract --rules RULES (--gds GDS | --mag LAMBDA_CASE.mag) [--cdl CDL] [--stick STICK] [--spice OUT]"
+    " [--report OUT] [--tech NAME]";
 int extract_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::extract
