@@ -74,6 +74,10 @@ GDSII
 
 ``read_gds`` reads the top cell, or the cell it is given by name, back into a cell. A boundary that is a rectangle becomes a box, any other boundary a polygon, and a text a label. The prBoundary box, where there is one, becomes the cell's boundary. Net names are not kept in GDS and come back empty. The reader accepts only flat cells of boundaries and texts on the layers above, and it throws ``std::runtime_error``, naming the file, for an unknown layer, a cell reference, a path, a slanted or open boundary, a missing cell, more than one top cell, a record that is garbled or runs past the end of the file, and a stream without HEADER or ENDLIB.
 
+The reader is where ``whorl check``, ``whorl extract`` and ``whorl lef`` take in GDS, and it refuses a shape off the 5 nm grid. Each point of a boundary is converted to nm with the stream's database unit and must be a whole multiple of 5 nm, so a file in units of 1 nm or 0.5 nm is read alike. The grid is ``geom::grid``, the same 5 nm that the writers and the sky130 rule table ask for, as the rule table has no grid key. The point of a text must lie on a whole nm, because a label marks a net and is not drawn. The error names the cell, the element's number within the cell, the byte offset of its XY record, the layer with its GDS layer and datatype, and the coordinate in um, and every command exits 2 on it::
+
+    whorl check: build/tools/run/geom/grid/li1_wide_2nm.gds: cell xor2_1, boundary 52 (XY record at byte 3384) on li1 67/20: x = 3.362 um is off the 5 nm grid
+
 Magic layout
 ------------
 
@@ -100,4 +104,24 @@ Read-back tests
    * - ``mag_readback.py --magic MAGIC GDS MAG RUN``
      - Magic loads the .mag and writes GDS with an empty XOR against the core's GDS on every layer present in either file, prBoundary compared with Magic's 235/4, and prints nothing outside a short list of known messages. The labels match (a pin's label anywhere inside its pin shape). The netlist Magic extracts from the .mag has the same ports and devices as the one it extracts from the core's GDS, and every pin is a port.
 
-A layer present in only one of the two files fails the XOR. The ``geom.damage`` tests give the scripts damaged copies of the sample (a mask hint, the outline or the viali layer removed, a metal2 shape added, a label renamed, a truncated or garbled file, a shape missing from the dump) and pass only on the matching failure. ``geom_readback_cell(CELL GDS MAG)`` adds both read-backs for one cell, and further arguments go to ``mag_readback.py`` (for example ``--device sky130_fd_pr__nfet_01v8=6``). The tests read Python from the environment variable ``PYTHON_EXE`` when CMake runs, find ``magic`` on the path and the kit from ``PDK_ROOT``, and fail when any of them is missing.
+A layer present in only one of the two files fails the XOR. The ``geom.damage`` tests give the scripts damaged copies of the sample (a mask hint, the outline or the viali layer removed, a metal2 shape added, a label renamed, a truncated or garbled file, a shape missing from the dump) and pass only on the matching failure. ``geom_readback_cell(CELL GDS MAG)`` adds both read-backs for one cell, and further arguments go to ``mag_readback.py`` (for example ``--device sky130_fd_pr__nfet_01v8=6``). The ``geom.grid`` tests make copies of the built xor2_1 with ``tests/cases/geom/grid_case.py`` (KLayout) and run ``whorl check``, ``whorl extract`` and ``whorl lef`` on each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - copy
+     - expected
+   * - ``li1_wide_2nm``: the VGND rail's li1 widened by 2 nm
+     - exit 2, ``x = 3.362 um is off the 5 nm grid`` on li1 67/20
+   * - ``shift_3nm``: every shape moved right by 3 nm
+     - exit 2, the first boundary of the cell off the grid
+   * - ``half_nm_unit_wide_2_5nm``: database unit 0.5 nm, the rail's li1 widened by 2.5 nm
+     - exit 2, ``x = 3.3625 um is off the 5 nm grid``
+   * - ``li1_wide_5nm``: the rail's li1 widened by 5 nm
+     - exit 0 from all three
+   * - ``half_nm_unit``: database unit 0.5 nm, no shape moved
+     - exit 0 from all three
+   * - ``shift_5nm``: every shape moved right by 5 nm
+     - exit 0 from ``check`` and ``extract`` (``lef`` refuses a prBoundary away from the origin)
+
+The tests read Python from the environment variable ``PYTHON_EXE`` when CMake runs, find ``magic`` on the path and the kit from ``PDK_ROOT``, and fail when any of them is missing.

@@ -31,7 +31,46 @@ table, and a table without it is ``sky130``. ``rules/scmos_lambda.rules``
 for the lambda cases of the precheck and the extractor. The required keys
 follow from the technology, and the 5 nm grid applies to ``sky130`` alone.
 
-The C++ reader (``whorl::rules::Table``) stops every tool with an error that names the file and line for a line with fewer than four fields, a value that is not an integer, an unknown section, a rule outside a section, a required key in the wrong section, a duplicate key, or a length off the 5 nm grid. A table that lacks required keys fails with the list of the missing keys, and an empty table fails as such. ``Table::required_keys()`` lists the keys that the compactor and the precheck rely on. Further keys may be added freely.
+The C++ reader (``whorl::rules::Table``) stops every tool with an error that names the file and line for a line with fewer than four fields, a value that is not an integer, an unknown section, a rule outside a section, a required key in the wrong section, a duplicate key, a length off the 5 nm grid, or a value outside the range of its kind (below). A table that lacks required keys fails with the list of the missing keys, and an empty table fails as such. ``Table::required_keys()`` lists every key that the compactor, the precheck and ``whorl lef`` read from a sky130 table, so a table without one of them is refused when it is read, before any tool runs. The only further key of the committed table is polycon_psdm_space, which no tool reads. Further keys may be added freely. The unit tests compare the list with the keys of the precheck's checks, refuse the committed table with each required key taken out in turn, and compact xor2_1 and xnor2_1, run the precheck on them and build the LEF template from a table that holds the required keys alone.
+
+The table has no grid key. The 5 nm grid of sky130 is also the grid that the GDS reader asks of every shape (the Geometry core manual, section "GDSII").
+
+Kinds of value
+~~~~~~~~~~~~~~
+
+The kind of a value follows from the end of its key, and the reader refuses a value outside the range of its kind with the file and line, for example::
+
+    tests/cases/rules/negative_space.rules:3: li_space: value -170 must be more than 0 nm
+
+.. list-table::
+   :header-rows: 1
+
+   * - key ends in
+     - kind
+     - accepted values
+   * - ``_width``, ``_width_min``, ``_length``, ``_size``
+     - width, gate length or exact cut size
+     - more than 0
+   * - ``_space``
+     - spacing
+     - more than 0
+   * - ``_overhang``, ``_extension``
+     - extension past a gate
+     - more than 0
+   * - ``_pitch``, ``_height``
+     - template pitch or row height
+     - more than 0
+   * - ``_area``
+     - least area, in nm2
+     - more than 0
+   * - ``_enclosure``, ``_enclosure_dir``
+     - enclosure
+     - 0 or more
+   * - anything else (``_x0``, ``_y0``, ``_y1``, ``margin_``)
+     - template coordinate or offset
+     - any integer on the grid
+
+An enclosure may be 0 because the kit sets ct.4 (li_mcon_enclosure) at 0 in both decks. Every other kind that the precheck measures must be positive, because with a spacing of zero or less the compactor would draw shapes closer than the kit allows and the precheck, reading the same table, would pass them. Every value of a lambda table must be a positive whole number.
 
 Sources of the design rules
 ---------------------------
@@ -75,3 +114,5 @@ The table is regenerated with::
 ``$PYTHON_EXE tools/rules_gen.py --check rules/sky130_hs.rules`` reads both decks again and compares every key of the ``[rules]`` section with them. It prints one line for each key and fails on any key whose value or rule name differs, any key that it cannot read, and any back-end rule that is not read from both decks.
 
 The ctest cases ``rules_current`` and ``rules_check`` run both. ``rules_current`` fails when the committed table differs from a fresh run. The ``rules_kit_*`` cases run the generator on copies of the kit with one value changed, a rule removed or a line garbled, and require it to stop with the matching error.
+
+The ``rules_value.*`` cases run ``whorl check`` and ``whorl compact`` on the tables of ``tests/cases/rules`` with a negative spacing, a zero spacing, a zero width and a negative enclosure, and on copies of the committed table with li_space at -170 nm and without licon_npc_space, and require exit 2 and the error above. Copies with the least legal value of a spacing (5 nm), a width (5 nm), an area (1 nm2) and li_mcon_enclosure at 0 must pass ``whorl check`` on the built xor2_1.

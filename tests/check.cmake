@@ -1,12 +1,13 @@
-# run as a script (cmake -P), this file runs one whorl check and judges its exit code,
-# its count of errors by rule, and a pattern of its output
+# run as a script (cmake -P), this file runs one whorl command and judges its exit code,
+# the count of errors by rule of a check, and a pattern of its output
 if(CMAKE_SCRIPT_MODE_FILE)
   string(REPLACE "|" ";" arguments "${ARGS}")
   execute_process(COMMAND ${WHORL} ${arguments}
     RESULT_VARIABLE code OUTPUT_VARIABLE output ERROR_VARIABLE errors)
   message("${output}${errors}")
   if(NOT code STREQUAL "${EXIT}")
-    message(FATAL_ERROR "whorl check exited with ${code}, expected ${EXIT}")
+    list(GET arguments 0 subcommand)
+    message(FATAL_ERROR "whorl ${subcommand} exited with ${code}, expected ${EXIT}")
   endif()
 
   if(DEFINED TOTAL)

@@ -95,3 +95,62 @@ add_test(NAME geom.damage.mag_missing
 set_tests_properties(geom.damage.mag_missing PROPERTIES
   FIXTURES_REQUIRED geom_sample
   PASS_REGULAR_EXPRESSION "FAIL [^\n]*No such file")
+
+# GDS input on and off the 5 nm grid, made from the built xor2_1; every command that reads GDS
+# must stop on an off-grid shape with exit 2 and the shape's place
+set(geom_grid_run ${geom_run_dir}/grid)
+set(geom_grid_rules ${CMAKE_SOURCE_DIR}/rules/sky130_hs.rules)
+set(geom_grid_runner ${CMAKE_SOURCE_DIR}/tests/check.cmake)
+file(MAKE_DIRECTORY ${geom_grid_run})
+
+function(geom_grid_case case)
+  string(REPLACE "|" ";" options "${ARGN}")
+  add_test(NAME geom.grid.${case}.make
+    COMMAND ${geom_python} ${CMAKE_SOURCE_DIR}/tests/cases/geom/grid_case.py
+            ${CMAKE_BINARY_DIR}/run/cells/xor2_1/xor2_1.gds ${geom_grid_run}/${case}.gds ${options})
+  set_tests_properties(geom.grid.${case}.make PROPERTIES
+    FIXTURES_REQUIRED cells_xor2_1 FIXTURES_SETUP geom_grid_${case})
+endfunction()
+
+# case command exit [MATCH regex]
+function(geom_grid_run case command exit)
+  cmake_parse_arguments(PARSE_ARGV 3 run "" "MATCH" "")
+  set(gds ${geom_grid_run}/${case}.gds)
+  if(command STREQUAL "check")
+    set(arguments "check|--rules|${geom_grid_rules}|--gds|${gds}")
+  elseif(command STREQUAL "extract")
+    set(arguments "extract|--rules|${geom_grid_rules}|--gds|${gds}|--cdl|${CMAKE_SOURCE_DIR}/cells/xor2_1/xor2_1.cdl")
+  else()
+    set(arguments "lef|--rules|${geom_grid_rules}|--stick|${CMAKE_SOURCE_DIR}/cells/xor2_1/xor2_1.stick|--gds|${gds}|--out|${geom_grid_run}/${case}.lef")
+  endif()
+  set(options -DWHORL=$<TARGET_FILE:whorl> "-DARGS=${arguments}" -DEXIT=${exit})
+  if(DEFINED run_MATCH)
+    list(APPEND options "-DMATCH=${run_MATCH}")
+  endif()
+  add_test(NAME geom.grid.${case}.${command} COMMAND ${CMAKE_COMMAND} ${options} -P ${geom_grid_runner})
+  set_tests_properties(geom.grid.${case}.${command} PROPERTIES FIXTURES_REQUIRED geom_grid_${case})
+endfunction()
+
+geom_grid_case(li1_wide_2nm --widen|2)
+geom_grid_case(shift_3nm --shift|3)
+geom_grid_case(half_nm_unit_wide_2_5nm --unit|0.5|--widen|2.5)
+geom_grid_case(li1_wide_5nm --widen|5)
+geom_grid_case(shift_5nm --shift|5)
+geom_grid_case(half_nm_unit --unit|0.5)
+
+# the widened box is the VGND rail's li1, 0 to 3.36 um
+set(geom_grid_place "cell xor2_1, boundary [0-9]+ \\(XY record at byte [0-9]+\\) on")
+foreach(command check extract lef)
+  geom_grid_run(li1_wide_2nm ${command} 2
+    MATCH "li1_wide_2nm\\.gds: ${geom_grid_place} li1 67/20: x = 3\\.362 um is off the 5 nm grid")
+  geom_grid_run(shift_3nm ${command} 2
+    MATCH "shift_3nm\\.gds: ${geom_grid_place} [a-zA-Z0-9.]+ [0-9]+/[0-9]+: x = -?[0-9]+\\.[0-9][0-9][38] um is off the 5 nm grid")
+  geom_grid_run(half_nm_unit_wide_2_5nm ${command} 2
+    MATCH "half_nm_unit_wide_2_5nm\\.gds: ${geom_grid_place} li1 67/20: x = 3\\.3625 um is off the 5 nm grid")
+  geom_grid_run(li1_wide_5nm ${command} 0)
+  geom_grid_run(half_nm_unit ${command} 0)
+endforeach()
+
+# the lef command refuses a prBoundary away from the origin, so the shifted cell is read by two
+geom_grid_run(shift_5nm check 0)
+geom_grid_run(shift_5nm extract 0)

@@ -89,3 +89,76 @@ foreach(entry ${rules_damage_cases})
     FIXTURES_REQUIRED rules_kit_${case}
     PASS_REGULAR_EXPRESSION "${expected}")
 endforeach()
+
+# lengths that must be positive and enclosures that must not be negative, read through
+# whorl check and whorl compact; the runner of tests/check.cmake judges exit code and output
+set(rules_runner ${CMAKE_SOURCE_DIR}/tests/check.cmake)
+set(rules_cell_gds ${CMAKE_BINARY_DIR}/run/cells/xor2_1/xor2_1.gds)
+set(rules_stick ${CMAKE_SOURCE_DIR}/cells/xor2_1/xor2_1.stick)
+file(MAKE_DIRECTORY ${rules_work}/compact)
+
+# name table exit [CHECK_ONLY] [MATCH regex]
+function(rules_value_case name table exit)
+  cmake_parse_arguments(PARSE_ARGV 3 case "CHECK_ONLY" "MATCH" "")
+  set(match)
+  if(DEFINED case_MATCH)
+    set(match "-DMATCH=${case_MATCH}")
+  endif()
+  add_test(NAME rules_value.${name}.check
+    COMMAND ${CMAKE_COMMAND} -DWHORL=$<TARGET_FILE:whorl> -DEXIT=${exit} ${match}
+            "-DARGS=check|--rules|${table}|--gds|${rules_cell_gds}" -P ${rules_runner})
+  set_tests_properties(rules_value.${name}.check PROPERTIES FIXTURES_REQUIRED cells_xor2_1)
+  if(case_CHECK_ONLY)
+    return()
+  endif()
+  add_test(NAME rules_value.${name}.compact
+    COMMAND ${CMAKE_COMMAND} -DWHORL=$<TARGET_FILE:whorl> -DEXIT=${exit} ${match}
+            "-DARGS=compact|--rules|${table}|--stick|${rules_stick}|--gds|${rules_work}/compact/${name}.gds|--mag|${rules_work}/compact/${name}.mag"
+            -P ${rules_runner})
+endfunction()
+
+foreach(entry "negative_space|li_space|-170" "zero_space|li_space|0" "zero_width|li_width|0")
+  string(REPLACE "|" ";" fields "${entry}")
+  list(GET fields 0 case)
+  list(GET fields 1 key)
+  list(GET fields 2 value)
+  rules_value_case(${case} ${CMAKE_SOURCE_DIR}/tests/cases/rules/${case}.rules 2
+    MATCH "whorl [a-z]+: [^\n]*/${case}\\.rules:3: ${key}: value ${value} must be more than 0 nm")
+endforeach()
+rules_value_case(negative_enclosure ${CMAKE_SOURCE_DIR}/tests/cases/rules/negative_enclosure.rules 2
+  MATCH "whorl [a-z]+: [^\n]*/negative_enclosure\\.rules:3: li_mcon_enclosure: value -5 must be 0 or more nm")
+
+# copies of the committed table with one value changed: the issue's negative li.3 in a whole table,
+# and the least legal value of a spacing, a width, an area and the enclosure that the kit sets at 0.
+# The least values are read by check alone, because the compactor draws li1 from half of li_width
+# and refuses the half of 5 nm as off the grid.
+file(READ ${rules_table} rules_text)
+set_property(DIRECTORY APPEND PROPERTY CMAKE_CONFIGURE_DEPENDS ${rules_table})
+foreach(entry "whole_negative_space|li_space|-170|2" "least_space|li_space|5|0" "least_width|li_width|5|0"
+              "least_area|li_min_area|1|0" "zero_enclosure|li_mcon_enclosure|0|0")
+  string(REPLACE "|" ";" fields "${entry}")
+  list(GET fields 0 case)
+  list(GET fields 1 key)
+  list(GET fields 2 value)
+  list(GET fields 3 exit)
+  string(REGEX REPLACE "\n${key} +[-0-9]+ " "\n${key} ${value} " edited "${rules_text}")
+  if(edited STREQUAL rules_text)
+    message(FATAL_ERROR "${rules_table} has no line for ${key}")
+  endif()
+  file(WRITE ${rules_work}/${case}.rules "${edited}")
+  if(exit STREQUAL "0")
+    rules_value_case(${case} ${rules_work}/${case}.rules 0 CHECK_ONLY)
+  else()
+    rules_value_case(${case} ${rules_work}/${case}.rules ${exit}
+      MATCH "whorl [a-z]+: [^\n]*/${case}\\.rules:[0-9]+: ${key}: value ${value} must be more than 0 nm")
+  endif()
+endforeach()
+
+# the committed table without licon.4, which the precheck measures
+string(REGEX REPLACE "\nlicon_npc_space [^\n]*" "" rules_without_npc_space "${rules_text}")
+if(rules_without_npc_space STREQUAL rules_text)
+  message(FATAL_ERROR "${rules_table} has no line for licon_npc_space")
+endif()
+file(WRITE ${rules_work}/without_licon_npc_space.rules "${rules_without_npc_space}")
+rules_value_case(without_licon_npc_space ${rules_work}/without_licon_npc_space.rules 2
+  MATCH "without_licon_npc_space\\.rules: missing required keys: licon_npc_space \\(technology sky130\\)")

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdint>
+#include <cstdio>
 #include <fstream>
 #include <iterator>
 #include <limits>
@@ -184,6 +185,7 @@ struct Element {
     int gds_layer = -1;
     int gds_type = -1;
     std::vector<std::int64_t> xy;
+    std::size_t xy_offset = 0;
     std::string text;
 };
 
@@ -264,6 +266,7 @@ public:
             case xy:
                 need_element(element, data, 8, "XY");
                 if (data.size() % 8) fail("XY record of odd length");
+                element->xy_offset = record_offset_;
                 for (std::size_t i = 0; i < data.size(); i += 4) element->xy.push_back(as_int32(data, i));
                 break;
             case Record::string:
@@ -292,14 +295,7 @@ public:
         return structures;
     }
 
-    // database units to nm, refusing fractions of a nm
-    Coord to_nm(std::int64_t value) const
-    {
-        double nm = static_cast<double>(value) * meters_per_unit_ * 1e9;
-        double rounded = std::round(nm);
-        if (std::fabs(nm - rounded) > 1e-6) fail("coordinate not on a whole nm");
-        return static_cast<Coord>(rounded);
-    }
+    double to_nm(std::int64_t value) const { return static_cast<double>(value) * meters_per_unit_ * 1e9; }
 
     [[noreturn]] void fail(const std::string& message) const
     {
@@ -314,6 +310,7 @@ private:
         type = static_cast<std::uint16_t>((bytes_[position_ + 2] << 8) | bytes_[position_ + 3]);
         if (length < 4 || length % 2) fail("garbled record length " + std::to_string(length));
         if (bytes_.size() - position_ < length) fail("truncated stream (record runs past the end)");
+        record_offset_ = position_;
         data.assign(bytes_.begin() + static_cast<std::ptrdiff_t>(position_ + 4),
                     bytes_.begin() + static_cast<std::ptrdiff_t>(position_ + length));
         position_ += length;
@@ -349,8 +346,25 @@ private:
     std::string path_;
     std::vector<std::uint8_t> bytes_;
     std::size_t position_ = 0;
+    std::size_t record_offset_ = 0;
     double meters_per_unit_ = 0;
 };
+
+std::string microns(double nm)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4f", nm / 1000);
+    std::string value = text;
+    while (value.back() == '0' && value.size() - value.find('.') > 4) value.pop_back();
+    return value;
+}
+
+// a coordinate in nm that must be a whole multiple of step, within the rounding of the unit
+bool multiple_of(double nm, Coord step)
+{
+    double steps = nm / static_cast<double>(step);
+    return std::fabs(steps - std::round(steps)) * static_cast<double>(step) <= 1e-6;
+}
 
 bool is_rectangle(const std::vector<Point>& points, Rect& rect)
 {
@@ -444,8 +458,10 @@ Cell read_gds(const std::string& path, const std::string& cell_name)
     Cell cell;
     cell.name = chosen->name;
     bool has_outline = false;
+    std::size_t index = 0;
 
     for (const auto& element : chosen->elements) {
+        ++index;
         if (element.kind == Record::sref || element.kind == Record::aref)
             reader.fail("cell " + cell.name + " holds a cell reference, only flat cells are read");
         if (element.kind == Record::path || element.kind == Record::node || element.kind == Record::box)
@@ -457,16 +473,29 @@ Cell read_gds(const std::string& path, const std::string& cell_name)
         if (!layer_by_gds(element.gds_layer, element.gds_type, layer))
             reader.fail("unknown layer " + where + " in cell " + cell.name);
 
-        if (element.kind == Record::text) {
+        // shapes on the grid, label points on a whole nm
+        bool is_text = element.kind == Record::text;
+        Coord step = is_text ? 1 : grid;
+        auto coordinate = [&](std::size_t at) {
+            double nm = reader.to_nm(element.xy[at]);
+            if (!multiple_of(nm, step))
+                reader.fail("cell " + cell.name + ", " + (is_text ? "text " : "boundary ") + std::to_string(index) +
+                            " (XY record at byte " + std::to_string(element.xy_offset) + ") on " +
+                            info(layer).name + " " + where + ": " + (at % 2 ? "y" : "x") + " = " + microns(nm) +
+                            " um is " + (is_text ? "not on a whole nm" : "off the " + std::to_string(grid) + " nm grid"));
+            return static_cast<Coord>(std::llround(nm));
+        };
+
+        if (is_text) {
             if (element.xy.size() != 2) reader.fail("text without a single point on " + where);
-            cell.labels.push_back({layer, {reader.to_nm(element.xy[0]), reader.to_nm(element.xy[1])}, element.text});
+            cell.labels.push_back({layer, {coordinate(0), coordinate(1)}, element.text});
             continue;
         }
 
         if (element.xy.size() < 8) reader.fail("boundary with fewer than 4 points on " + where);
         std::vector<Point> points;
         for (std::size_t i = 0; i < element.xy.size(); i += 2)
-            points.push_back({reader.to_nm(element.xy[i]), reader.to_nm(element.xy[i + 1])});
+            points.push_back({coordinate(i), coordinate(i + 1)});
         if (points.front().x != points.back().x || points.front().y != points.back().y)
             reader.fail("boundary not closed on " + where);
         points.pop_back();

@@ -10,7 +10,8 @@ namespace whorl::geom {
 void write_gds(const Cell& cell, const std::string& path);
 
 // reads the top cell (or the named one) back: rectangles become boxes,
-// other boundaries polygons, texts labels; unknown layers throw
+// other boundaries polygons, texts labels; unknown layers and shapes off
+// the 5 nm grid throw
 Cell read_gds(const std::string& path, const std::string& cell_name = "");
 
 }  // namespace whorl::geom

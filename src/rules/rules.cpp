@@ -33,6 +33,7 @@ const RequiredKey required_table[] = {
     {"licon_poly_enclosure", "rules"},
     {"licon_poly_enclosure_dir", "rules"},
     {"licon_gate_space", "rules"},
+    {"licon_npc_space", "rules"},
     {"polycon_diff_space", "rules"},
     {"polycon_pdiff_space", "rules"},
     {"npc_licon_enclosure", "rules"},
@@ -162,9 +163,26 @@ bool parse_integer(const std::string& text, long long& value) {
     return errno == 0 && end == text.c_str() + text.size();
 }
 
-bool is_area(const std::string& key) {
-    const std::string suffix = "_area";
+bool ends_with(const std::string& key, const std::string& suffix) {
     return key.size() > suffix.size() && key.compare(key.size() - suffix.size(), suffix.size(), suffix) == 0;
+}
+
+bool is_area(const std::string& key) {
+    return ends_with(key, "_area");
+}
+
+// what a key measures, from the end of its name
+enum class Kind { other, length, enclosure };
+
+Kind kind_of(const std::string& key) {
+    for (const char* suffix : {"_enclosure", "_enclosure_dir"})
+        if (ends_with(key, suffix))
+            return Kind::enclosure;
+    for (const char* suffix : {"_width", "_width_min", "_length", "_size", "_space", "_area", "_overhang",
+                               "_extension", "_pitch", "_height"})
+        if (ends_with(key, suffix))
+            return Kind::length;
+    return Kind::other;
 }
 
 const char* required_section(const Technology& technology, const std::string& key) {
@@ -266,6 +284,14 @@ Table Table::parse(const std::string& text, const std::string& origin) {
         if (!technology->grid && rule.value <= 0)
             fail_at(origin, line, rule.key + ": value " + fields[1] + " is not a positive number of " +
                                       technology->unit);
+
+        // a length of zero or less, or an enclosure below zero
+        std::string unit = std::string(technology->unit) + (is_area(rule.key) ? "2" : "");
+        Kind kind = kind_of(rule.key);
+        if (kind == Kind::length && rule.value <= 0)
+            fail_at(origin, line, rule.key + ": value " + fields[1] + " must be more than 0 " + unit);
+        if (kind == Kind::enclosure && rule.value < 0)
+            fail_at(origin, line, rule.key + ": value " + fields[1] + " must be 0 or more " + unit);
 
         const char* wanted = required_section(*technology, rule.key);
         if (wanted && section != wanted)

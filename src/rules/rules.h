@@ -18,7 +18,8 @@ struct Rule {
 class Table {
 public:
     // throws std::runtime_error naming the file and line for a garbled line,
-    // a duplicate key, a value off the 5 nm grid, or any required key missing
+    // a duplicate key, a value off the 5 nm grid, a width, spacing, extension,
+    // size or area of 0 or less, a negative enclosure, or any required key missing
     static Table load(const std::string& path);
     static Table parse(const std::string& text, const std::string& origin);
 

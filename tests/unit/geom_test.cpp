@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <filesystem>
+#include <cstdint>
 #include <functional>
 #include <fstream>
 #include <iterator>
@@ -270,6 +271,109 @@ TEST(GeomGds, UnknownLayerFails)
     write_bytes(folder + "/unknown.gds", bytes);
     std::string message = message_of([&] { read_gds(folder + "/unknown.gds"); });
     EXPECT_NE(message.find("unknown layer 99/20"), std::string::npos) << message;
+}
+
+namespace {
+
+// the n-th 32-bit value of the record at the given offset
+long read_value(const std::vector<unsigned char>& bytes, std::size_t record, std::size_t n)
+{
+    std::size_t at = record + 4 + 4 * n;
+    auto word = static_cast<std::uint32_t>((bytes[at] << 24) | (bytes[at + 1] << 16) | (bytes[at + 2] << 8) | bytes[at + 3]);
+    return static_cast<std::int32_t>(word);
+}
+
+void add_to_value(std::vector<unsigned char>& bytes, std::size_t record, std::size_t n, long amount)
+{
+    auto word = static_cast<std::uint32_t>(static_cast<std::int32_t>(read_value(bytes, record, n) + amount));
+    std::size_t at = record + 4 + 4 * n;
+    for (int i = 0; i < 4; ++i) bytes[at + i] = static_cast<unsigned char>(word >> (24 - 8 * i));
+}
+
+// byte offset of the n-th record of the given type, counted from 0
+std::size_t find_nth_record(const std::vector<unsigned char>& bytes, unsigned type, int n)
+{
+    std::size_t at = 0;
+    while (at + 4 <= bytes.size()) {
+        std::size_t length = (bytes[at] << 8) | bytes[at + 1];
+        if (static_cast<unsigned>((bytes[at + 2] << 8) | bytes[at + 3]) == type && n-- == 0) return at;
+        if (length < 4) break;
+        at += length;
+    }
+    throw std::logic_error("record not found");
+}
+
+}  // namespace
+
+TEST(GeomGds, ShapeOffTheGridFailsWithItsPlace)
+{
+    std::string folder = run_folder();
+    std::string path = folder + "/whole.gds";
+    write_gds(small_cell(), path);
+    auto bytes = read_bytes(path);
+
+    // the first box is the VGND met1 rail, 0 to 0.96 um, written from (x0, y0) counterclockwise
+    std::size_t at = find_record(bytes, 0x1003);
+    ASSERT_EQ(read_value(bytes, at, 2), 960);
+    auto wide = bytes;
+    add_to_value(wide, at, 2, 2);
+    add_to_value(wide, at, 4, 2);
+    write_bytes(folder + "/wide.gds", wide);
+    std::string message = message_of([&] { read_gds(folder + "/wide.gds"); });
+    std::string place = "wide.gds: cell unit_inv, boundary 1 (XY record at byte " + std::to_string(at) + ") on met1 68/20: ";
+    EXPECT_NE(message.find(place + "x = 0.962 um is off the 5 nm grid"), std::string::npos) << message;
+
+    auto low = bytes;
+    add_to_value(low, at, 1, -3);
+    add_to_value(low, at, 3, -3);
+    add_to_value(low, at, 9, -3);
+    write_bytes(folder + "/low.gds", low);
+    message = message_of([&] { read_gds(folder + "/low.gds"); });
+    EXPECT_NE(message.find("on met1 68/20: y = -0.248 um is off the 5 nm grid"), std::string::npos) << message;
+
+    // the fourth boundary is the VPWR li1 rail
+    std::size_t fourth = find_nth_record(bytes, 0x1003, 3);
+    auto rail = bytes;
+    add_to_value(rail, fourth, 5, 1);
+    add_to_value(rail, fourth, 7, 1);
+    write_bytes(folder + "/rail.gds", rail);
+    message = message_of([&] { read_gds(folder + "/rail.gds"); });
+    place = "cell unit_inv, boundary 4 (XY record at byte " + std::to_string(fourth) + ") on li1 67/20: ";
+    EXPECT_NE(message.find(place + "y = 3.416 um is off the 5 nm grid"), std::string::npos) << message;
+}
+
+TEST(GeomGds, ShapeOneGridStepAwayReads)
+{
+    std::string folder = run_folder();
+    std::string path = folder + "/whole.gds";
+    write_gds(small_cell(), path);
+    auto bytes = read_bytes(path);
+
+    std::size_t at = find_record(bytes, 0x1003);
+    add_to_value(bytes, at, 2, 5);
+    add_to_value(bytes, at, 4, 5);
+    write_bytes(folder + "/wide.gds", bytes);
+    Cell back = read_gds(folder + "/wide.gds");
+    EXPECT_EQ(back.boxes[0].rect.x1, 965);
+}
+
+TEST(GeomGds, LabelOnAWholeNanometreOffTheGridReads)
+{
+    std::string folder = run_folder();
+    std::string path = folder + "/whole.gds";
+    write_gds(small_cell(), path);
+    auto bytes = read_bytes(path);
+
+    // labels are points, not shapes, so the grid is not asked of them
+    std::size_t text_record = find_record(bytes, 0x0C00);
+    std::size_t at = text_record;
+    while (static_cast<unsigned>((bytes[at + 2] << 8) | bytes[at + 3]) != 0x1003) at += (bytes[at] << 8) | bytes[at + 1];
+    ASSERT_EQ(read_value(bytes, at, 0), 275);
+    add_to_value(bytes, at, 0, 1);
+    write_bytes(folder + "/label.gds", bytes);
+    Cell back = read_gds(folder + "/label.gds");
+    ASSERT_FALSE(back.labels.empty());
+    EXPECT_EQ(back.labels[0].at.x, 276);
 }
 
 TEST(GeomMag, WritesTheSky130Layout)

@@ -1,11 +1,16 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 
+#include "check/check.h"
 #include "rules/rules.h"
+#include "stick/compact.h"
+#include "stick/stick.h"
+#include "views/lef_writer.h"
 
 namespace {
 
@@ -63,6 +68,22 @@ std::string replace_line(const std::string& text, const std::string& key, const 
 
 std::string with_line(const std::string& key, const std::string& replacement) {
     return replace_line(read_file(table_path), key, replacement);
+}
+
+// the committed table with the value of one key replaced
+std::string with_value(const std::string& key, const std::string& value) {
+    std::istringstream in(read_file(table_path));
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        std::string first, old_value, rest;
+        fields >> first >> old_value;
+        std::getline(fields, rest);
+        if (first == key)
+            return with_line(key, key + " " + value + rest);
+    }
+    ADD_FAILURE() << "no line for " << key;
+    return "";
 }
 
 int line_of(const std::string& text, const std::string& key) {
@@ -136,7 +157,7 @@ TEST(RuleTable, UnknownKeyThrows) {
 
 TEST(RuleTable, RequiredKeysAreUnique) {
     const auto& keys = Table::required_keys();
-    EXPECT_EQ(keys.size(), 71u);
+    EXPECT_EQ(keys.size(), 72u);
     for (std::size_t i = 0; i < keys.size(); ++i)
         for (std::size_t j = i + 1; j < keys.size(); ++j)
             EXPECT_NE(keys[i], keys[j]);
@@ -194,9 +215,10 @@ TEST(RuleTable, DuplicateKeyFails) {
 }
 
 TEST(RuleTable, DuplicateAcrossSectionsFails) {
-    std::string text = read_file(table_path) + "[template]\nlicon_npc_space 90 licon.4 case\n";
+    // a key that is not required, so that no section is fixed for it
+    std::string text = read_file(table_path) + "[template]\npolycon_psdm_space 110 licon.9 case\n";
     std::string message = parse_error(text);
-    EXPECT_NE(message.find("duplicate key licon_npc_space"), std::string::npos) << message;
+    EXPECT_NE(message.find("duplicate key polycon_psdm_space"), std::string::npos) << message;
 }
 
 // grid
@@ -222,6 +244,117 @@ TEST(RuleTable, AreaIsExemptFromGrid) {
     std::string text = with_line("li_min_area", "li_min_area 56101 li.6 case");
     EXPECT_EQ(parse_error(text), "");
     EXPECT_EQ(Table::parse(text, "case.rules").nm("li_min_area"), 56101);
+}
+
+// lengths and enclosures
+
+TEST(RuleTable, LengthOfZeroOrLessFails) {
+    for (const char* key : {"li_space", "li_width", "licon_size", "gate_length", "nfet_width_min", "poly_gate_overhang",
+                            "track_x_pitch", "cell_height", "site_width", "rail_li_width"}) {
+        for (const char* value : {"0", "-5", "-170"}) {
+            std::string text = with_value(key, value);
+            std::string where = "case.rules:" + std::to_string(line_of(text, key)) + ": ";
+            std::string message = parse_error(text);
+            EXPECT_NE(message.find(where + key + ": value " + value + " must be more than 0 nm"), std::string::npos)
+                << message;
+        }
+        EXPECT_EQ(parse_error(with_value(key, "5")), "") << key;
+    }
+}
+
+TEST(RuleTable, AreaOfZeroOrLessFails) {
+    for (const char* key : {"li_min_area", "met1_min_area"}) {
+        EXPECT_NE(parse_error(with_value(key, "0")).find(std::string(key) + ": value 0 must be more than 0 nm2"),
+                  std::string::npos);
+        EXPECT_NE(parse_error(with_value(key, "-1")).find("must be more than 0 nm2"), std::string::npos);
+        EXPECT_EQ(parse_error(with_value(key, "1")), "") << key;
+    }
+}
+
+TEST(RuleTable, EnclosureOfZeroReadsAndBelowFails) {
+    // the kit sets ct.4 at 0, so an enclosure may be 0
+    EXPECT_EQ(Table::load(table_path).nm("li_mcon_enclosure"), 0);
+    for (const char* key : {"li_mcon_enclosure", "licon_diff_enclosure", "licon_diff_enclosure_dir",
+                            "met1_mcon_enclosure_dir", "npc_licon_enclosure", "nwell_pdiff_enclosure"}) {
+        EXPECT_EQ(parse_error(with_value(key, "0")), "") << key;
+        std::string text = with_value(key, "-5");
+        std::string where = "case.rules:" + std::to_string(line_of(text, key)) + ": ";
+        std::string message = parse_error(text);
+        EXPECT_NE(message.find(where + key + ": value -5 must be 0 or more nm"), std::string::npos) << message;
+    }
+}
+
+TEST(RuleTable, CoordinatesMayBeZeroOrNegative) {
+    for (const char* key : {"vgnd_met1_y0", "nsdm_y0", "track_y0", "mcon_x0", "nstrip_y0"}) {
+        EXPECT_EQ(parse_error(with_value(key, "0")), "") << key;
+        EXPECT_EQ(parse_error(with_value(key, "-5")), "") << key;
+    }
+}
+
+TEST(RuleTable, KindsAgreeWithThePrecheck) {
+    using whorl::check::Kind;
+    for (const auto& check : whorl::check::checks_for("sky130")) {
+        bool enclosure = check.kind == Kind::enclosure || check.kind == Kind::enclosure_one_direction;
+        EXPECT_EQ(parse_error(with_value(check.key, "0")).empty(), enclosure) << check.key;
+        EXPECT_NE(parse_error(with_value(check.key, "-5")), "") << check.key;
+    }
+}
+
+// required keys
+
+TEST(RuleTable, EveryKeyOfThePrecheckIsRequired) {
+    for (const std::string& technology : Table::technologies()) {
+        const auto& keys = Table::required_keys(technology);
+        for (const auto& check : whorl::check::checks_for(technology))
+            EXPECT_NE(std::find(keys.begin(), keys.end(), check.key), keys.end()) << technology << " " << check.key;
+    }
+}
+
+TEST(RuleTable, EachRequiredKeyMissingFails) {
+    for (const auto& [technology, path] : {std::pair<std::string, std::string>{"sky130", table_path},
+                                           {"scmos", std::string(WHORL_SOURCE_DIR) + "/rules/scmos_lambda.rules"}}) {
+        std::string text = read_file(path);
+        for (const std::string& key : Table::required_keys(technology)) {
+            std::string message = parse_error(replace_line(text, key, ""));
+            EXPECT_NE(message.find("case.rules: missing required keys: " + key + " (technology " + technology + ")"),
+                      std::string::npos)
+                << message;
+        }
+    }
+}
+
+TEST(RuleTable, MissingLiconNpcSpaceFails) {
+    std::string message = parse_error(with_line("licon_npc_space", ""));
+    EXPECT_NE(message.find("missing required keys: licon_npc_space"), std::string::npos) << message;
+}
+
+TEST(RuleTable, RequiredKeysAloneServeEveryTool) {
+    // the committed table without every key that is not required
+    std::string text = read_file(table_path);
+    const auto& keys = Table::required_keys();
+    std::size_t dropped = 0;
+    Table whole = Table::parse(text, "whole.rules");
+    for (const auto& [key, rule] : whole.all())
+        if (std::find(keys.begin(), keys.end(), key) == keys.end()) {
+            text = replace_line(text, key, "");
+            ++dropped;
+        }
+    EXPECT_GT(dropped, 0u);
+    Table table = Table::parse(text, "required.rules");
+
+    for (const char* cell : {"xor2_1", "xnor2_1"}) {
+        auto stick = whorl::stick::parse_file(std::string(WHORL_SOURCE_DIR) + "/cells/" + cell + "/" + cell + ".stick");
+        whorl::stick::CompactReport report;
+        whorl::geom::Cell layout;
+        try {
+            layout = whorl::stick::compact(stick, table, report);
+            auto result = whorl::check::run(layout, table);
+            EXPECT_TRUE(result.violations.empty()) << cell;
+            whorl::views::lef_template(table);
+        } catch (const std::exception& error) {
+            ADD_FAILURE() << cell << ": " << error.what();
+        }
+    }
 }
 
 // missing keys and empty files
