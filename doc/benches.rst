@@ -329,11 +329,22 @@ which signoff adds to the bench's figures.
 Every percentage is taken of the Liberty delay, or of 50 ps where that is
 less, so that a limit of 10 % is the rule's 10 % or 5 ps.
 
-The command exits non-zero, and signoff voids the run, on a figure that is
-missing, printed twice or not a number, on a Liberty file that can't be read,
+The corner of the run is read from the log: signoff gives the deck the title
+``* run at tt, 1.8 V, 25 C``, which ngspice prints as its ``Circuit:`` line,
+and every ``Doing analysis at TEMP =`` line of ngspice must give the same
+temperature. The Liberty file must be at that corner by its nom_voltage,
+nom_temperature and default operating conditions, so the ss library given
+for a tt run fails with the file and both corners.
+
+The command exits non-zero, and signoff voids the run, on a log that names no
+corner or a corner of another Liberty file, on a figure that is missing,
+printed twice or not a number, on a stage delay that is not above zero (a
+broken measurement, named by its stage), on a Liberty file that can't be read,
 on a stage with no timing group whose ``when`` holds or with two, on a missing
 table, and on a slew or load outside the table's range. It never
-extrapolates.
+extrapolates. The cases views.corner.stagebound_* and
+views.stagebound.negative_delay of ``tests/views.cmake`` run it on logs of
+the xor2_1 chain with the committed libraries.
 
 Results
 ~~~~~~~

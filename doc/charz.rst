@@ -139,9 +139,14 @@ The run fails, and no result file is written, on any of the following:
 * a line that holds ``failed`` (a failed measure) or an error message,
 * a point, held edge or leakage state that is missing, repeated or off the grid,
 * a line with the wrong number of words or a value that does not parse as a finite number,
-* a delay or slew that is not above zero,
+* a delay or slew that is not above zero, or a window that starts before zero,
+* a delay whose output crossing (the start of its edge, half the input's ramp and the delay) lies past the run's stop time, or a slew longer than the time from the start of its edge to the stop,
 * an output more than 2 % of the supply away from the rail that the function gives, at the end of any window and in any leakage state,
 * a log without ``charz done``, or an exit status other than zero.
+
+The run stops 20 ps after the end of the second window. A crossing exactly at
+the stop time is read, and the bound allows a share of 1e-5 of the stop time
+for the six digits that ngspice prints.
 
 After a failed measure ngspice keeps the previous point's vector, and a
 following ``echo`` prints that value under the new point. The deck therefore
@@ -170,6 +175,12 @@ The result file holds the command in its first line, then one line per item:
 ``leakage`` (input state as bits, power), ``arc`` (input, side state as bits,
 sense, table name, values by slew and then load) and ``held`` (input, side
 state, table name, values by slew).
+
+``whorl liberty`` reads the result files again and stops with the file and
+line on a delay, transition or capacitance that is not above zero, on a value
+that is not a finite number, on slews or loads that are below zero or do not
+rise, and on a corner line whose supply or temperature is not that of the
+named corner. Energies may be below zero and are taken as they are.
 
 Liberty
 -------
@@ -201,22 +212,74 @@ side state for hold and the slowest for setup. On xor2_1 at tt, 0.1317 ns and
 (``lib/whorlgen__tt_025C_1v80.lib`` of commit e4b7b67). For each
 input and sense a group without a condition follows, whose tables hold the
 slowest side state of that sense at every point. For xor2_1 and xnor2_1 that
-group repeats the one conditional group of its sense, and OpenSTA and Yosys
-read the library without a warning. Held edges are written as internal_power
-on the input pin with the side state's when condition.
+group repeats the one conditional group of its sense. Held edges are written
+as internal_power on the input pin with the side state's when condition.
+
+Corner of a library
+-------------------
+
+Every command that reads a Liberty file of the project or of the kit checks
+that the file is at the corner that it is read for, and stops with the file,
+the line and both corners where it is not. A file's corner is found from its
+nom_voltage and nom_temperature and from the operating_conditions group that
+default_operating_conditions names. Where both give a value they must agree,
+and so must nom_process and the group's process where both are given. The
+Liberty process number is 1 at both corners, so only the supply and the
+temperature tell the corners apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - option
+     - corner
+   * - ``whorl verilog``
+     - ``--lib``
+     - tt_025C_1v80
+   * - ``whorl datasheet``, ``whorl library``
+     - ``--lib-tt`` and ``--kit-lib``
+     - tt_025C_1v80
+   * - ``whorl datasheet``, ``whorl library``
+     - ``--lib-ss``
+     - ss_100C_1v60
+   * - ``whorl stagebound``
+     - ``--lib``
+     - that of the bench run in ``--log``
+
+The cases views.corner.* of ``tests/views.cmake`` give the tt and ss case
+libraries swapped, the tt file twice, the ss file twice, the kit's 100 C
+library as ``--kit-lib``, the ss file to ``whorl verilog``, and a Liberty of
+the other corner to ``whorl stagebound`` in both orders. Each must exit with
+status 2 and a message that names the file and both corners.
 
 Tests
 -----
 
-``tests/charz.cmake`` extracts xor2_1 into a project of its own under the build
-folder and requires the following: a run at 1.5 ns and 63.6 fF with a settling
-scale of 0.02 fails and the same point with the usual window passes, OpenSTA
-and Yosys read a library of xor2_1 and a nand2_1 test cell (which has held
-edges) with no warning, each input's capacitance is within 30 % of its gate
-area times the oxide capacitance of the kit's models (toxe and epsrox of
-sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), and a plain ngspice
-deck at 0.2963 ns and 16 fF gives the A-to-X rise with B low within 2 % of the
-table. The unit tests cover the reader on garbled, missing, failed and
-off-rail output, an output 1.9 % and 2.1 % of the supply from its rail, the
-slowest side state with unequal tables in both orders, and the leakage
-conditions of two, three and four inputs.
+``tests/charz.cmake`` extracts xor2_1 into a project of its own under the
+build folder and requires the following: a run at 1.5 ns and 63.6 fF with a
+settling scale of 0.02 fails and the same point with the usual window passes,
+OpenSTA and Yosys read a library of xor2_1 and a nand2_1 test cell (which has
+held edges), written by the test, with no warning, each input's capacitance is
+within 30 % of its gate area times the oxide capacitance of the kit's models
+(toxe and epsrox of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8), and
+a plain ngspice deck at 0.2963 ns and 16 fF gives the A-to-X rise with B low
+within 2 % of the table.
+
+The committed libraries, ``lib/whorlgen__tt_025C_1v80.lib`` and
+``lib/whorlgen__ss_100C_1v60.lib`` with xor2_1 and xnor2_1, are read by
+OpenSTA (``read_liberty``) and by Yosys (``read_liberty -lib``) in the cases
+charz.committed.opensta.CORNER and charz.committed.yosys.CORNER. Each must
+exit with status 0, count two cells and print no warning or error.
+
+The reader's bounds on measured times are tested on lines of ngspice's output
+for nand2_1, replayed by a stand-in for ngspice under
+``tests/cases/charz/replay``. A delay of 1 s, a crossing 1 ps past the stop
+time and a window that starts before zero must fail with exit status 2, and a
+crossing exactly at the stop time must pass. ``whorl liberty`` must fail with
+exit status 2 on result files with a negative cell_rise, fall_transition or
+capacitance.
+
+The unit tests cover the reader on garbled, missing, failed and off-rail
+output, an output 1.9 % and 2.1 % of the supply from its rail, the slowest
+side state with unequal tables in both orders, and the leakage conditions of
+two, three and four inputs.

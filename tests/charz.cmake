@@ -87,3 +87,57 @@ string(REPLACE ";" "|" charz_other "$<TARGET_FILE:whorl>;char;--cell;xor2_1;--co
 add_test(NAME charz.other_netlist
   COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_other}" "-DMESSAGE=no .subckt xor2_1" -P ${charz_cases}/expect_failure.cmake
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+
+# ngspice's output replayed from a case, for the reader's bounds on measured times;
+# the window of these cases ends at 2.315 ns
+set(charz_replay ${charz_cases}/replay)
+set(charz_replay_point --cell nand2_1 --corner tt_025C_1v80 --netlist ${charz_cases}/nand2_1.spice
+    --stick ${charz_cases}/nand2_1.stick --slews 0.0585 --loads 0.004)
+foreach(case_and_message
+    "past_stop|line 3: the delay of edge 1 ends at 1 s, past the run's stop time"
+    "just_past|line 3: the delay of edge 2 ends at 2.316e-09 s, past the run's stop time"
+    "negative_time|line 4: a window time is below zero")
+  string(REPLACE "|" ";" case_and_message "${case_and_message}")
+  list(GET case_and_message 0 case)
+  list(GET case_and_message 1 message)
+  string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;char;${charz_replay_point};--out;${charz_run}/replay/${case}")
+  add_test(NAME charz.replay.${case}
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${charz_cases}/expect_failure.cmake
+    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+endforeach()
+add_test(NAME charz.replay.at_stop
+  COMMAND $<TARGET_FILE:whorl> char ${charz_replay_point} --out ${charz_run}/replay/at_stop
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+foreach(case past_stop just_past negative_time at_stop)
+  set_tests_properties(charz.replay.${case} PROPERTIES
+    ENVIRONMENT CHARZ_REPLAY=${charz_replay}/nand2_1_${case}.out
+    ENVIRONMENT_MODIFICATION PATH=path_list_prepend:${charz_replay})
+endforeach()
+
+# result files with a value below zero
+foreach(case_and_message
+    "delay|nand2_1_negative_delay.char:15: arc A 1 cell_rise holds -0.0584567 ns at slew 0 load 0, not above zero"
+    "transition|nand2_1_negative_transition.char:24: arc B 1 fall_transition holds -0.0367735 ns at slew 0 load 0, not above zero"
+    "capacitance|nand2_1_negative_capacitance.char:10: the capacitance of B is -0.00181738611 pF, not above zero")
+  string(REPLACE "|" ";" case_and_message "${case_and_message}")
+  list(GET case_and_message 0 case)
+  list(GET case_and_message 1 message)
+  string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;liberty;--corner;tt_025C_1v80;--out;${charz_run}/negative_${case}.lib;--lef;${charz_cases}/{cell}.lef;${charz_cases}/nand2_1_negative_${case}.char")
+  add_test(NAME charz.result.negative_${case}
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${charz_cases}/expect_failure.cmake
+    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+endforeach()
+
+# the committed libraries, read by OpenSTA and Yosys without a warning
+foreach(corner tt_025C_1v80 ss_100C_1v60)
+  set(library ${CMAKE_SOURCE_DIR}/lib/whorlgen__${corner}.lib)
+  string(REPLACE ";" "|" command "${charz_sta};-no_init;-no_splash;${charz_cases}/read_liberty.tcl")
+  add_test(NAME charz.committed.opensta.${corner}
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=cells 2" "-DREFUSE=[Ww]arning|[Ee]rror"
+            -P ${charz_cases}/expect_clean.cmake)
+  set_tests_properties(charz.committed.opensta.${corner} PROPERTIES ENVIRONMENT CHARZ_LIB=${library})
+  string(REPLACE ";" "|" command "${charz_yosys};-p;read_liberty -lib ${library}")
+  add_test(NAME charz.committed.yosys.${corner}
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=Imported 2 cell types" "-DREFUSE=[Ww]arning|ERROR"
+            -P ${charz_cases}/expect_clean.cmake)
+endforeach()

@@ -64,3 +64,53 @@ add_test(NAME views.library.case
           --lef cells/xor2_1/xor2_1.lef --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
           --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/library.rst
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+
+# every Liberty must be at the corner that it is read for
+set(views_expect_failure ${CMAKE_SOURCE_DIR}/tests/cases/charz/expect_failure.cmake)
+set(views_kit_hot $ENV{FLOW_HOME}/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_100C_1v80.lib)
+set(views_datasheet_sources datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
+    --lef cells/xor2_1/xor2_1.lef --kit-lef ${views_kit_lef})
+set(views_tt_at_ss "whorlgen_case__ss_100C_1v60.lib:[0-9]+: the Liberty is at ss_100C_1v60 \\(1.6 V, 100 C\\), where --lib-tt needs tt_025C_1v80 \\(1.8 V, 25 C\\)")
+set(views_ss_at_tt "whorlgen_case__tt_025C_1v80.lib:[0-9]+: the Liberty is at tt_025C_1v80 \\(1.8 V, 25 C\\), where --lib-ss needs ss_100C_1v60 \\(1.6 V, 100 C\\)")
+foreach(case
+    "datasheet_swapped|${views_tt_at_ss}|${views_datasheet_sources};--lib-tt;${views_case_ss};--lib-ss;${views_case_tt};--kit-lib;${views_kit_lib}"
+    "datasheet_tt_twice|${views_ss_at_tt}|${views_datasheet_sources};--lib-tt;${views_case_tt};--lib-ss;${views_case_tt};--kit-lib;${views_kit_lib}"
+    "datasheet_ss_twice|${views_tt_at_ss}|${views_datasheet_sources};--lib-tt;${views_case_ss};--lib-ss;${views_case_ss};--kit-lib;${views_kit_lib}"
+    "datasheet_kit_hot|sky130_fd_sc_hs__tt_100C_1v80.lib:[0-9]+: the Liberty is at 1.8 V and 100 C, no corner of the project, where --kit-lib needs tt_025C_1v80|${views_datasheet_sources};--lib-tt;${views_case_tt};--lib-ss;${views_case_ss};--kit-lib;${views_kit_hot}"
+    "library_swapped|${views_tt_at_ss}|library;--stick;cells/xor2_1/xor2_1.stick;--cdl;cells/xor2_1/xor2_1.cdl;--lef;cells/xor2_1/xor2_1.lef;--lib-tt;${views_case_ss};--lib-ss;${views_case_tt};--kit-lib;${views_kit_lib};--kit-lef;${views_kit_lef}"
+    "verilog_ss|whorlgen_case__ss_100C_1v60.lib:[0-9]+: the Liberty is at ss_100C_1v60 \\(1.6 V, 100 C\\), where --lib needs tt_025C_1v80 \\(1.8 V, 25 C\\)|verilog;--lib;${views_case_ss};--stick;cells/xor2_1/xor2_1.stick"
+    "stagebound_ss_lib|whorlgen__ss_100C_1v60.lib:[0-9]+: the Liberty is at ss_100C_1v60 \\(1.6 V, 100 C\\), where the run in [^ ]*xor2_chain_tt.out needs tt_025C_1v80 \\(1.8 V, 25 C\\)|stagebound;--lib;lib/whorlgen__ss_100C_1v60.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_tt.out;--chain;a;--chain;b;--floor-ps;50"
+    "stagebound_ss_log|whorlgen__tt_025C_1v80.lib:[0-9]+: the Liberty is at tt_025C_1v80 \\(1.8 V, 25 C\\), where the run in [^ ]*xor2_chain_ss.out needs ss_100C_1v60 \\(1.6 V, 100 C\\)|stagebound;--lib;lib/whorlgen__tt_025C_1v80.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_ss.out;--chain;a;--chain;b;--floor-ps;50"
+    "stagebound_no_corner|xor2_chain_no_corner.out: the log names no corner|stagebound;--lib;lib/whorlgen__tt_025C_1v80.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_no_corner.out;--chain;a;--chain;b;--floor-ps;50")
+  string(REPLACE "|" ";" case "${case}")
+  list(POP_FRONT case name message)
+  string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;${case}")
+  if(name MATCHES "^(datasheet|library|verilog)")
+    string(APPEND command "|--out|${views_run}/corner_${name}")
+  endif()
+  add_test(NAME views.corner.${name}
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${views_expect_failure}
+    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+endforeach()
+
+# a stage bench at its own corner, and a stage delay below zero
+foreach(corner tt_025C_1v80 ss_100C_1v60)
+  string(SUBSTRING ${corner} 0 2 process)
+  add_test(NAME views.stagebound.${process}
+    COMMAND $<TARGET_FILE:whorl> stagebound --lib lib/whorlgen__${corner}.lib --deck benches/xor2_chain.sp
+            --cells cells/xor2_1/xor2_1.cdl --log ${views_cases}/xor2_chain_${process}.out --chain a --chain b --floor-ps 50
+    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+endforeach()
+string(REPLACE ";" "|" views_negative "$<TARGET_FILE:whorl>;stagebound;--lib;lib/whorlgen__tt_025C_1v80.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_negative.out;--chain;a;--chain;b;--floor-ps;50")
+add_test(NAME views.stagebound.negative_delay
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${views_negative}"
+          "-DMESSAGE=xor2_chain_negative.out:11: stage a2_second: the delay a2_second_ps is -129.359 ps, not above zero"
+          -DSTATUS=2 -P ${views_expect_failure}
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+
+# a key given twice in one table of a limits file
+string(REPLACE ";" "|" views_repeated "$<TARGET_FILE:whorl>;width;--limits;${views_cases}/repeated_max.toml;--lef;cells/xor2_1/xor2_1.lef;--cell;xor2_1")
+add_test(NAME views.width.repeated_key
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${views_repeated}" "-DMESSAGE=repeated_max.toml:9: max is given twice in one table \\(first on line 7\\)"
+          -DSTATUS=2 -P ${views_expect_failure}
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})

@@ -72,14 +72,14 @@ void edge_times(std::ostringstream& deck, const Setup& setup, const std::string&
 {
     const double scale = setup.corner.settle * setup.settle_scale;
     const std::string vdd = number(setup.corner.vdd);
-    deck << "    let ramp = $slew / 0.6\n";
+    deck << "    let ramp = $slew / " << number(slew_of_ramp) << "\n";
     deck << "    let settle = " << number(scale) << " * (6e-10 + " << load << " * 1e5)\n";
     deck << "    let ta = 1e-10\n";
     deck << "    let ta_end = ta + ramp\n";
     deck << "    let tb = ta_end + settle\n";
     deck << "    let tb_end = tb + ramp\n";
     deck << "    let tc = tb_end + settle\n";
-    deck << "    let tstop = tc + 2e-11\n";
+    deck << "    let tstop = tc + " << number(stop_margin) << "\n";
     deck << "    let tmax = tc / 100\n";
     deck << "    alter @" << source_of(input) << "[pwl] = [ 0 0 $&ta 0 $&ta_end " << vdd << " $&tb " << vdd
          << " $&tb_end 0 ]\n";

@@ -18,6 +18,11 @@ struct Corner {
 const std::vector<Corner>& corners();
 const Corner& find_corner(const std::string& name);
 
+// the run stops this long after the second edge's window ends, in s
+constexpr double stop_margin = 2e-11;
+// the part of a straight ramp from rail to rail that its 20 % to 80 % slew takes
+constexpr double slew_of_ramp = 0.6;
+
 struct Grid {
     std::vector<double> slews;   // ns, 20 % to 80 %
     std::vector<double> loads;   // pF

@@ -177,6 +177,23 @@ RunLog read_log(const std::string& text, const Setup& setup)
             }
         }
         if (!(point.start < point.middle && point.middle < point.end)) problems.push_back(where + "times out of order: " + line);
+        if (point.start < 0) problems.push_back(where + "a window time is below zero: " + line);
+
+        // every crossing lies inside the transient, which the deck stops a margin after the last window
+        const double stop = point.end + stop_margin;
+        const double half_ramp = setup.grid.slews[slew] * 1e-9 / slew_of_ramp / 2;
+        for (int edge = 0; timed && edge < 2; ++edge) {
+            const std::string name = "edge " + std::to_string(edge + 1);
+            const double start = edge == 0 ? point.start : point.middle;
+            const double crossing = start + half_ramp + point.delay[edge];
+            // a 1e-5 share of the run allows for the six digits that ngspice prints
+            if (crossing > stop * (1 + 1e-5))
+                problems.push_back(where + "the delay of " + name + " ends at " + format(crossing) + " s, past the run's stop time of " +
+                                   format(stop) + " s: " + line);
+            if (point.slew[edge] > (stop - start) * (1 + 1e-5))
+                problems.push_back(where + "the slew of " + name + " (" + format(point.slew[edge]) +
+                                   " s) is longer than its window to the run's stop time: " + line);
+        }
         for (int edge = 0; edge < 2; ++edge) {
             if (timed && !(point.delay[edge] > 0 && point.slew[edge] > 0))
                 problems.push_back(where + "delay or slew not above zero: " + line);
@@ -436,6 +453,12 @@ Result parse_result(const std::string& text, const std::string& origin)
             auto values = numbers(words, 2);
             result.vdd = values[0];
             result.temp = values[1];
+            auto known = std::find_if(corners().begin(), corners().end(),
+                                      [&](const Corner& corner) { return corner.name == result.corner; });
+            if (known == corners().end()) fail("unknown corner " + result.corner);
+            if (std::fabs(known->vdd - result.vdd) > 1e-6 || std::fabs(known->temp - result.temp) > 1e-6)
+                fail("corner " + result.corner + " is at " + format(known->vdd) + " V and " + format(known->temp) + " C, not at " +
+                     format(result.vdd) + " V and " + format(result.temp) + " C");
         } else if (key == "function" && words.size() >= 2) {
             once(key);
             result.function = line.substr(line.find("function") + 9);
@@ -447,10 +470,18 @@ Result parse_result(const std::string& text, const std::string& origin)
             result.inputs.assign(words.begin() + 1, words.end());
         } else if (key == "slews" || key == "loads") {
             once(key);
-            (key == "slews" ? result.grid.slews : result.grid.loads) = numbers(words, 1);
+            auto values = numbers(words, 1);
+            if (values.empty()) fail("no " + key);
+            for (size_t i = 0; i < values.size(); ++i) {
+                if (values[i] < 0) fail(key + " hold " + format(values[i]) + ", below zero");
+                if (i > 0 && !(values[i] > values[i - 1])) fail(key + " do not rise");
+            }
+            (key == "slews" ? result.grid.slews : result.grid.loads) = values;
         } else if (key == "capacitance" && words.size() == 4) {
             once("capacitance " + words[1]);
             auto values = numbers(words, 2);
+            for (double value : values)
+                if (!(value > 0)) fail("the capacitance of " + words[1] + " is " + format(value) + " pF, not above zero");
             result.capacitance.push_back({words[1], values[0], values[1]});
         } else if (key == "leakage" && words.size() == 3) {
             once("leakage " + words[1]);
@@ -479,6 +510,12 @@ Result parse_result(const std::string& text, const std::string& origin)
             for (size_t slew = 0; slew < slews; ++slew)
                 for (size_t load = 0; load < loads; ++load) table[slew][load] = values[slew * loads + load];
             const std::string& name = words[4];
+            const bool timing = name == "cell_rise" || name == "cell_fall" || name == "rise_transition" || name == "fall_transition";
+            for (size_t slew = 0; timing && slew < slews; ++slew)
+                for (size_t load = 0; load < loads; ++load)
+                    if (!(table[slew][load] > 0))
+                        fail("arc " + words[1] + " " + words[2] + " " + name + " holds " + format(table[slew][load]) + " ns at slew " +
+                             std::to_string(slew) + " load " + std::to_string(load) + ", not above zero");
             if (name == "cell_rise") found->cell_rise = table;
             else if (name == "rise_transition") found->rise_transition = table;
             else if (name == "cell_fall") found->cell_fall = table;

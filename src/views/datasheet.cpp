@@ -395,6 +395,9 @@ LibrarySources read_library_sources(const std::string& tt_path, const std::strin
     sources.tt = read_liberty(tt_path);
     sources.ss = read_liberty(ss_path);
     sources.kit = read_liberty(kit_path);
+    require_corner(sources.tt, "tt_025C_1v80", "--lib-tt");
+    require_corner(sources.ss, "ss_100C_1v60", "--lib-ss");
+    require_corner(sources.kit, "tt_025C_1v80", "--kit-lib");
     sources.kit_lef_path = shown_path(kit_lef_path);
     sources.kit_lef_text = read_input(kit_lef_path);
     return sources;

@@ -9,6 +9,7 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "charz/deck.h"
 #include "views/output.h"
 
 namespace whorl::views {
@@ -507,7 +508,109 @@ LibertyCell read_cell(const Context& context, const Group& group)
     return cell;
 }
 
+// process, voltage and temperature under a prefix ("nom_" in the library group)
+OperatingPoint operating_point(const Context& context, const Group& group, const std::string& prefix)
+{
+    OperatingPoint point;
+    const std::pair<const char*, std::pair<double*, int*>> values[] = {
+        {"process", {&point.process, &point.process_line}},
+        {"voltage", {&point.voltage, &point.voltage_line}},
+        {"temperature", {&point.temperature, &point.temperature_line}}};
+    for (const auto& [name, target] : values)
+        if (const auto* attribute = group.attribute(prefix + name)) {
+            *target.first = context.number(attribute->values.front(), attribute->line, prefix + name);
+            *target.second = attribute->line;
+        }
+    return point;
+}
+
+std::string volts_and_degrees(double voltage, double temperature)
+{
+    std::ostringstream text;
+    text << voltage << " V, " << temperature << " C";
+    return text.str();
+}
+
+const charz::Corner* corner_at(double voltage, double temperature)
+{
+    for (const auto& corner : charz::corners())
+        if (std::abs(corner.vdd - voltage) <= 1e-4 && std::abs(corner.temp - temperature) <= 1e-3) return &corner;
+    return nullptr;
+}
+
+// one value from the nominal attributes and the default operating conditions, which must agree where
+// both give it; a process need not be given
+double stated(const Library& library, double nominal, int nominal_line, double conditions, int conditions_line,
+              const std::string& what, bool required, int& line)
+{
+    auto fail = [&](int at, const std::string& message) {
+        throw std::runtime_error(library.path + ":" + std::to_string(at) + ": " + message);
+    };
+    if (required && !nominal_line && !conditions_line)
+        fail(library.line, "the Liberty states no " + what + " (nom_" + what + " or default operating conditions)");
+    if (nominal_line && conditions_line && std::abs(nominal - conditions) > 1e-3) {
+        std::ostringstream message;
+        message << "operating_conditions '" << library.conditions_name << "' gives " << what << " " << conditions
+                << ", where nom_" << what << " (line " << nominal_line << ") gives " << nominal;
+        fail(conditions_line, message.str());
+    }
+    line = nominal_line ? nominal_line : conditions_line;
+    return nominal_line ? nominal : conditions;
+}
+
+struct StatedCorner {
+    double voltage = 0;
+    double temperature = 0;
+    int line = 0;
+    const charz::Corner* corner = nullptr;
+};
+
+// the process number is 1 in the libraries of both corners, so only voltage and temperature tell them apart
+StatedCorner stated_corner(const Library& library)
+{
+    int line = 0;
+    stated(library, library.nominal.process, library.nominal.process_line, library.conditions.process,
+           library.conditions.process_line, "process", false, line);
+    StatedCorner found;
+    found.voltage = stated(library, library.nominal.voltage, library.nominal.voltage_line, library.conditions.voltage,
+                           library.conditions.voltage_line, "voltage", true, found.line);
+    found.temperature = stated(library, library.nominal.temperature, library.nominal.temperature_line,
+                               library.conditions.temperature, library.conditions.temperature_line, "temperature", true, line);
+    found.corner = corner_at(found.voltage, found.temperature);
+    return found;
+}
+
+std::string shown_corner(const charz::Corner& corner)
+{
+    return corner.name + " (" + volts_and_degrees(corner.vdd, corner.temp) + ")";
+}
+
 }  // namespace
+
+std::string library_corner(const Library& library)
+{
+    const StatedCorner found = stated_corner(library);
+    if (!found.corner) {
+        std::ostringstream message;
+        message << library.path << ":" << found.line << ": the Liberty is at " << found.voltage << " V and " << found.temperature
+                << " C, no corner of the project";
+        throw std::runtime_error(message.str());
+    }
+    return found.corner->name;
+}
+
+void require_corner(const Library& library, const std::string& corner, const std::string& use)
+{
+    const charz::Corner& needed = charz::find_corner(corner);
+    const StatedCorner found = stated_corner(library);
+    if (found.corner == &needed) return;
+    std::ostringstream message;
+    message << library.path << ":" << found.line << ": the Liberty is at ";
+    if (found.corner) message << shown_corner(*found.corner);
+    else message << found.voltage << " V and " << found.temperature << " C, no corner of the project";
+    message << ", where " << use << " needs " << shown_corner(needed);
+    throw std::runtime_error(message.str());
+}
 
 double LibertyTable::at(size_t slew, size_t load) const
 {
@@ -585,9 +688,22 @@ Library parse_liberty(const std::string& text, const std::string& origin)
         if (scale == 0) context.fail(load->line, "capacitive_load_unit unit '" + load->values[1] + "' is not known");
         context.capacitance_pf = context.number(load->values[0], load->line, "capacitive_load_unit") * scale;
     }
-    if (const auto* voltage = group.attribute("nom_voltage")) library.nom_voltage = context.number(voltage->values.front(), voltage->line, "nom_voltage");
-    if (const auto* temperature = group.attribute("nom_temperature"))
-        library.nom_temperature = context.number(temperature->values.front(), temperature->line, "nom_temperature");
+    library.line = group.line;
+    library.nominal = operating_point(context, group, "nom_");
+    library.nom_voltage = library.nominal.voltage;
+    library.nom_temperature = library.nominal.temperature;
+    if (const auto* conditions = simple(group, "default_operating_conditions")) {
+        library.conditions_name = trimmed(*conditions);
+        const Group* found = nullptr;
+        for (const auto& inner : group.groups)
+            if (inner.kind == "operating_conditions" && inner.names.size() == 1 && inner.names.front() == library.conditions_name)
+                found = &inner;
+        if (!found)
+            context.fail(group.attribute("default_operating_conditions")->line,
+                         "default_operating_conditions names '" + library.conditions_name +
+                             "', which no operating_conditions group defines");
+        library.conditions = operating_point(context, *found, "");
+    }
 
     for (const auto& inner : group.groups)
         if (inner.kind == "lu_table_template" || inner.kind == "power_lut_template") read_template(context, inner);

@@ -68,12 +68,26 @@ struct LibertyCell {
     const LibertyPin* pin(const std::string& name) const;
 };
 
+// the process, voltage and temperature that a library states, with the line of each
+struct OperatingPoint {
+    double process = 0;
+    double voltage = 0;         // V
+    double temperature = 0;     // C
+    int process_line = 0;       // 0 where the value is not given
+    int voltage_line = 0;
+    int temperature_line = 0;
+};
+
 struct Library {
     std::string name;
     std::string path;
     std::string first_comment;  // the text of a comment that opens the file, if any
     double nom_voltage = 0;
     double nom_temperature = 0;
+    int line = 0;
+    OperatingPoint nominal;     // nom_process, nom_voltage and nom_temperature
+    OperatingPoint conditions;  // the operating_conditions group that default_operating_conditions names
+    std::string conditions_name;
     std::vector<LibertyCell> cells;
 
     const LibertyCell* cell(const std::string& name) const;
@@ -84,6 +98,16 @@ struct Library {
 // that does not parse or a unit that is not known
 Library parse_liberty(const std::string& text, const std::string& origin);
 Library read_liberty(const std::string& path);
+
+// the corner of the project (tt_025C_1v80 or ss_100C_1v60) at the voltage and
+// temperature that the library states; throws "ORIGIN:LINE: message" where the
+// nominal values and the default operating conditions are missing, disagree or
+// are at no corner of the project
+std::string library_corner(const Library& library);
+
+// throws unless the library is at corner, naming the file, both corners and
+// use (the option or the run that needs the corner)
+void require_corner(const Library& library, const std::string& corner, const std::string& use);
 
 // the index of the axis point nearest target; of two at the same distance, the lower
 size_t nearest_index(const std::vector<double>& axis, double target);

@@ -6,9 +6,11 @@
 #include <cmath>
 #include <iomanip>
 #include <iostream>
+#include <regex>
 #include <sstream>
 #include <stdexcept>
 
+#include "charz/deck.h"
 #include "views/output.h"
 #include "views/verilog.h"
 
@@ -429,7 +431,7 @@ std::vector<Stage> chain_stages(const std::vector<DeckElement>& deck, const std:
     return stages;
 }
 
-double read_figure(const std::string& log, const std::string& name, const std::string& origin)
+double read_figure(const std::string& log, const std::string& name, const std::string& origin, int* line_of_figure)
 {
     std::istringstream stream(log);
     std::string line;
@@ -447,7 +449,55 @@ double read_figure(const std::string& log, const std::string& name, const std::s
         found_line = number;
     }
     if (!found_line) throw std::runtime_error(origin + ": no figure " + name);
+    if (line_of_figure) *line_of_figure = found_line;
     return value;
+}
+
+std::string log_corner(const std::string& log, const std::string& origin)
+{
+    const std::regex title(R"(^Circuit: \* run at ([a-z]+), (\S+) v, (\S+) c\s*$)", std::regex::icase);
+    const std::regex analysis(R"(^Doing analysis at TEMP = (\S+) )");
+    std::istringstream stream(log);
+    std::string line;
+    int number = 0;
+    const charz::Corner* corner = nullptr;
+    int title_line = 0;
+    std::vector<std::pair<int, std::string>> temperatures;
+    while (std::getline(stream, line)) {
+        ++number;
+        std::smatch match;
+        if (std::regex_search(line, match, analysis)) {
+            temperatures.push_back({number, match[1]});
+            continue;
+        }
+        if (!std::regex_search(line, match, title)) continue;
+        const std::string where = origin + ":" + std::to_string(number) + ": ";
+        double voltage = 0;
+        double temperature = 0;
+        if (!parse_number(match[2], voltage) || !parse_number(match[3], temperature))
+            throw std::runtime_error(where + "cannot read the corner in '" + line + "'");
+        const charz::Corner* found = nullptr;
+        for (const auto& candidate : charz::corners())
+            if (candidate.process == lower(match[1]) && std::abs(candidate.vdd - voltage) <= 1e-4 &&
+                std::abs(candidate.temp - temperature) <= 1e-3)
+                found = &candidate;
+        if (!found)
+            throw std::runtime_error(where + "the run at " + std::string(match[1]) + ", " + std::string(match[2]) + " v, " +
+                                     std::string(match[3]) + " c is at no corner of the project");
+        if (corner && found != corner)
+            throw std::runtime_error(where + "a run at " + found->name + ", after one at " + corner->name + " on line " +
+                                     std::to_string(title_line));
+        corner = found;
+        title_line = number;
+    }
+    if (!corner) throw std::runtime_error(origin + ": the log names no corner (no line 'Circuit: * run at PROCESS, V v, T c')");
+    for (const auto& [at, text] : temperatures) {
+        double temperature = 0;
+        if (!parse_number(text, temperature) || std::abs(temperature - corner->temp) > 1e-3)
+            throw std::runtime_error(origin + ":" + std::to_string(at) + ": the analysis runs at " + text + " C, where the run at " +
+                                     corner->name + " (line " + std::to_string(title_line) + ") needs " + shown(corner->temp) + " C");
+    }
+    return corner->name;
 }
 
 double liberty_delay_ps(const LibertyTable& table, double slew_ps, double load_ff, const std::string& what)
@@ -461,7 +511,11 @@ double liberty_delay_ps(const LibertyTable& table, double slew_ps, double load_f
 void measure_stages(std::vector<Stage>& stages, const Library& library, const std::string& log, const std::string& origin)
 {
     for (auto& stage : stages) {
-        stage.simulated_ps = read_figure(log, stage.figure() + "_ps", origin);
+        int line = 0;
+        stage.simulated_ps = read_figure(log, stage.figure() + "_ps", origin, &line);
+        if (!(stage.simulated_ps > 0))
+            throw std::runtime_error(origin + ":" + std::to_string(line) + ": stage " + stage.figure() + ": the delay " + stage.figure() +
+                                     "_ps is " + shown(stage.simulated_ps) + " ps, not above zero");
         stage.slew_ps = read_figure(log, stage.figure() + "_slew_ps", origin);
         const TimingGroup& group = group_of(library, stage);
         const LibertyTable& table = stage.rises ? group.cell_rise : group.cell_fall;
@@ -507,6 +561,7 @@ int stagebound_main(const std::vector<std::string>& args)
     const auto ports = read_subckt_ports(read_input(options.get("--cells")), options.get("--cells"));
     const std::string& log_path = options.get("--log");
     const std::string log = read_input(log_path);
+    require_corner(library, log_corner(log, log_path), "the run in " + log_path);
 
     // adding 0 turns a negative zero into a plain one
     std::ostringstream out;

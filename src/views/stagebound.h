@@ -49,14 +49,20 @@ struct Stage {
 std::vector<Stage> chain_stages(const std::vector<DeckElement>& deck, const std::map<std::string, std::vector<std::string>>& ports,
                                 const Library& library, const std::string& chain);
 
-// a figure "name = number" printed exactly once in a run log
-double read_figure(const std::string& log, const std::string& name, const std::string& origin);
+// a figure "name = number" printed exactly once in a run log, and its line
+double read_figure(const std::string& log, const std::string& name, const std::string& origin, int* line = nullptr);
+
+// the corner of a bench run, from the title line that signoff gives the deck
+// ("Circuit: * run at tt, 1.8 v, 25 c" in the log) and from ngspice's own
+// "Doing analysis at TEMP = 25" lines, which must agree
+std::string log_corner(const std::string& log, const std::string& origin);
 
 // the delay of a table at a slew and load in ps, bilinear between its points;
 // throws where either lies outside the table
 double liberty_delay_ps(const LibertyTable& table, double slew_ps, double load_ff, const std::string& what);
 
-// the stages' delays and slews from the log and their delays from Liberty
+// the stages' delays and slews from the log and their delays from Liberty;
+// a delay that is not above zero is a broken measurement and throws
 void measure_stages(std::vector<Stage>& stages, const Library& library, const std::string& log, const std::string& origin);
 
 // the simulated delay's excess over Liberty's, in percent of Liberty's delay

@@ -461,6 +461,7 @@ int verilog_main(const std::vector<std::string>& args)
 
     auto stick = stick::parse_file(stick_path);
     auto library = read_liberty(lib_path);
+    require_corner(library, "tt_025C_1v80", "--lib");
     const LibertyCell* cell = library.cell(stick.name);
     if (!cell) throw std::runtime_error(library.path + " has no cell " + stick.name);
     std::string text = write_verilog(*cell, stick, library.path, options.text());

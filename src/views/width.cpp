@@ -4,6 +4,7 @@
 #include <fstream>
 #include <iomanip>
 #include <iostream>
+#include <map>
 #include <regex>
 #include <sstream>
 #include <stdexcept>
@@ -34,6 +35,7 @@ std::vector<WidthRow> read_width_rows(const std::string& text, const std::string
     std::string figure;
     std::string max;
     int spec_line = 0;
+    std::map<std::string, int> keys;   // of the table being read, with their lines
     const std::regex pair(R"(^\s*([A-Za-z_]+)\s*=\s*(.*?)\s*$)");
 
     auto close = [&]() {
@@ -66,6 +68,7 @@ std::vector<WidthRow> read_width_rows(const std::string& text, const std::string
         if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
         if (line.find('[') != std::string::npos && line.find('=') == std::string::npos) {
             close();
+            keys.clear();
             if (line.find("[[spec]]") != std::string::npos) {
                 in_spec = true;
                 spec_line = number;
@@ -75,6 +78,10 @@ std::vector<WidthRow> read_width_rows(const std::string& text, const std::string
         std::smatch match;
         if (!std::regex_match(line, match, pair))
             throw std::runtime_error(origin + ":" + std::to_string(number) + ": cannot read '" + line + "'");
+        auto [first, added] = keys.emplace(match[1], number);
+        if (!added)
+            throw std::runtime_error(origin + ":" + std::to_string(number) + ": " + std::string(match[1]) +
+                                     " is given twice in one table (first on line " + std::to_string(first->second) + ")");
         if (!in_spec) continue;
         std::string value = match[2];
         if (value.size() >= 2 && value.front() == '"' && value.back() == '"') value = value.substr(1, value.size() - 2);

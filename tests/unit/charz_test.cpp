@@ -1,5 +1,7 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
+#include <iomanip>
 #include <map>
 #include <set>
 #include <sstream>
@@ -290,6 +292,54 @@ TEST(CharzReader, OutputJustOffItsRailFails)
     EXPECT_THROW(read_log(good_log(setup, 0.021 * 1.8), setup), std::runtime_error);
 }
 
+// the xor setup's window ends at 2.32 ns; the input's 50 % point is 1/12 ns after each edge's start
+TEST(CharzReader, CrossingAtTheStopTimePassesAndJustPastFails)
+{
+    const DeckSetup setup = xor_setup();
+    const double half_ramp = 0.05e-9 / 0.6 / 2;
+    const std::string usual = "1.2E-10 3E-11 -1E-14";
+    auto with_second_delay = [&](double delay) {
+        std::ostringstream replaced;
+        replaced << std::setprecision(9) << delay << " 3E-11 -1E-14";
+        return replace_once(good_log(setup), usual, replaced.str());
+    };
+    EXPECT_NO_THROW(read_log(with_second_delay(2.32e-9 - 1.2e-9 - half_ramp), setup));
+    try {
+        read_log(with_second_delay(2.321e-9 - 1.2e-9 - half_ramp), setup);
+        FAIL() << "a crossing past the stop time was accepted";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("line 2: the delay of edge 2 ends at 2.321e-09 s, past the run's stop time of 2.32e-09 s"),
+                  std::string::npos)
+            << error.what();
+    }
+    const std::string first = replace_once(good_log(setup), "1.1E-10 8E-11", "1 8E-11");
+    EXPECT_THROW(read_log(first, setup), std::runtime_error);
+}
+
+TEST(CharzReader, SlewLongerThanItsWindowFails)
+{
+    const DeckSetup setup = xor_setup();
+    // the second edge's window runs from 1.2 ns to the stop at 2.32 ns
+    EXPECT_NO_THROW(read_log(replace_once(good_log(setup), "1.2E-10 3E-11 -1E-14", "1.2E-10 1.12E-09 -1E-14"), setup));
+    try {
+        read_log(replace_once(good_log(setup), "1.2E-10 3E-11 -1E-14", "1.2E-10 1.121E-09 -1E-14"), setup);
+        FAIL() << "a slew longer than its window was accepted";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("the slew of edge 2 (1.121e-09 s) is longer than its window"), std::string::npos)
+            << error.what();
+    }
+}
+
+TEST(CharzReader, NegativeTimesFail)
+{
+    const DeckSetup setup = xor_setup();
+    for (const auto& [from, to] : std::vector<std::pair<std::string, std::string>>{
+             {" 1E-10 1.2E-09 2.3E-09", " -1E-10 1.2E-09 2.3E-09"},
+             {"1.1E-10 8E-11", "-1.1E-10 8E-11"},
+             {"1.2E-10 3E-11", "1.2E-10 -3E-11"}})
+        EXPECT_THROW(read_log(replace_once(good_log(setup), from, to), setup), std::runtime_error) << to;
+}
+
 // tables
 
 TEST(CharzTables, EnergyLessLeakageAndTheLoadsCV2WhereTheOutputRises)
@@ -328,6 +378,47 @@ TEST(CharzTables, ResultsReadBack)
     EXPECT_THROW(parse_result(replace_once(text, "cell_rise 0.11", "cell_rise 0.1x"), "garbled"), std::runtime_error);
     EXPECT_THROW(parse_result(replace_once(text, "leakage 11 ", "leakage 10 "), "twice"), std::runtime_error);
     EXPECT_THROW(parse_result(text.substr(text.find('\n') + 1), "headless"), std::runtime_error);
+}
+
+TEST(CharzTables, ValuesAtOrBelowZeroFailWithTheirLine)
+{
+    const DeckSetup setup = xor_setup();
+    const std::string text = result_text(tabulate(read_log(good_log(setup), setup), setup));
+    auto message_of = [&](const std::string& from, const std::string& to) {
+        try {
+            parse_result(replace_once(text, from, to), "xor2_1.char");
+        } catch (const std::runtime_error& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    auto line_of = [&](const std::string& start) {
+        return std::to_string(std::count(text.begin(), text.begin() + text.find(start), '\n') + 1);
+    };
+    EXPECT_EQ(message_of("arc A 0 positive cell_rise 0.11 ", "arc A 0 positive cell_rise -0.11 "),
+              "xor2_1.char:" + line_of("arc A 0 positive cell_rise") + ": arc A 0 cell_rise holds -0.11 ns at slew 0 load 0, not above zero");
+    EXPECT_EQ(message_of("arc A 0 positive cell_rise 0.11 ", "arc A 0 positive cell_rise 0 "),
+              "xor2_1.char:" + line_of("arc A 0 positive cell_rise") + ": arc A 0 cell_rise holds 0 ns at slew 0 load 0, not above zero");
+    EXPECT_NE(message_of("arc B 1 negative fall_transition 0.08 0.08", "arc B 1 negative fall_transition 0.08 -0.08")
+                  .find("arc B 1 fall_transition holds -0.08 ns at slew 0 load 1, not above zero"),
+              std::string::npos);
+    EXPECT_NE(message_of("capacitance B ", "capacitance B -").find(": the capacitance of B is -"), std::string::npos);
+    EXPECT_NE(message_of("cell_fall 0.11 ", "cell_fall inf ").find("cannot read 'inf'"), std::string::npos);
+    EXPECT_NE(message_of("cell_fall 0.11 ", "cell_fall nan ").find("cannot read 'nan'"), std::string::npos);
+    // energies may be below zero
+    EXPECT_EQ(message_of("fall_power ", "fall_power -"), "");
+}
+
+TEST(CharzTables, GridAndCornerOfAResultAreChecked)
+{
+    const DeckSetup setup = xor_setup();
+    const std::string text = result_text(tabulate(read_log(good_log(setup), setup), setup));
+    EXPECT_THROW(parse_result(replace_once(text, "loads 0.004 0.016", "loads -0.004 0.016"), "below"), std::runtime_error);
+    EXPECT_THROW(parse_result(replace_once(text, "loads 0.004 0.016", "loads 0.016 0.004"), "falling"), std::runtime_error);
+    EXPECT_THROW(parse_result(replace_once(text, "corner tt_025C_1v80 1.8 25", "corner tt_025C_1v80 1.6 25"), "voltage"),
+                 std::runtime_error);
+    EXPECT_THROW(parse_result(replace_once(text, "corner tt_025C_1v80 1.8 25", "corner nokit_tt 1.8 25"), "unknown"),
+                 std::runtime_error);
 }
 
 // Liberty

@@ -42,6 +42,8 @@ std::string library_text()
     return std::string(R"(library ("small") {
     time_unit : "1ns";
     capacitive_load_unit (1, "pf");
+    nom_voltage : 1.8;
+    nom_temperature : 25;
     lu_table_template ("t2") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
@@ -98,9 +100,15 @@ std::map<std::string, std::string> exact_figures()
             {"a2_first_ps", "90"},         {"a2_first_slew_ps", "70"},  {"a2_second_ps", "120"}, {"a2_second_slew_ps", "80"}};
 }
 
-std::string log_text(const std::map<std::string, std::string>& figures)
+// a run's title and analysis lines as ngspice prints them under signoff
+std::string corner_lines(const std::string& title, const std::string& temperature)
 {
-    std::string text = "No. of Data Rows : 4521\n";
+    return "Circuit: * run at " + title + "\n\nDoing analysis at TEMP = " + temperature + " and TNOM = 27.000000\n";
+}
+
+std::string log_text(const std::map<std::string, std::string>& figures, const std::string& corner = corner_lines("tt, 1.8 v, 25 c", "25.000000"))
+{
+    std::string text = corner + "No. of Data Rows : 4521\n";
     for (const auto& [name, value] : figures) text += name + " = " + value + "\n";
     return text + "a_stage_ps = 97.5\n";
 }
@@ -135,13 +143,13 @@ bool says(const std::string& message, const std::string& part)
 }
 
 // the inputs in a folder of the test's own, since ctest runs tests side by side
-std::filesystem::path written_inputs(const std::string& test, const std::string& log)
+std::filesystem::path written_inputs(const std::string& test, const std::string& log, const std::string& library = library_text())
 {
     std::filesystem::path folder = std::filesystem::path(WHORL_BINARY_DIR) / "stagebound_test" / test;
     std::filesystem::create_directories(folder);
     std::ofstream(folder / "deck.sp") << deck;
     std::ofstream(folder / "xo.cdl") << subckt;
-    std::ofstream(folder / "small.lib") << library_text();
+    std::ofstream(folder / "small.lib") << library;
     std::ofstream(folder / "run.log") << log;
     return folder;
 }
@@ -380,4 +388,55 @@ TEST(Stagebound, CommittedXor2ChainMatchesItsTable)
             EXPECT_NEAR(stages[k].load_ff, (stage == 3 ? 4 : 1) * pin_ff, 1e-9) << stages[k].figure();
         }
     }
+}
+
+TEST(Stagebound, DelayAtOrBelowZeroFails)
+{
+    for (const char* delay : {"-0.001", "0", "-129.359"}) {
+        auto figures = exact_figures();
+        figures["a2_second_ps"] = delay;
+        std::string message = failure_of([&] { bound_of(figures); });
+        EXPECT_TRUE(says(message, "stage a2_second: the delay a2_second_ps is " + std::string(delay) + " ps, not above zero"))
+            << message;
+        EXPECT_TRUE(says(message, "run.log:")) << message;
+    }
+    auto figures = exact_figures();
+    figures["a2_second_ps"] = "0.001";
+    EXPECT_EQ(failure_of([&] { bound_of(figures); }), "");
+}
+
+TEST(Stagebound, CornerOfTheRun)
+{
+    EXPECT_EQ(log_corner(log_text(exact_figures()), "run.log"), "tt_025C_1v80");
+    EXPECT_EQ(log_corner(log_text(exact_figures(), corner_lines("ss, 1.6 v, 100 c", "100.000000")), "run.log"), "ss_100C_1v60");
+
+    std::string message = failure_of([&] { log_corner(log_text(exact_figures(), ""), "run.log"); });
+    EXPECT_TRUE(says(message, "run.log: the log names no corner")) << message;
+    message = failure_of([&] { log_corner(log_text(exact_figures(), corner_lines("tt, 1.6 v, 25 c", "25.000000")), "run.log"); });
+    EXPECT_TRUE(says(message, "run.log:1: the run at tt, 1.6 v, 25 c is at no corner of the project")) << message;
+    message = failure_of([&] { log_corner(log_text(exact_figures(), corner_lines("tt, 1.8 v, 25 c", "100.000000")), "run.log"); });
+    EXPECT_TRUE(says(message, "run.log:3: the analysis runs at 100.000000 C, where the run at tt_025C_1v80 (line 1) needs 25 C"))
+        << message;
+    message = failure_of([&] {
+        log_corner(log_text(exact_figures()) + corner_lines("ss, 1.6 v, 100 c", "100.000000"), "run.log");
+    });
+    EXPECT_TRUE(says(message, "a run at ss_100C_1v60, after one at tt_025C_1v80 on line 1")) << message;
+}
+
+TEST(Stagebound, LibertyAtAnotherCornerThanTheRunFails)
+{
+    std::string ss_library = replaced(replaced(library_text(), "nom_voltage : 1.8;", "nom_voltage : 1.6;"), "nom_temperature : 25;",
+                                      "nom_temperature : 100;");
+    auto folder = written_inputs("ss_library", log_text(exact_figures()), ss_library);
+    std::string message = failure_of([&] { stagebound_main(command_args(folder, "small.lib")); });
+    EXPECT_TRUE(says(message, "small.lib:4: the Liberty is at ss_100C_1v60 (1.6 V, 100 C), where the run in ")) << message;
+    EXPECT_TRUE(says(message, "run.log needs tt_025C_1v80 (1.8 V, 25 C)")) << message;
+
+    folder = written_inputs("ss_run", log_text(exact_figures(), corner_lines("ss, 1.6 v, 100 c", "100.000000")));
+    message = failure_of([&] { stagebound_main(command_args(folder, "small.lib")); });
+    EXPECT_TRUE(says(message, "small.lib:4: the Liberty is at tt_025C_1v80 (1.8 V, 25 C), where the run in ")) << message;
+    EXPECT_TRUE(says(message, "run.log needs ss_100C_1v60 (1.6 V, 100 C)")) << message;
+
+    folder = written_inputs("ss_both", log_text(exact_figures(), corner_lines("ss, 1.6 v, 100 c", "100.000000")), ss_library);
+    EXPECT_EQ(failure_of([&] { stagebound_main(command_args(folder, "small.lib")); }), "");
 }

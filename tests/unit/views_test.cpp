@@ -167,6 +167,73 @@ TEST(LibertyRead, ReadsTheKitLibrary)
     EXPECT_DOUBLE_EQ(output->timing[0].cell_fall.at(0, 1), 0.12642);
 }
 
+// a library of no cells with the given lines in its group
+Library stating(const std::string& lines)
+{
+    return parse_liberty("library (\"corner\") {\n" + lines + "}\n", "corner.lib");
+}
+
+const std::string slow_conditions =
+    "    operating_conditions (\"slow\") {\n        process : 1;\n        voltage : 1.6;\n        temperature : 100;\n    }\n"
+    "    default_operating_conditions : \"slow\";\n";
+
+TEST(LibertyCorner, CaseKitAndCommittedLibraries)
+{
+    EXPECT_EQ(library_corner(read_liberty(case_tt)), "tt_025C_1v80");
+    EXPECT_EQ(library_corner(read_liberty(case_ss)), "ss_100C_1v60");
+    EXPECT_EQ(library_corner(read_liberty(kit_lib())), "tt_025C_1v80");
+    EXPECT_EQ(library_corner(read_liberty(source_dir + "/lib/whorlgen__tt_025C_1v80.lib")), "tt_025C_1v80");
+    EXPECT_EQ(library_corner(read_liberty(source_dir + "/lib/whorlgen__ss_100C_1v60.lib")), "ss_100C_1v60");
+    std::string hot = flow_home() + "/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_100C_1v80.lib";
+    std::string message = error_of([&] { library_corner(read_liberty(hot)); });
+    EXPECT_NE(message.find("the Liberty is at 1.8 V and 100 C, no corner of the project"), std::string::npos) << message;
+}
+
+TEST(LibertyCorner, NominalValuesOrDefaultConditions)
+{
+    EXPECT_EQ(library_corner(stating("    nom_voltage : 1.6;\n    nom_temperature : 100;\n")), "ss_100C_1v60");
+    EXPECT_EQ(library_corner(stating(slow_conditions)), "ss_100C_1v60");
+    EXPECT_EQ(library_corner(stating("    nom_voltage : 1.6;\n    nom_process : 1;\n" + slow_conditions)), "ss_100C_1v60");
+    EXPECT_EQ(library_corner(stating("    nom_voltage : 1.80005;\n    nom_temperature : 25.0005;\n")), "tt_025C_1v80");
+}
+
+TEST(LibertyCorner, MissingDisagreeingOrUnknownValuesFail)
+{
+    const std::vector<std::pair<std::string, std::string>> cases = {
+        {"", "corner.lib:1: the Liberty states no voltage"},
+        {"    nom_voltage : 1.8;\n", "corner.lib:1: the Liberty states no temperature"},
+        {"    nom_voltage : 1.8;\n    nom_temperature : 100;\n" + slow_conditions,
+         "corner.lib:6: operating_conditions 'slow' gives voltage 1.6, where nom_voltage (line 2) gives 1.8"},
+        {"    nom_temperature : 25;\n" + slow_conditions,
+         "corner.lib:6: operating_conditions 'slow' gives temperature 100, where nom_temperature (line 2) gives 25"},
+        {"    nom_process : 1.1;\n" + slow_conditions,
+         "corner.lib:4: operating_conditions 'slow' gives process 1, where nom_process (line 2) gives 1.1"},
+        {"    nom_voltage : 1.8;\n    nom_temperature : 25;\n    default_operating_conditions : \"fast\";\n",
+         "corner.lib:4: default_operating_conditions names 'fast', which no operating_conditions group defines"},
+        {"    nom_voltage : 1.8x;\n", "corner.lib:2: nom_voltage '1.8x' is not a number"},
+        {"    nom_voltage : 1.7;\n    nom_temperature : 25;\n", "corner.lib:2: the Liberty is at 1.7 V and 25 C, no corner of the project"},
+        {"    nom_voltage : 1.8002;\n    nom_temperature : 25;\n", "the Liberty is at 1.8002 V and 25 C, no corner"},
+        {"    nom_voltage : 1.8;\n    nom_temperature : 25.002;\n", "the Liberty is at 1.8 V and 25.002 C, no corner"},
+    };
+    for (const auto& [lines, expected] : cases) {
+        std::string message = error_of([&] { library_corner(stating(lines)); });
+        EXPECT_NE(message.find(expected), std::string::npos) << lines << "\n" << message;
+    }
+}
+
+TEST(LibertyCorner, RequireNamesTheFileAndBothCornersInEitherOrder)
+{
+    auto tt = read_liberty(case_tt);
+    auto ss = read_liberty(case_ss);
+    EXPECT_EQ(error_of([&] { require_corner(tt, "tt_025C_1v80", "--lib-tt"); }), "");
+    EXPECT_EQ(error_of([&] { require_corner(ss, "ss_100C_1v60", "--lib-ss"); }), "");
+    EXPECT_EQ(error_of([&] { require_corner(tt, "ss_100C_1v60", "--lib-ss"); }),
+              case_tt + ":11: the Liberty is at tt_025C_1v80 (1.8 V, 25 C), where --lib-ss needs ss_100C_1v60 (1.6 V, 100 C)");
+    EXPECT_EQ(error_of([&] { require_corner(ss, "tt_025C_1v80", "--lib-tt"); }),
+              case_ss + ":11: the Liberty is at ss_100C_1v60 (1.6 V, 100 C), where --lib-tt needs tt_025C_1v80 (1.8 V, 25 C)");
+    EXPECT_NE(error_of([&] { require_corner(tt, "nokit_tt", "--lib"); }).find("unknown corner nokit_tt"), std::string::npos);
+}
+
 TEST(LibertyRead, UnitsAreConverted)
 {
     const std::string text = R"(library (units) {
@@ -394,6 +461,30 @@ TEST(Verilog, MissingInputFails)
     EXPECT_NE(error_of([&] { verilog_main({"--lib", case_dir + "/garbled.lib", "--stick", xor2_stick, "--out", out}); })
                   .find("garbled.lib:"),
               std::string::npos);
+}
+
+TEST(Verilog, LibertyAtSsFails)
+{
+    std::string out = scratch("ss.v");
+    std::string message = error_of([&] { verilog_main({"--lib", case_ss, "--stick", xor2_stick, "--out", out}); });
+    EXPECT_EQ(message,
+              case_ss + ":11: the Liberty is at ss_100C_1v60 (1.6 V, 100 C), where --lib needs tt_025C_1v80 (1.8 V, 25 C)");
+    EXPECT_FALSE(std::filesystem::exists(out));
+}
+
+TEST(Datasheet, LibrariesMustBeAtTheirCorners)
+{
+    const std::vector<std::tuple<std::string, std::string, std::string>> cases = {
+        {case_ss, case_tt, "--lib-tt needs tt_025C_1v80"},
+        {case_tt, case_tt, "--lib-ss needs ss_100C_1v60"},
+        {case_ss, case_ss, "--lib-tt needs tt_025C_1v80"},
+    };
+    for (const auto& [tt, ss, expected] : cases) {
+        std::string message = error_of([&] { read_library_sources(tt, ss, kit_lib(), kit_lef()); });
+        EXPECT_NE(message.find(expected), std::string::npos) << message;
+    }
+    std::string message = error_of([&] { read_library_sources(case_tt, case_ss, case_ss, kit_lef()); });
+    EXPECT_NE(message.find("--kit-lib needs tt_025C_1v80"), std::string::npos) << message;
 }
 
 TEST(Datasheet, SlowestStateAndLargestEnergyInBothOrders)

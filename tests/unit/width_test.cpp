@@ -87,3 +87,21 @@ TEST(Width, GarbledLimitsFail)
     EXPECT_THROW(read_width_rows("[[spec]]\nfigure = \"xor2_1.width_um\"\n", "limits"), std::runtime_error);
     EXPECT_THROW(read_width_rows("[[spec]]\nthis is not toml\n", "limits"), std::runtime_error);
 }
+
+TEST(Width, KeyGivenTwiceInOneTableFails)
+{
+    const std::string twice = "[[spec]]\nfigure = \"xor2_1.width_um\"\nmax = 3.0\nmax = 9.0\n";
+    try {
+        read_width_rows(twice, "limits");
+        FAIL() << "a repeated max was accepted";
+    } catch (const std::runtime_error& error) {
+        EXPECT_EQ(std::string(error.what()), "limits:4: max is given twice in one table (first on line 3)");
+    }
+    EXPECT_THROW(read_width_rows("kind = \"cells\"\nkind = \"block\"\n", "limits"), std::runtime_error);
+    EXPECT_THROW(read_width_rows("[[spec]]\nname = \"a\"\nfigure = \"bench.delay_ps\"\nname = \"b\"\n", "limits"), std::runtime_error);
+
+    // one key in each of two tables
+    auto rows = read_width_rows(std::string(twice).replace(twice.find("max = 9.0\n"), 10, "[[spec]]\nmax = 9.0\n"), "limits");
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_DOUBLE_EQ(rows[0].max_um, 3.0);
+}

@@ -1,10 +1,13 @@
-# cmake -DCOMMAND="a|b|c" -DMESSAGE=regex -P expect_failure.cmake
-# the command must exit 1 and say what failed
+# cmake -DCOMMAND="a|b|c" -DMESSAGE=regex [-DSTATUS=2] -P expect_failure.cmake
+# the command must exit with STATUS (1 unless given) and say what failed
 string(REPLACE "|" ";" command "${COMMAND}")
+if(NOT DEFINED STATUS)
+  set(STATUS 1)
+endif()
 execute_process(COMMAND ${command} RESULT_VARIABLE status OUTPUT_VARIABLE output ERROR_VARIABLE output)
 message("${output}")
-if(NOT status EQUAL 1)
-  message(FATAL_ERROR "expected exit status 1, got ${status}")
+if(NOT status EQUAL STATUS)
+  message(FATAL_ERROR "expected exit status ${STATUS}, got ${status}")
 endif()
 if(NOT output MATCHES "${MESSAGE}")
   message(FATAL_ERROR "the output does not say '${MESSAGE}'")
