@@ -647,11 +647,12 @@ TEST(ExtractCommand, ExitCodes)
 
     // the stick: another cell's file, one given without a CDL, one that cannot be read
     std::string stick = source_dir + "/cells/xor2_1/xor2_1.stick";
-    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", cdl, "--stick", stick}), 2);
-    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--stick", stick}), 2);
-    EXPECT_EQ(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", cdl, "--stick",
-                   folder + "/nofile.stick"}),
-              2);
+    EXPECT_THROW(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", cdl, "--stick", stick}),
+                 std::exception);
+    EXPECT_THROW(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--stick", stick}), whorl::views::UsageError);
+    EXPECT_THROW(run({"--rules", rules, "--mag", lambda_dir + "inverter.mag", "--cdl", cdl, "--stick",
+                      folder + "/nofile.stick"}),
+                 std::exception);
 
     std::ofstream(folder + "/metal9.mag") << "magic\ntech scmos\n<< metal9 >>\nrect 0 0 4 4\n<< end >>\n";
     EXPECT_THROW(run({"--rules", rules, "--mag", folder + "/metal9.mag"}), std::exception);
