@@ -3,7 +3,11 @@
 find_program(charz_signoff signoff)
 find_program(charz_sta sta)
 find_program(charz_yosys yosys)
-find_program(charz_python python3)
+# the hand calculations run in the Python of the other tests; without it they fail
+set(charz_python $ENV{PYTHON_EXE})
+if(NOT charz_python)
+  set(charz_python ${CMAKE_COMMAND} -E false)
+endif()
 
 set(charz_run ${CMAKE_BINARY_DIR}/run/charz)
 set(charz_project ${charz_run}/project)
@@ -33,7 +37,7 @@ set(charz_point --cell xor2_1 --corner tt_025C_1v80 --netlist ${charz_netlist} -
 string(REPLACE ";" "|" charz_short "$<TARGET_FILE:whorl>;char;${charz_point};--out;${charz_run}/short;--settle-scale;0.02")
 add_test(NAME charz.short_window
   COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_short}" "-DMESSAGE=failed measure|off its rail"
-          -P ${charz_cases}/expect_failure.cmake
+          -P ${expect_exit_script}
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 add_test(NAME charz.usual_window
   COMMAND $<TARGET_FILE:whorl> char ${charz_point} --out ${charz_run}/usual
@@ -81,11 +85,11 @@ set_tests_properties(charz.opensta charz.yosys charz.capacitance.A charz.capacit
 # inputs that cannot be characterised
 string(REPLACE ";" "|" charz_nokit "$<TARGET_FILE:whorl>;char;--cell;xor2_1;--corner;nokit_tt;--netlist;${charz_cases}/nand2_1.spice;--stick;cells/xor2_1/xor2_1.stick;--out;${charz_run}/nokit")
 add_test(NAME charz.unknown_corner
-  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_nokit}" "-DMESSAGE=unknown corner nokit_tt" -P ${charz_cases}/expect_failure.cmake
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_nokit}" "-DMESSAGE=unknown corner nokit_tt" -P ${expect_exit_script}
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 string(REPLACE ";" "|" charz_other "$<TARGET_FILE:whorl>;char;--cell;xor2_1;--corner;tt_025C_1v80;--netlist;${charz_cases}/nand2_1.spice;--stick;cells/xor2_1/xor2_1.stick;--out;${charz_run}/other")
 add_test(NAME charz.other_netlist
-  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_other}" "-DMESSAGE=no .subckt xor2_1" -P ${charz_cases}/expect_failure.cmake
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_other}" "-DMESSAGE=no .subckt xor2_1" -P ${expect_exit_script}
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 
 # ngspice's output replayed from a case, for the reader's bounds on measured times;
@@ -102,7 +106,7 @@ foreach(case_and_message
   list(GET case_and_message 1 message)
   string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;char;${charz_replay_point};--out;${charz_run}/replay/${case}")
   add_test(NAME charz.replay.${case}
-    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${charz_cases}/expect_failure.cmake
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${expect_exit_script}
     WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 endforeach()
 add_test(NAME charz.replay.at_stop
@@ -124,7 +128,7 @@ foreach(case_and_message
   list(GET case_and_message 1 message)
   string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;liberty;--corner;tt_025C_1v80;--out;${charz_run}/negative_${case}.lib;--lef;${charz_cases}/{cell}.lef;${charz_cases}/nand2_1_negative_${case}.char")
   add_test(NAME charz.result.negative_${case}
-    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${charz_cases}/expect_failure.cmake
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${expect_exit_script}
     WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 endforeach()
 

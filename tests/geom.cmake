@@ -47,10 +47,8 @@ set_tests_properties(geom.sample.gds_readback geom.sample.mag_readback PROPERTIE
 function(geom_damage name pattern)
   set(run ${geom_run_dir}/damage/${name})
   string(REPLACE "@RUN@" ${run} command "${ARGN}")
-  add_test(NAME geom.damage.${name} COMMAND ${geom_python} ${geom_readback_dir}/damage.py ${command})
-  set_tests_properties(geom.damage.${name} PROPERTIES
-    FIXTURES_REQUIRED geom_sample
-    PASS_REGULAR_EXPRESSION "${pattern}")
+  expect_exit(geom.damage.${name} 1 "${pattern}" COMMAND ${geom_python} ${geom_readback_dir}/damage.py ${command})
+  set_tests_properties(geom.damage.${name} PROPERTIES FIXTURES_REQUIRED geom_sample)
 endfunction()
 
 set(geom_mag_check ${geom_python} ${geom_readback_dir}/mag_readback.py --magic ${geom_magic})
@@ -89,12 +87,10 @@ geom_damage(gds_truncated "FAIL Unexpected end-of-file"
   truncate ${geom_sample_gds} @RUN@/geom_sample.gds
   -- ${geom_gds_check} @RUN@/geom_sample.gds ${geom_sample_dump})
 
-add_test(NAME geom.damage.mag_missing
+expect_exit(geom.damage.mag_missing 1 "FAIL [^\n]*No such file"
   COMMAND ${geom_mag_check} ${geom_sample_gds} ${geom_run_dir}/damage/mag_missing/geom_sample.mag
           ${geom_run_dir}/damage/mag_missing/mag_readback)
-set_tests_properties(geom.damage.mag_missing PROPERTIES
-  FIXTURES_REQUIRED geom_sample
-  PASS_REGULAR_EXPRESSION "FAIL [^\n]*No such file")
+set_tests_properties(geom.damage.mag_missing PROPERTIES FIXTURES_REQUIRED geom_sample)
 
 # GDS input on and off the 5 nm grid, made from the built xor2_1; every command that reads GDS
 # must stop on an off-grid shape with exit 2 and the shape's place

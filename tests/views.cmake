@@ -56,7 +56,7 @@ add_test(NAME views.library.case
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 
 # every Liberty must be at the corner that it is read for
-set(views_expect_failure ${CMAKE_SOURCE_DIR}/tests/cases/charz/expect_failure.cmake)
+set(views_expect_failure ${expect_exit_script})
 set(views_kit_hot $ENV{FLOW_HOME}/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_100C_1v80.lib)
 set(views_datasheet_sources datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
     --lef cells/xor2_1/xor2_1.lef --kit-lef ${views_kit_lef})
