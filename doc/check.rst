@@ -21,7 +21,7 @@ Command
 
 .. code-block:: text
 
-   whorl check --rules RULES (--gds GDS | --mag MAG) [--report FILE]
+   whorl check --rules RULES (--gds GDS | --mag LAMBDA_CASE.mag) [--report FILE]
 
 The report is printed and, with ``--report``, written to the file as well. It
 holds one line for each violation and a last line ``N errors``, here for
@@ -328,7 +328,8 @@ unit.
 technology  unit         required keys and values
 ==========  ===========  ===================================================
 sky130      nm           the keys of ``Table::required_keys()``, every length
-                         on the 5 nm grid
+                         on the 5 nm grid, widths, spacings, areas and
+                         extensions above 0, enclosures at 0 or above
 scmos       lambda       the ten keys above, each a positive whole number
 ==========  ===========  ===================================================
 

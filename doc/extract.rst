@@ -135,8 +135,10 @@ Command
 
 .. code-block:: text
 
-   whorl extract --rules RULES (--gds GDS | --mag MAG) [--cdl CDL [--stick STICK]]
+   whorl extract --rules RULES (--gds GDS | --mag LAMBDA_CASE.mag) [--cdl CDL] [--stick STICK]
                  [--spice OUT] [--report OUT] [--tech sky130|scmos]
+
+``--stick`` needs ``--cdl``.
 
 With ``--cdl``, the SPICE takes the schematic's port order and the report is
 printed and written to ``--report``. The report begins with the verdict and

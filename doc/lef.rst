@@ -57,7 +57,7 @@ OBS holds every li1 shape that is in no signal pin (the li1 rails among them) an
 Errors
 ------
 
-The command fails, and removes any earlier output, when
+The command fails, and leaves any earlier output as it was, when
 
 - an input file is missing or garbled,
 - the layout has no prBoundary, or its outline is not a whole number of sites by one row,

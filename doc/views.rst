@@ -16,6 +16,8 @@ The Verilog model, the datasheet of each cell and the library's summary page are
 
 The first line of every file names the command that wrote it, with the kit's and the flow's folders given as ``$PDK_ROOT`` and ``$FLOW_HOME``. A failed run, whether an input is missing or garbled or an option is missing, leaves an earlier output as it was and writes no part of a new one.
 
+Every Liberty file is read at the corner it is used for. Its nominal voltage and temperature, and its default operating conditions where it gives them, must be those of that corner: tt_025C_1v80 for ``--lib-tt``, ``--kit-lib`` and the Verilog model's ``--lib``, and ss_100C_1v60 for ``--lib-ss``. A file of another corner, two files given in swapped order or one file given twice stops the command with the file and both corners named.
+
 Stated entry
 ------------
 

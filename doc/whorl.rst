@@ -31,7 +31,7 @@ Subcommands
      - the LEF abstract
    * - ``width``
      - the locked limits and a LEF
-     - one line on standard output, the width against its row
+     - one line on standard output, the LEF SIZE width against the row's maximum
    * - ``char``
      - the extracted netlist, the stick file and the kit's models
      - the ngspice deck, its log and the .char result in one folder
@@ -50,6 +50,8 @@ Subcommands
    * - ``stagebound``
      - a Liberty file, a chain deck, the cells' netlist and the deck's ngspice log
      - the stage figures on standard output
+
+``width`` compares the width of the LEF's SIZE with the maximum of the cell's width row. The sign-off reads the same row against the GDS bounding box, which adds the nwell overhang of 0.19 um on each side. That overhang is less than one site, so a cell meets the row by either reading exactly when it has no more sites than its nearest kit cell.
 
 ``check --mag`` and ``extract --mag`` read the lambda cases of ``tests/cases/lambda`` only. They refuse a .mag whose ``magscale`` line gives two different numbers, as the committed ``cells/CELL/CELL.mag`` does (``magscale 1 2``), and a SKY130 cell is given to them as GDS.
 
