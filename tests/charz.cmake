@@ -64,12 +64,15 @@ add_test(NAME charz.liberty
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 set_tests_properties(charz.liberty PROPERTIES FIXTURES_REQUIRED charz_results FIXTURES_SETUP charz_liberty)
 
-add_test(NAME charz.opensta COMMAND ${charz_sta} -no_init -no_splash ${charz_cases}/read_liberty.tcl)
-set_tests_properties(charz.opensta PROPERTIES ENVIRONMENT CHARZ_LIB=${charz_lib}
-  PASS_REGULAR_EXPRESSION "cells 2" FAIL_REGULAR_EXPRESSION "[Ww]arning|[Ee]rror")
-add_test(NAME charz.yosys COMMAND ${charz_yosys} -p "read_liberty -lib ${charz_lib}")
-set_tests_properties(charz.yosys PROPERTIES
-  PASS_REGULAR_EXPRESSION "Imported 2 cell types" FAIL_REGULAR_EXPRESSION "[Ww]arning|ERROR")
+string(REPLACE ";" "|" command "${charz_sta};-no_init;-no_splash;${charz_cases}/read_liberty.tcl")
+add_test(NAME charz.opensta
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=cells 2" "-DREFUSE=[Ww]arning|[Ee]rror"
+          -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
+set_tests_properties(charz.opensta PROPERTIES ENVIRONMENT CHARZ_LIB=${charz_lib})
+string(REPLACE ";" "|" command "${charz_yosys};-p;read_liberty -lib ${charz_lib}")
+add_test(NAME charz.yosys
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=Imported 2 cell types" "-DREFUSE=[Ww]arning|ERROR"
+          -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
 
 # gate area times the kit's oxide capacitance, and a plain deck at one table point
 foreach(pin A B)
@@ -138,10 +141,10 @@ foreach(corner tt_025C_1v80 ss_100C_1v60)
   string(REPLACE ";" "|" command "${charz_sta};-no_init;-no_splash;${charz_cases}/read_liberty.tcl")
   add_test(NAME charz.committed.opensta.${corner}
     COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=cells 2" "-DREFUSE=[Ww]arning|[Ee]rror"
-            -P ${charz_cases}/expect_clean.cmake)
+            -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
   set_tests_properties(charz.committed.opensta.${corner} PROPERTIES ENVIRONMENT CHARZ_LIB=${library})
   string(REPLACE ";" "|" command "${charz_yosys};-p;read_liberty -lib ${library}")
   add_test(NAME charz.committed.yosys.${corner}
     COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=Imported 2 cell types" "-DREFUSE=[Ww]arning|ERROR"
-            -P ${charz_cases}/expect_clean.cmake)
+            -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
 endforeach()
