@@ -21,10 +21,10 @@ CELL_VIEWS := $(foreach cell,$(CELLS),$(foreach view,lef v rst,$(BUILD)/views/$(
 # the whole job: tools, the precheck and comparison of every cell, every view
 # under build/, then the sign-off run; each stage prints its time for doc/ci.rst
 all:
-	@start=$$(date +%s); $(MAKE) tools; echo "time: tools $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) -j$(JOBS) check; echo "time: check $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) -j$(JOBS) views-built; echo "time: views-built $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); signoff run signoff/whorlgen.toml; echo "time: signoff $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) tools && echo "time: tools $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) -j$(JOBS) check && echo "time: check $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) -j$(JOBS) views-built && echo "time: views-built $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); signoff run signoff/whorlgen.toml && echo "time: signoff $$(( $$(date +%s) - start )) s"
 
 # Debian's GoogleTest and the klayout module of $PYTHON_EXE, the Python that the tests
 # run, each installed only where it is missing and announced first
