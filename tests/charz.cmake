@@ -34,11 +34,8 @@ set_tests_properties(charz.extract PROPERTIES FIXTURES_REQUIRED charz_gds FIXTUR
 # the slowest slew and heaviest load, with a window far too short and then with the usual one
 set(charz_point --cell xor2_1 --corner tt_025C_1v80 --netlist ${charz_netlist} --stick cells/xor2_1/xor2_1.stick
     --slews 1.5 --loads 0.0636)
-string(REPLACE ";" "|" charz_short "$<TARGET_FILE:whorl>;char;${charz_point};--out;${charz_run}/short;--settle-scale;0.02")
-add_test(NAME charz.short_window
-  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_short}" "-DMESSAGE=failed measure|off its rail"
-          -P ${expect_exit_script}
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+expect_exit(charz.short_window 2 "failed measure|off its rail"
+  COMMAND $<TARGET_FILE:whorl> char ${charz_point} --out ${charz_run}/short --settle-scale 0.02)
 add_test(NAME charz.usual_window
   COMMAND $<TARGET_FILE:whorl> char ${charz_point} --out ${charz_run}/usual
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
@@ -86,14 +83,10 @@ set_tests_properties(charz.opensta charz.yosys charz.capacitance.A charz.capacit
   PROPERTIES FIXTURES_REQUIRED "charz_liberty;charz_netlist")
 
 # inputs that cannot be characterised
-string(REPLACE ";" "|" charz_nokit "$<TARGET_FILE:whorl>;char;--cell;xor2_1;--corner;nokit_tt;--netlist;${charz_cases}/nand2_1.spice;--stick;cells/xor2_1/xor2_1.stick;--out;${charz_run}/nokit")
-add_test(NAME charz.unknown_corner
-  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_nokit}" "-DMESSAGE=unknown corner nokit_tt" -P ${expect_exit_script}
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
-string(REPLACE ";" "|" charz_other "$<TARGET_FILE:whorl>;char;--cell;xor2_1;--corner;tt_025C_1v80;--netlist;${charz_cases}/nand2_1.spice;--stick;cells/xor2_1/xor2_1.stick;--out;${charz_run}/other")
-add_test(NAME charz.other_netlist
-  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${charz_other}" "-DMESSAGE=no .subckt xor2_1" -P ${expect_exit_script}
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+expect_exit(charz.unknown_corner 2 "unknown corner nokit_tt"
+  COMMAND $<TARGET_FILE:whorl> char --cell xor2_1 --corner nokit_tt --netlist ${charz_cases}/nand2_1.spice --stick cells/xor2_1/xor2_1.stick --out ${charz_run}/nokit)
+expect_exit(charz.other_netlist 2 "no .subckt xor2_1"
+  COMMAND $<TARGET_FILE:whorl> char --cell xor2_1 --corner tt_025C_1v80 --netlist ${charz_cases}/nand2_1.spice --stick cells/xor2_1/xor2_1.stick --out ${charz_run}/other)
 
 # ngspice's output replayed from a case, for the reader's bounds on measured times;
 # the window of these cases ends at 2.315 ns
@@ -107,10 +100,8 @@ foreach(case_and_message
   string(REPLACE "|" ";" case_and_message "${case_and_message}")
   list(GET case_and_message 0 case)
   list(GET case_and_message 1 message)
-  string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;char;${charz_replay_point};--out;${charz_run}/replay/${case}")
-  add_test(NAME charz.replay.${case}
-    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${expect_exit_script}
-    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+  expect_exit(charz.replay.${case} 2 "${message}"
+    COMMAND $<TARGET_FILE:whorl> char ${charz_replay_point} --out ${charz_run}/replay/${case})
 endforeach()
 add_test(NAME charz.replay.at_stop
   COMMAND $<TARGET_FILE:whorl> char ${charz_replay_point} --out ${charz_run}/replay/at_stop
@@ -129,10 +120,9 @@ foreach(case_and_message
   string(REPLACE "|" ";" case_and_message "${case_and_message}")
   list(GET case_and_message 0 case)
   list(GET case_and_message 1 message)
-  string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;liberty;--corner;tt_025C_1v80;--out;${charz_run}/negative_${case}.lib;--lef;${charz_cases}/{cell}.lef;${charz_cases}/nand2_1_negative_${case}.char")
-  add_test(NAME charz.result.negative_${case}
-    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${expect_exit_script}
-    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+  expect_exit(charz.result.negative_${case} 2 "${message}"
+    COMMAND $<TARGET_FILE:whorl> liberty --corner tt_025C_1v80 --out ${charz_run}/negative_${case}.lib
+            --lef ${charz_cases}/{cell}.lef ${charz_cases}/nand2_1_negative_${case}.char)
 endforeach()
 
 # the committed libraries, read by OpenSTA and Yosys without a warning

@@ -56,7 +56,6 @@ add_test(NAME views.library.case
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 
 # every Liberty must be at the corner that it is read for
-set(views_expect_failure ${expect_exit_script})
 set(views_kit_hot $ENV{FLOW_HOME}/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_100C_1v80.lib)
 set(views_datasheet_sources datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
     --lef cells/xor2_1/xor2_1.lef --kit-lef ${views_kit_lef})
@@ -74,13 +73,10 @@ foreach(case
     "stagebound_no_corner|xor2_chain_no_corner.out: the log names no corner|stagebound;--lib;lib/whorlgen__tt_025C_1v80.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_no_corner.out;--chain;a;--chain;b;--floor-ps;50")
   string(REPLACE "|" ";" case "${case}")
   list(POP_FRONT case name message)
-  string(REPLACE ";" "|" command "$<TARGET_FILE:whorl>;${case}")
   if(name MATCHES "^(datasheet|library|verilog)")
-    string(APPEND command "|--out|${views_run}/corner_${name}")
+    list(APPEND case --out ${views_run}/corner_${name})
   endif()
-  add_test(NAME views.corner.${name}
-    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=${message}" -DSTATUS=2 -P ${views_expect_failure}
-    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+  expect_exit(views.corner.${name} 2 "${message}" COMMAND $<TARGET_FILE:whorl> ${case})
 endforeach()
 
 # a stage bench at its own corner, and a stage delay below zero
@@ -91,16 +87,9 @@ foreach(corner tt_025C_1v80 ss_100C_1v60)
             --cells cells/xor2_1/xor2_1.cdl --log ${views_cases}/xor2_chain_${process}.out --chain a --chain b --floor-ps 50
     WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 endforeach()
-string(REPLACE ";" "|" views_negative "$<TARGET_FILE:whorl>;stagebound;--lib;lib/whorlgen__tt_025C_1v80.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_negative.out;--chain;a;--chain;b;--floor-ps;50")
-add_test(NAME views.stagebound.negative_delay
-  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${views_negative}"
-          "-DMESSAGE=xor2_chain_negative.out:11: stage a2_second: the delay a2_second_ps is -129.359 ps, not above zero"
-          -DSTATUS=2 -P ${views_expect_failure}
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+expect_exit(views.stagebound.negative_delay 2 "xor2_chain_negative.out:11: stage a2_second: the delay a2_second_ps is -129.359 ps, not above zero"
+  COMMAND $<TARGET_FILE:whorl> stagebound --lib lib/whorlgen__tt_025C_1v80.lib --deck benches/xor2_chain.sp --cells cells/xor2_1/xor2_1.cdl --log ${views_cases}/xor2_chain_negative.out --chain a --chain b --floor-ps 50)
 
 # a key given twice in one table of a limits file
-string(REPLACE ";" "|" views_repeated "$<TARGET_FILE:whorl>;width;--limits;${views_cases}/repeated_max.toml;--lef;cells/xor2_1/xor2_1.lef;--cell;xor2_1")
-add_test(NAME views.width.repeated_key
-  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${views_repeated}" "-DMESSAGE=repeated_max.toml:9: max is given twice in one table \\(first on line 7\\)"
-          -DSTATUS=2 -P ${views_expect_failure}
-  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+expect_exit(views.width.repeated_key 2 "repeated_max.toml:9: max is given twice in one table \\(first on line 7\\)"
+  COMMAND $<TARGET_FILE:whorl> width --limits ${views_cases}/repeated_max.toml --lef cells/xor2_1/xor2_1.lef --cell xor2_1)
