@@ -23,4 +23,5 @@ the result. The machine's ``signoff`` command signs the library off.
    charz
    views
    benches
+   ci
    design_review
