@@ -11,7 +11,7 @@ The run must end within 60 minutes on a machine of 2 cores. Each issue that
 adds a stage times the run on a fresh clone with an empty HOME under
 ``taskset -c 0,1``::
 
-   git clone /work/main ci && cd ci
+   git clone . "$(mktemp -d)/whorlgen" && cd "$_"
    HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run
 
 Times on 2 cores

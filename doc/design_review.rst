@@ -113,8 +113,8 @@ First review
      - high
      - A budget for each stage on 2 cores, timed under ``taskset -c 0,1`` at
        each issue that adds a stage.
-     - the CI times on 2 cores in the manual's page on continuous
-       integration (``doc/ci.rst``); the later stages are on ``plan:ci:time``
+     - the manual's chapter Continuous integration, section Times on 2
+       cores; the later stages are on ``plan:ci:time``
    * - 11
      - Moving pin columns onto tracks makes xnor2_1 8 sites against the kit's 7.
      - medium
