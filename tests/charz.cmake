@@ -138,3 +138,39 @@ foreach(corner tt_025C_1v80 ss_100C_1v60)
     COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=Imported 2 cell types" "-DREFUSE=[Ww]arning|ERROR"
             -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
 endforeach()
+
+# cells of three and four inputs from their schematics, on the small grid: a
+# timing group for every sensitising side state, the slowest of each sense
+# without a condition, and eq2_1's held edges as internal power on the input
+set(charz_wide_lib ${charz_run}/whorlgen_wide__tt_025C_1v80.lib)
+foreach(cell xor3_1 eq2_1)
+  add_test(NAME charz.${cell}
+    COMMAND $<TARGET_FILE:whorl> char --cell ${cell} --corner tt_025C_1v80 --netlist ${charz_cases}/${cell}.spice
+            --stick ${charz_cases}/${cell}.stick --slews 0.0585,0.2963 --loads 0.004,0.016 --out ${charz_run}/tt/${cell}
+    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+  set_tests_properties(charz.${cell} PROPERTIES FIXTURES_SETUP charz_wide_results)
+endforeach()
+add_test(NAME charz.wide.liberty
+  COMMAND $<TARGET_FILE:whorl> liberty --corner tt_025C_1v80 --out ${charz_wide_lib} --lef ${charz_cases}/{cell}.lef
+          ${charz_run}/tt/xor3_1 ${charz_run}/tt/eq2_1
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(charz.wide.liberty PROPERTIES FIXTURES_REQUIRED charz_wide_results FIXTURES_SETUP charz_wide_liberty)
+foreach(cell_and_counts "xor3_1|6|0" "eq2_1|6|4")
+  string(REPLACE "|" ";" cell_and_counts "${cell_and_counts}")
+  list(GET cell_and_counts 0 cell)
+  list(GET cell_and_counts 1 timing_groups)
+  list(GET cell_and_counts 2 held_edges)
+  add_test(NAME charz.wide.groups.${cell}
+    COMMAND ${charz_python} ${charz_cases}/groups.py ${charz_wide_lib} ${charz_cases}/${cell}.stick ${timing_groups} ${held_edges})
+  set_tests_properties(charz.wide.groups.${cell} PROPERTIES FIXTURES_REQUIRED charz_wide_liberty)
+endforeach()
+string(REPLACE ";" "|" command "${charz_sta};-no_init;-no_splash;${charz_cases}/read_liberty.tcl")
+add_test(NAME charz.wide.opensta
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=cells 2" "-DREFUSE=[Ww]arning|[Ee]rror"
+          -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
+set_tests_properties(charz.wide.opensta PROPERTIES ENVIRONMENT CHARZ_LIB=${charz_wide_lib})
+string(REPLACE ";" "|" command "${charz_yosys};-p;read_liberty -lib ${charz_wide_lib}")
+add_test(NAME charz.wide.yosys
+  COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=Imported 2 cell types" "-DREFUSE=[Ww]arning|ERROR"
+          -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
+set_tests_properties(charz.wide.opensta charz.wide.yosys PROPERTIES FIXTURES_REQUIRED charz_wide_liberty)

@@ -22,11 +22,13 @@ std::string lower(std::string text)
     return text;
 }
 
+// signal nodes carry a prefix, because the control language reads a vector
+// named eq, ne, gt, lt, ge, le, and, or or not as an operator
 std::string node_of(const std::string& port)
 {
     if (port == "VPWR" || port == "VPB") return "vpwr";
     if (port == "VGND" || port == "VNB") return "vgnd";
-    return lower(port);
+    return "pin_" + lower(port);
 }
 
 std::string source_of(const std::string& input) { return "vin_" + lower(input); }
@@ -48,8 +50,8 @@ void measure_edge(std::ostringstream& deck, const Setup& setup, const std::strin
                   const Edge& edge, bool timed)
 {
     const double vdd = setup.corner.vdd;
-    const std::string out = "v(" + lower(setup.output) + ")";
-    const std::string in = "v(" + lower(input) + ")";
+    const std::string out = "v(" + node_of(setup.output) + ")";
+    const std::string in = "v(" + node_of(input) + ")";
     const std::string suffix = std::to_string(number_of_edge);
     const std::string from = number_of_edge == 1 ? "ta" : "tb";
     const std::string to = number_of_edge == 1 ? "tb" : "tc";
@@ -159,11 +161,11 @@ std::string deck_text(const Setup& setup)
 
     deck << "vsupply vpwr 0 " << number(vdd) << "\n";
     deck << "vground vgnd 0 0\n";
-    for (const auto& input : setup.inputs) deck << source_of(input) << " " << lower(input) << " 0 pwl(0 0 1 0)\n";
+    for (const auto& input : setup.inputs) deck << source_of(input) << " " << node_of(input) << " 0 pwl(0 0 1 0)\n";
     deck << "xdut";
     for (const auto& port : setup.ports) deck << " " << node_of(port);
     deck << " " << setup.cell << "\n";
-    deck << "cload " << lower(setup.output) << " 0 1f\n\n";
+    deck << "cload " << node_of(setup.output) << " 0 1f\n\n";
 
     std::string slews, loads;
     for (double slew : setup.grid.slews) slews += " " + number(slew * 1e-9);
@@ -171,8 +173,8 @@ std::string deck_text(const Setup& setup)
 
     deck << ".control\n";
     deck << "set num_threads=1\n";
-    deck << "save " << lower(setup.output);
-    for (const auto& input : setup.inputs) deck << " " << lower(input) << " " << source_of(input) << "#branch";
+    deck << "save " << node_of(setup.output);
+    for (const auto& input : setup.inputs) deck << " " << node_of(input) << " " << source_of(input) << "#branch";
     deck << " vsupply#branch\n";
 
     // measured vectors are dropped after each point, because a failed
@@ -230,7 +232,7 @@ std::string deck_text(const Setup& setup)
         for (const auto& input : setup.inputs) deck << constant(input, state.at(input), vdd) << "\n";
         deck << "op\n";
         deck << "let supply = i(vsupply)\n";
-        deck << "let level = v(" << lower(setup.output) << ")\n";
+        deck << "let level = v(" << node_of(setup.output) << ")\n";
         deck << "echo leakage " << state_bits(state, setup.inputs) << " $&supply $&level\n";
         deck << "unlet supply level\n";
         deck << "destroy all\n";

@@ -180,7 +180,7 @@ TEST(CharzDeck, LoadsTheKitOnceAtTheCornersProcess)
     EXPECT_NE(deck.find(".temp 100\n"), std::string::npos);
     EXPECT_NE(deck.find("vsupply vpwr 0 1.6\n"), std::string::npos);
     EXPECT_NE(deck.find("set num_threads=1\n"), std::string::npos);
-    EXPECT_NE(deck.find("xdut a b vgnd vgnd vpwr vpwr x xor2_1\n"), std::string::npos);
+    EXPECT_NE(deck.find("xdut pin_a pin_b vgnd vgnd vpwr vpwr pin_x xor2_1\n"), std::string::npos);
     EXPECT_EQ(deck.find("/opt"), std::string::npos);
     EXPECT_EQ(deck.find("/work"), std::string::npos);
 }
@@ -204,6 +204,33 @@ TEST(CharzDeck, OneTransientLoopForEachSensitisingStateAndHeldEdges)
     for (size_t at = 0; (at = deck.find("echo held ", at)) != std::string::npos; ++at) ++held;
     EXPECT_EQ(points, 2u);
     EXPECT_EQ(held, 2u);
+}
+
+// ngspice's control language reads eq, ne, gt, lt, ge, le, and, or and not as
+// operators, so "let level = v(eq)" fails; no vector may be named by a pin alone
+TEST(CharzDeck, PinsNamedAsOperatorsReachNoExpression)
+{
+    DeckSetup setup = xor_setup();
+    setup.cell = "eq2_1";
+    setup.function = "EQ = !(A0 ^ B0) & !(A1 ^ B1)";
+    setup.output = "EQ";
+    setup.inputs = {"A0", "A1", "B0", "B1"};
+    setup.ports = {"A0", "A1", "B0", "B1", "VGND", "VNB", "VPB", "VPWR", "EQ"};
+    setup.states = side_states(Function::parse(setup.function), setup.inputs);
+    std::string deck = deck_text(setup);
+    EXPECT_NE(deck.find("let level = v("), std::string::npos);
+    for (const char* word : {"eq", "ne", "gt", "lt", "ge", "le", "and", "or", "not"}) {
+        EXPECT_EQ(deck.find("v(" + std::string(word) + ")"), std::string::npos) << word;
+        EXPECT_EQ(deck.find(" " + std::string(word) + " "), std::string::npos) << word;
+    }
+
+    setup.function = "GT = A & !B";
+    setup.output = "GT";
+    setup.inputs = {"A", "B"};
+    setup.ports = {"A", "B", "VGND", "VNB", "VPB", "VPWR", "GT"};
+    setup.states = side_states(Function::parse(setup.function), setup.inputs);
+    deck = deck_text(setup);
+    EXPECT_EQ(deck.find("v(gt)"), std::string::npos);
 }
 
 TEST(CharzDeck, PortsOfTheSubcircuit)
