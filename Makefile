@@ -80,9 +80,11 @@ $(BUILD)/views/$(1)/$(1).lef: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).stick $(RULE
 $(BUILD)/views/$(1)/$(1).v: $(BUILD)/views/whorlgen__tt_025C_1v80.lib cells/$(1)/$(1).stick $(WHORL)
 	$(WHORL) verilog --lib $$< --stick cells/$(1)/$(1).stick --out $$@
 
-$(BUILD)/views/$(1)/$(1).rst: $(LIBS) $(BUILD)/views/$(1)/$(1).lef cells/$(1)/$(1).stick cells/$(1)/$(1).cdl $(WHORL)
+$(BUILD)/views/$(1)/$(1).rst: $(LIBS) $(BUILD)/views/$(1)/$(1).lef cells/$(1)/$(1).stick cells/$(1)/$(1).cdl \
+                             cells/$(1)/$(1).topology.rst $(WHORL)
 	$(WHORL) datasheet --stick cells/$(1)/$(1).stick --cdl cells/$(1)/$(1).cdl \
-	  --lef $(BUILD)/views/$(1)/$(1).lef --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
+	  --lef $(BUILD)/views/$(1)/$(1).lef --topology cells/$(1)/$(1).topology.rst \
+	  --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
 	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) --out $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))

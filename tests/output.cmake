@@ -83,7 +83,8 @@ if(CMAKE_SCRIPT_MODE_FILE)
   set(verilog_arguments verilog --lib ${views}/whorlgen_case__tt_025C_1v80.lib --stick ${stick})
   set(sheet_sources --lef cells/xor2_1/xor2_1.lef --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib
       --lib-ss ${views}/whorlgen_case__ss_100C_1v60.lib --kit-lib ${kit_lib} --kit-lef ${kit_lef})
-  set(datasheet_arguments datasheet --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl ${sheet_sources})
+  set(datasheet_arguments datasheet --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl
+      --topology cells/xor2_1/xor2_1.topology.rst ${sheet_sources})
   set(library_arguments library --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl ${sheet_sources})
 
   file(REMOVE_RECURSE ${RUN})
@@ -160,12 +161,12 @@ if(CMAKE_SCRIPT_MODE_FILE)
     elseif(WRITER STREQUAL "datasheet")
       set(expected "whorl datasheet: the ss Liberty [^ ]*absent.lib does not exist")
       run_whorl(datasheet --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
-                --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib --lib-ss ${views}/absent.lib
+                --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib --lib-ss ${views}/absent.lib
                 --kit-lib ${kit_lib} --kit-lef ${kit_lef} --out ${RUN}/old.out)
     elseif(WRITER STREQUAL "datasheet_option")
       set(expected "whorl datasheet: missing option --kit-lef\nusage: whorl datasheet ")
       run_whorl(datasheet --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
-                --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib --lib-ss ${views}/whorlgen_case__ss_100C_1v60.lib
+                --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib --lib-ss ${views}/whorlgen_case__ss_100C_1v60.lib
                 --kit-lib ${kit_lib} --out ${RUN}/old.out)
     elseif(WRITER STREQUAL "library")
       set(expected "whorl library: the stick file [^ ]*absent.stick does not exist")

@@ -42,13 +42,18 @@ whorl_case(views.verilog.truncated 2 ERR
 # datasheet and library page of the case, beside the kit's cell
 add_test(NAME views.datasheet.case
   COMMAND $<TARGET_FILE:whorl> datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
-          --lef cells/xor2_1/xor2_1.lef --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
-          --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/xor2_1.rst
+          --lef cells/xor2_1/xor2_1.lef --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views_case_tt}
+          --lib-ss ${views_case_ss} --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/xor2_1.rst
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 whorl_case(views.datasheet.missing 2 ERR "^whorl datasheet: the ss Liberty [^ ]*absent.lib does not exist\n$" QUIET OUT
   ARGS datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
-       --lib-tt ${views_case_tt} --lib-ss ${views_cases}/absent.lib --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef}
-       --out ${views_run}/missing.rst)
+       --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views_case_tt} --lib-ss ${views_cases}/absent.lib
+       --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/missing.rst)
+whorl_case(views.datasheet.no_topology 2 ERR "^whorl datasheet: the topology fragment [^ ]*absent.topology.rst does not exist\n$"
+  QUIET OUT
+  ARGS datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
+       --topology ${views_cases}/absent.topology.rst --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
+       --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/no_topology.rst)
 add_test(NAME views.library.case
   COMMAND $<TARGET_FILE:whorl> library --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
           --lef cells/xor2_1/xor2_1.lef --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
@@ -58,7 +63,7 @@ add_test(NAME views.library.case
 # every Liberty must be at the corner that it is read for
 set(views_kit_hot $ENV{FLOW_HOME}/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_100C_1v80.lib)
 set(views_datasheet_sources datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
-    --lef cells/xor2_1/xor2_1.lef --kit-lef ${views_kit_lef})
+    --lef cells/xor2_1/xor2_1.lef --topology cells/xor2_1/xor2_1.topology.rst --kit-lef ${views_kit_lef})
 set(views_tt_at_ss "whorlgen_case__ss_100C_1v60.lib:[0-9]+: the Liberty is at ss_100C_1v60 \\(1.6 V, 100 C\\), where --lib-tt needs tt_025C_1v80 \\(1.8 V, 25 C\\)")
 set(views_ss_at_tt "whorlgen_case__tt_025C_1v80.lib:[0-9]+: the Liberty is at tt_025C_1v80 \\(1.8 V, 25 C\\), where --lib-ss needs ss_100C_1v60 \\(1.6 V, 100 C\\)")
 foreach(case
@@ -93,3 +98,53 @@ expect_exit(views.stagebound.negative_delay 2 "xor2_chain_negative.out:11: stage
 # a key given twice in one table of a limits file
 expect_exit(views.width.repeated_key 2 "repeated_max.toml:9: max is given twice in one table \\(first on line 7\\)"
   COMMAND $<TARGET_FILE:whorl> width --limits ${views_cases}/repeated_max.toml --lef cells/xor2_1/xor2_1.lef --cell xor2_1)
+
+# cells of three and four inputs: models, datasheets and chain benches read with the
+# case libraries of xor3_1 and eq2_1, characterised from their schematics
+set(views_wide_tt ${views_cases}/whorlgen_wide__tt_025C_1v80.lib)
+set(views_wide_ss ${views_cases}/whorlgen_wide__ss_100C_1v60.lib)
+set(views_charz ${CMAKE_SOURCE_DIR}/tests/cases/charz)
+foreach(cell xor3_1 eq2_1)
+  add_test(NAME views.verilog.${cell}
+    COMMAND $<TARGET_FILE:whorl> verilog --lib ${views_wide_tt} --stick ${views_charz}/${cell}.stick --out ${views_run}/${cell}.v
+    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+  set_tests_properties(views.verilog.${cell} PROPERTIES FIXTURES_SETUP views_model_${cell})
+  add_test(NAME views.verilog.power_pins.${cell}
+    COMMAND ${views_iverilog} -g2012 -DUSE_POWER_PINS -o ${views_run}/power_pins_${cell}.vvp ${views_run}/${cell}.v)
+  add_test(NAME views.verilog.compile.${cell}
+    COMMAND ${views_iverilog} -g2012 -gspecify -o ${views_run}/${cell}_tb.vvp ${views_cases}/${cell}_tb.v ${views_run}/${cell}.v)
+  set_tests_properties(views.verilog.power_pins.${cell} views.verilog.compile.${cell} PROPERTIES FIXTURES_REQUIRED views_model_${cell})
+  set_tests_properties(views.verilog.compile.${cell} PROPERTIES FIXTURES_SETUP views_bench_${cell})
+  string(REPLACE ";" "|" command "${views_vvp};-n;${views_run}/${cell}_tb.vvp")
+  add_test(NAME views.verilog.delays.${cell}
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=views tb: pass" "-DREFUSE=views tb: fail"
+            -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
+  set_tests_properties(views.verilog.delays.${cell} PROPERTIES FIXTURES_REQUIRED views_bench_${cell})
+
+  add_test(NAME views.datasheet.${cell}
+    COMMAND $<TARGET_FILE:whorl> datasheet --stick ${views_charz}/${cell}.stick --cdl cells/${cell}/${cell}.cdl
+            --lef ${views_charz}/${cell}.lef --topology ${views_cases}/placeholder.topology.rst --lib-tt ${views_wide_tt}
+            --lib-ss ${views_wide_ss} --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/${cell}.rst
+    WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+endforeach()
+
+# the chain benches of xor3_1 and eq2_1, run in plain ngspice on the schematics,
+# against the case libraries; chain a0's nets are a0_0 to a0_8, so no net a0 exists
+foreach(corner tt_025C_1v80 ss_100C_1v60)
+  string(SUBSTRING ${corner} 0 2 process)
+  whorl_case(views.stagebound.xor3_chain.${process} 0 OUT
+    "^a1_load_ff = [0-9.]+\n.*\nc4_load_ff = [0-9.]+\n.*\nc_liberty_excess_pct = [-0-9.e]+\nc_liberty_shortfall_pct = [-0-9.e]+\n$"
+    QUIET ERR
+    ARGS stagebound --lib ${views_cases}/whorlgen_wide__${corner}.lib --deck benches/xor3_chain.sp
+         --cells cells/xor3_1/xor3_1.cdl --log ${views_cases}/xor3_chain_${process}.out --chain a --chain b --chain c
+         --floor-ps 50)
+  whorl_case(views.stagebound.eq2_chain.${process} 0 OUT
+    "^a0_1_load_ff = [0-9.]+\n.*\na1_4_second_excess_pct = [-0-9.e]+\n.*\nb1_liberty_excess_pct = [-0-9.e]+\nb1_liberty_shortfall_pct = [-0-9.e]+\n$"
+    QUIET ERR
+    ARGS stagebound --lib ${views_cases}/whorlgen_wide__${corner}.lib --deck benches/eq2_chain.sp
+         --cells cells/eq2_1/eq2_1.cdl --log ${views_cases}/eq2_chain_${process}.out --chain a0 --chain a1 --chain b0
+         --chain b1 --floor-ps 50)
+endforeach()
+whorl_case(views.stagebound.eq2_chain.no_net 2 ERR "^whorl stagebound: no cell drives net a0\n$" QUIET OUT
+  ARGS stagebound --lib ${views_wide_tt} --deck benches/eq2_chain.sp --cells cells/eq2_1/eq2_1.cdl
+       --log ${views_cases}/eq2_chain_tt.out --chain a --floor-ps 50)

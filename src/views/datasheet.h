@@ -47,6 +47,8 @@ struct CellSources {
     std::string lef_path;
     std::string lef_command;
     double width_um = 0;
+    std::string topology_path;
+    std::string topology;       // reStructuredText, kept as it is written
 };
 
 struct LibrarySources {
@@ -59,6 +61,8 @@ struct LibrarySources {
 
 CellSources read_cell_sources(const std::string& stick_path, const std::vector<std::string>& cdl_paths,
                               const std::vector<std::string>& lef_paths);
+// the datasheet's topology fragment; throws on a missing file or one without text
+void read_topology(CellSources& cell, const std::string& path);
 LibrarySources read_library_sources(const std::string& tt_path, const std::string& ss_path, const std::string& kit_path,
                                     const std::string& kit_lef_path);
 
@@ -67,7 +71,7 @@ std::string write_datasheet(const CellSources& cell, const LibrarySources& libra
 std::string write_library_page(const std::vector<CellSources>& cells, const LibrarySources& libraries, const std::string& command);
 
 inline constexpr const char* datasheet_usage =
-    "whorl datasheet --stick STICK --cdl CDL --lef LEF --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF --out RST";
+    "whorl datasheet --stick STICK --cdl CDL --lef LEF --topology RST --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF --out RST";
 int datasheet_main(const std::vector<std::string>& args);
 inline constexpr const char* library_usage =
     "whorl library --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF (--stick STICK --cdl CDL --lef LEF) ... --out RST";

@@ -373,24 +373,37 @@ std::map<std::string, std::vector<std::string>> read_subckt_ports(const std::str
     return ports;
 }
 
+std::string stage_net(const std::string& chain, int number)
+{
+    bool digit = !chain.empty() && std::isdigit(static_cast<unsigned char>(chain.back()));
+    return chain + (digit ? "_" : "") + std::to_string(number);
+}
+
 std::vector<Stage> chain_stages(const std::vector<DeckElement>& deck, const std::map<std::string, std::vector<std::string>>& ports,
                                 const Library& library, const std::string& chain)
 {
     Netlist netlist(deck, ports, library);
+    auto require_pin = [&](const StageCell& stage) {
+        if (lower(stage.input) != chain)
+            throw std::runtime_error(stage.element->name + " (line " + std::to_string(stage.element->line) + ") is chained through " +
+                                     stage.input + ", but chain " + chain + " runs through the pin of its name");
+    };
 
     // stage 0 is driven from the source, which rises on the first edge
-    StageCell previous = stage_cell(netlist, chain + "0");
-    if (!previous.element) throw std::runtime_error("no cell drives net " + chain + "0");
+    StageCell previous = stage_cell(netlist, stage_net(chain, 0));
+    if (!previous.element) throw std::runtime_error("no cell drives net " + stage_net(chain, 0));
+    require_pin(previous);
     bool input_rises = previous.follows;
 
     std::vector<Stage> stages;
     for (int number = 1;; ++number) {
-        std::string net = chain + std::to_string(number);
+        std::string net = stage_net(chain, number);
         StageCell stage = stage_cell(netlist, net);
         if (!stage.element) break;
-        std::string fed = chain + std::to_string(number - 1);
+        std::string fed = stage_net(chain, number - 1);
         if (stage.input_net != fed)
             throw std::runtime_error(stage.element->name + " drives " + net + " from " + stage.input_net + ", not from " + fed);
+        require_pin(stage);
 
         // load
         double load_ff = 0;
@@ -568,12 +581,12 @@ int stagebound_main(const std::vector<std::string>& args)
         measure_stages(stages, library, log, log_path);
 
         // a figure past the last stage means the deck and the log disagree
-        std::string beyond = stages.back().chain + std::to_string(stages.back().number + 1) + "_first_ps";
+        std::string beyond = stage_net(stages.back().chain, stages.back().number + 1) + "_first_ps";
         if (figure_printed(log, beyond))
             throw std::runtime_error(log_path + ": " + beyond + " is printed, but that stage drives no cell in the deck");
 
         for (const auto& stage : stages) {
-            if (stage.edge == "first") out << stage.chain << stage.number << "_load_ff = " << stage.load_ff + 0.0 << "\n";
+            if (stage.edge == "first") out << stage_net(stage.chain, stage.number) << "_load_ff = " << stage.load_ff + 0.0 << "\n";
             out << stage.figure() << "_liberty_ps = " << stage.liberty_ps + 0.0 << "\n";
             out << stage.figure() << "_excess_pct = " << excess_pct(stage.simulated_ps, stage.liberty_ps, floor_ps) + 0.0 << "\n";
         }

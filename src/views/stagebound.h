@@ -26,10 +26,14 @@ std::vector<DeckElement> read_deck(const std::string& text, const std::string& o
 // the ports of every .subckt of a netlist, by subcircuit name in lower case
 std::map<std::string, std::vector<std::string>> read_subckt_ports(const std::string& text, const std::string& origin);
 
+// the net that stage number of a chain drives: a1 for chain a, a0_1 for chain
+// a0, so that the chain a1 and stage 1 of chain a0 never share a name
+std::string stage_net(const std::string& chain, int number);
+
 // one measured stage on one edge of a chain bench
 struct Stage {
-    std::string chain;            // the prefix of the chain's nets, "a"
-    int number = 0;               // its output net is chain + number
+    std::string chain;            // the chained input pin in lower case, "a" or "b0"
+    int number = 0;               // its output net is stage_net(chain, number)
     std::string edge;             // "first" on the source's rise, "second" on its fall
     std::string cell;
     std::string input;            // the chained pin
@@ -41,11 +45,12 @@ struct Stage {
     double simulated_ps = 0;
     double liberty_ps = 0;
 
-    std::string figure() const { return chain + std::to_string(number) + "_" + edge; }
+    std::string figure() const { return stage_net(chain, number) + "_" + edge; }
 };
 
 // stages 1 up to the last whose output drives another cell, each on both
-// edges, with their cells, pins, side states, edges and loads
+// edges, with their cells, pins, side states, edges and loads; every stage,
+// stage 0 included, must be chained through the pin that names the chain
 std::vector<Stage> chain_stages(const std::vector<DeckElement>& deck, const std::map<std::string, std::vector<std::string>>& ports,
                                 const Library& library, const std::string& chain);
 

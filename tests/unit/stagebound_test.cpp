@@ -440,3 +440,188 @@ TEST(Stagebound, LibertyAtAnotherCornerThanTheRunFails)
     folder = written_inputs("ss_both", log_text(exact_figures(), corner_lines("ss, 1.6 v, 100 c", "100.000000")), ss_library);
     EXPECT_EQ(failure_of([&] { stagebound_main(command_args(folder, "small.lib")); }), "");
 }
+
+namespace {
+
+// a cell of three inputs, x3 = A ^ B ^ C, and one of four, eq = !(A0 ^ B0) &
+// !(A1 ^ B1), each with a flat table for every side state of one input, so
+// that the delay read names the group that was taken
+std::string wide_library()
+{
+    std::string text = R"lib(library ("wide") {
+    time_unit : "1ns";
+    capacitive_load_unit (1, "pf");
+    nom_voltage : 1.8;
+    nom_temperature : 25;
+    lu_table_template ("t2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.2");
+        index_2 ("0.001, 0.02");
+    }
+    cell ("x3") {
+        pin ("A") { direction : "input"; capacitance : 0.004; }
+        pin ("B") { direction : "input"; capacitance : 0.004; }
+        pin ("C") { direction : "input"; capacitance : 0.003; }
+        pin ("X") {
+            direction : "output";
+            function : "(A^B)^C";
+)lib";
+    const char* x3_groups[][4] = {{"!A&!B", "positive_unate", "0.101", "0.102"},
+                                  {"!A&B", "negative_unate", "0.111", "0.112"},
+                                  {"A&!B", "negative_unate", "0.121", "0.122"},
+                                  {"A&B", "positive_unate", "0.131", "0.132"}};
+    for (const auto& group : x3_groups)
+        text += timing("C", group[0], group[1], constant_table("cell_rise", group[2]) + constant_table("cell_fall", group[3]));
+    text += R"lib(        }
+    }
+    cell ("eq") {
+        pin ("A0") { direction : "input"; capacitance : 0.004; }
+        pin ("A1") { direction : "input"; capacitance : 0.004; }
+        pin ("B0") { direction : "input"; capacitance : 0.005; }
+        pin ("B1") { direction : "input"; capacitance : 0.004; }
+        pin ("EQ") {
+            direction : "output";
+            function : "(!(A0^B0))&(!(A1^B1))";
+)lib";
+    const char* eq_groups[][4] = {{"!A0&!A1&!B1", "negative_unate", "0.201", "0.202"},
+                                  {"!A0&A1&B1", "negative_unate", "0.211", "0.212"},
+                                  {"A0&!A1&!B1", "positive_unate", "0.221", "0.222"},
+                                  {"A0&A1&B1", "positive_unate", "0.231", "0.232"}};
+    for (const auto& group : eq_groups)
+        text += timing("B0", group[0], group[1], constant_table("cell_rise", group[2]) + constant_table("cell_fall", group[3]));
+    return text + R"lib(        }
+    }
+}
+)lib";
+}
+
+const char* wide_subckts = ".subckt x3 A B C VGND VNB VPB VPWR X\n.ends\n"
+                           ".subckt eq A0 A1 B0 B1 VGND VNB VPB VPWR EQ\n.ends\n";
+
+// the chain through C takes every side state of A and B once; the chain
+// through B0 takes every sensitising state of A0, A1 and B1 once
+const char* wide_deck = R"(chains through a third and a fourth input
+vpwr vdd 0 1.8
+xc0 0 0 src 0 0 vdd vdd c0 x3
+xc1 0 0 c0 0 0 vdd vdd c1 x3
+xc2 0 vdd c1 0 0 vdd vdd c2 x3
+xc3 vdd 0 c2 0 0 vdd vdd c3 x3
+xc4 vdd vdd c3 0 0 vdd vdd c4 x3
+xc5 0 0 c4 0 0 vdd vdd c5 x3
+xc6 0 0 c4 0 0 vdd vdd c6 x3
+xb0_0 vdd 0 src 0 0 0 vdd vdd b0_0 eq
+xb0_1 0 0 b0_0 0 0 0 vdd vdd b0_1 eq
+xb0_2 vdd 0 b0_1 0 0 0 vdd vdd b0_2 eq
+xb0_3 0 vdd b0_2 vdd 0 0 vdd vdd b0_3 eq
+xb0_4 vdd vdd b0_3 vdd 0 0 vdd vdd b0_4 eq
+xb0_5 0 0 b0_4 0 0 0 vdd vdd b0_5 eq
+xb0_6 0 0 b0_4 0 0 0 vdd vdd b0_6 eq
+.end
+)";
+
+std::vector<Stage> wide_stages(const std::string& chain, const std::string& deck_text = wide_deck)
+{
+    Library library = parse_liberty(wide_library(), "wide.lib");
+    return chain_stages(read_deck(deck_text, "wide.sp"), read_subckt_ports(wide_subckts, "wide.cdl"), library, chain);
+}
+
+}  // namespace
+
+TEST(Stagebound, NetOfAStage)
+{
+    EXPECT_EQ(stage_net("a", 1), "a1");
+    EXPECT_EQ(stage_net("c", 0), "c0");
+    EXPECT_EQ(stage_net("a0", 1), "a0_1");
+    EXPECT_EQ(stage_net("b1", 0), "b1_0");
+    EXPECT_EQ(stage_net("gti", 4), "gti4");
+}
+
+TEST(Stagebound, ChainThroughAThirdInput)
+{
+    auto stages = wide_stages("c");
+    ASSERT_EQ(stages.size(), 8u);
+    // stage 0 follows the source with A and B low, so stage 1's input rises on the first edge
+    const char* when[] = {"!A&!B", "!A&B", "A&!B", "A&B"};
+    const bool rises[] = {true, false, true, true};
+    for (size_t k = 0; k < stages.size(); ++k) {
+        size_t stage = k / 2;
+        bool first = k % 2 == 0;
+        EXPECT_EQ(stages[k].figure(), "c" + std::to_string(stage + 1) + (first ? "_first" : "_second"));
+        EXPECT_EQ(stages[k].input, "C");
+        EXPECT_EQ(stages[k].output, "X");
+        EXPECT_EQ(stages[k].when, when[stage]) << stages[k].figure();
+        EXPECT_EQ(stages[k].rises, first ? rises[stage] : !rises[stage]) << stages[k].figure();
+        EXPECT_DOUBLE_EQ(stages[k].load_ff, stage == 3 ? 6.0 : 3.0) << stages[k].figure();
+    }
+
+    // each stage reads the table of its own side state
+    std::map<std::string, std::string> figures;
+    for (const auto& stage : stages) {
+        figures[stage.figure() + "_ps"] = "100";
+        figures[stage.figure() + "_slew_ps"] = "50";
+    }
+    Library library = parse_liberty(wide_library(), "wide.lib");
+    measure_stages(stages, library, log_text(figures), "run.log");
+    const double liberty[] = {101, 102, 112, 111, 121, 122, 131, 132};
+    for (size_t k = 0; k < stages.size(); ++k) EXPECT_NEAR(stages[k].liberty_ps, liberty[k], 1e-9) << stages[k].figure();
+}
+
+TEST(Stagebound, ChainThroughOneInputOfFour)
+{
+    auto stages = wide_stages("b0");
+    ASSERT_EQ(stages.size(), 8u);
+    // stage 0 has A0 high, so it follows B0 and stage 1's input rises on the first edge
+    const char* when[] = {"!A0&!A1&!B1", "A0&!A1&!B1", "!A0&A1&B1", "A0&A1&B1"};
+    const bool rises[] = {false, false, true, true};
+    for (size_t k = 0; k < stages.size(); ++k) {
+        size_t stage = k / 2;
+        bool first = k % 2 == 0;
+        EXPECT_EQ(stages[k].figure(), "b0_" + std::to_string(stage + 1) + (first ? "_first" : "_second"));
+        EXPECT_EQ(stages[k].input, "B0");
+        EXPECT_EQ(stages[k].when, when[stage]) << stages[k].figure();
+        EXPECT_EQ(stages[k].rises, first ? rises[stage] : !rises[stage]) << stages[k].figure();
+        EXPECT_DOUBLE_EQ(stages[k].load_ff, stage == 3 ? 10.0 : 5.0) << stages[k].figure();
+    }
+}
+
+TEST(Stagebound, WideChainPrintsItsFigures)
+{
+    std::filesystem::path folder = std::filesystem::path(WHORL_BINARY_DIR) / "stagebound_test" / "wide";
+    std::filesystem::create_directories(folder);
+    std::map<std::string, std::string> figures;
+    for (const auto& stage : wide_stages("b0")) {
+        figures[stage.figure() + "_ps"] = "220";
+        figures[stage.figure() + "_slew_ps"] = "50";
+    }
+    std::ofstream(folder / "wide.sp") << wide_deck;
+    std::ofstream(folder / "wide.cdl") << wide_subckts;
+    std::ofstream(folder / "wide.lib") << wide_library();
+    std::ofstream(folder / "run.log") << log_text(figures);
+    testing::internal::CaptureStdout();
+    int status = stagebound_main({"--lib", (folder / "wide.lib").string(), "--deck", (folder / "wide.sp").string(), "--cells",
+                                  (folder / "wide.cdl").string(), "--log", (folder / "run.log").string(), "--chain", "B0",
+                                  "--floor-ps", "50"});
+    std::string out = testing::internal::GetCapturedStdout();
+    EXPECT_EQ(status, 0);
+    EXPECT_TRUE(says(out, "b0_1_load_ff = 5\n")) << out;
+    EXPECT_TRUE(says(out, "b0_4_load_ff = 10\n")) << out;
+    EXPECT_TRUE(says(out, "b0_1_first_liberty_ps = 202\n")) << out;
+    EXPECT_TRUE(says(out, "b0_4_second_liberty_ps = 232\n")) << out;
+    // the greatest excess is stage 1 rising on the second edge (220 against 201, 9.45274 %),
+    // the greatest shortfall stage 4 falling on the second edge (220 against 232, 5.17241 %)
+    EXPECT_TRUE(says(out, "b0_liberty_excess_pct = 9.45274\n")) << out;
+    EXPECT_TRUE(says(out, "b0_liberty_shortfall_pct = 5.17241\n")) << out;
+}
+
+TEST(Stagebound, ChainThroughAnotherPinThanItsNameFails)
+{
+    // stage 2 of chain c takes c1 on its input A
+    std::string deck = replaced(wide_deck, "xc2 0 vdd c1 0", "xc2 c1 vdd 0 0");
+    std::string message = failure_of([&] { wide_stages("c", deck); });
+    EXPECT_TRUE(says(message, "xc2 (line 5) is chained through A, but chain c runs through the pin of its name")) << message;
+
+    // a chain named for the second input of a deck chained through the fourth
+    message = failure_of([&] { wide_stages("a1", replaced(replaced(wide_deck, "b0_0 eq", "a1_0 eq"), "xb0_1 0 0 b0_0", "xb0_1 0 0 a1_0")); });
+    EXPECT_TRUE(says(message, "is chained through B0, but chain a1 runs through the pin of its name")) << message;
+}

@@ -31,6 +31,7 @@ const std::string case_ss = case_dir + "/whorlgen_case__ss_100C_1v60.lib";
 const std::string xor2_stick = source_dir + "/cells/xor2_1/xor2_1.stick";
 const std::string xor2_cdl = source_dir + "/cells/xor2_1/xor2_1.cdl";
 const std::string xor2_lef = source_dir + "/tests/cases/views/xor2_1.lef";  // the 8-site xor2_1 of an earlier stick file
+const std::string xor2_topology = source_dir + "/cells/xor2_1/xor2_1.topology.rst";
 
 std::string flow_home()
 {
@@ -516,6 +517,7 @@ TEST(Datasheet, TransistorsAreCounted)
 TEST(Datasheet, HoldsTheWidthBesideTheKits)
 {
     auto cell = read_cell_sources(xor2_stick, {xor2_cdl}, {xor2_lef});
+    read_topology(cell, xor2_topology);
     auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
     EXPECT_DOUBLE_EQ(read_lef_width(libraries.kit_lef_text, "sky130_fd_sc_hs__xor2_1", "kit"), 3.84);
     std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
@@ -540,16 +542,18 @@ TEST(Datasheet, HoldsTheWidthBesideTheKits)
     std::string wide = scratch("xor2_1_wide.lef");
     std::ofstream(wide) << "MACRO xor2_1\n  SIZE 4.320000 BY 3.330000 ;\nEND xor2_1\n";
     auto wider = read_cell_sources(xor2_stick, {xor2_cdl}, {wide});
+    read_topology(wider, xor2_topology);
     EXPECT_NE(write_datasheet(wider, libraries, "c").find("9 sites wide (4.32 um), 1 site wider than"), std::string::npos);
     std::ofstream(wide) << "MACRO xor2_1\n  SIZE 4.000000 BY 3.330000 ;\nEND xor2_1\n";
     auto broken = read_cell_sources(xor2_stick, {xor2_cdl}, {wide});
+    read_topology(broken, xor2_topology);
     EXPECT_NE(error_of([&] { write_datasheet(broken, libraries, "c"); }).find("not a whole number"), std::string::npos);
 }
 
 TEST(Datasheet, MissingInputFails)
 {
     std::string out = scratch("missing.rst");
-    std::vector<std::string> args = {"--stick", xor2_stick, "--cdl", xor2_cdl, "--lef", xor2_lef, "--lib-tt", case_tt,
+    std::vector<std::string> args = {"--stick", xor2_stick, "--cdl", xor2_cdl, "--lef", xor2_lef, "--topology", xor2_topology, "--lib-tt", case_tt,
                                      "--lib-ss", case_ss, "--kit-lib", kit_lib(), "--kit-lef", kit_lef(), "--out", out};
     ASSERT_EQ(datasheet_main(args), 0);
     const std::string written = read_input(out);
@@ -560,7 +564,7 @@ TEST(Datasheet, MissingInputFails)
             if (changed[k] == key) changed[k + 1] = value;
         return changed;
     };
-    for (const char* key : {"--stick", "--cdl", "--lef", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef"}) {
+    for (const char* key : {"--stick", "--cdl", "--lef", "--topology", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef"}) {
         std::string error = error_of([&] { datasheet_main(without(key, case_dir + "/absent")); });
         EXPECT_NE(error.find("does not exist"), std::string::npos) << key << ": " << error;
         EXPECT_EQ(read_input(out), written) << key;
@@ -574,6 +578,140 @@ TEST(Datasheet, MissingInputFails)
     std::string other = scratch("other.lib");
     std::ofstream(other) << replaced(read_input(case_ss), "cell (\"xor2_1\")", "cell (\"xor2_9\")");
     EXPECT_NE(error_of([&] { datasheet_main(without("--lib-ss", other)); }).find("has no cell xor2_1"), std::string::npos);
+}
+
+TEST(Datasheet, TopologyAfterTheFirstParagraph)
+{
+    std::string fragment = scratch("fragment.rst");
+    std::ofstream(fragment) << ".. the first line stays\n\nTwo columns of *A*.\n\n- no layout drawn";
+    auto cell = read_cell_sources(xor2_stick, {xor2_cdl}, {xor2_lef});
+    read_topology(cell, fragment);
+    auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
+    std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
+    const std::string first = "sky130_fd_sc_hs__xor2_1.\n\n";
+    const std::string topology =
+        "Topology\n--------\n\n.. the first line stays\n\nTwo columns of *A*.\n\n- no layout drawn\n\nPorts\n-----\n";
+    size_t paragraph = page.find(first);
+    ASSERT_NE(paragraph, std::string::npos) << page;
+    EXPECT_EQ(page.find(topology), paragraph + first.size()) << page;
+    EXPECT_NE(page.find("   * - topology\n     - " + xor2_stick + ", " + fragment + "\n     - source\n"), std::string::npos) << page;
+
+    // a fragment of blanks alone, and none at all
+    std::ofstream(fragment) << " \n\n";
+    EXPECT_NE(error_of([&] { read_topology(cell, fragment); }).find("holds no text"), std::string::npos);
+    auto bare = read_cell_sources(xor2_stick, {xor2_cdl}, {xor2_lef});
+    EXPECT_NE(error_of([&] { write_datasheet(bare, libraries, "c"); }).find("has no topology fragment"), std::string::npos);
+}
+
+namespace {
+
+const std::string wide_tt = case_dir + "/whorlgen_wide__tt_025C_1v80.lib";
+const std::string wide_ss = case_dir + "/whorlgen_wide__ss_100C_1v60.lib";
+
+CellSources wide_cell(const std::string& name)
+{
+    const std::string charz = source_dir + "/tests/cases/charz/";
+    auto cell = read_cell_sources(charz + name + ".stick", {source_dir + "/cells/" + name + "/" + name + ".cdl"},
+                                  {charz + name + ".lef"});
+    read_topology(cell, case_dir + "/placeholder.topology.rst");
+    return cell;
+}
+
+// the slowest value of a table over the timing groups of one input, or of all
+// inputs where none is named, read apart from the datasheet's own code
+double slowest_of(const LibertyPin& output, const std::string& input, LibertyTable TimingGroup::*table, double slew, double load)
+{
+    double slowest = 0;
+    for (const auto& timing : output.timing)
+        if (input.empty() || timing.related_pin == input) slowest = std::max(slowest, (timing.*table).interpolate(slew, load));
+    return slowest;
+}
+
+double slowest_delay(const LibertyPin& output, const std::string& input, bool rise, double slew, double load)
+{
+    return slowest_of(output, input, rise ? &TimingGroup::cell_rise : &TimingGroup::cell_fall, slew, load);
+}
+
+std::string tenth(double ns)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.1f", ns * 1000);
+    return text;
+}
+
+}  // namespace
+
+TEST(Datasheet, ThreeInputCellBesideTheKitsArcByArc)
+{
+    auto cell = wide_cell("xor3_1");
+    auto libraries = read_library_sources(wide_tt, wide_ss, kit_lib(), kit_lef());
+    std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
+    EXPECT_NE(page.find("It is a static cell of 20 transistors (10 nfet_01v8 and 10 pfet_01v8), 19 sites wide (9.12 um), "
+                        "as wide as the kit's nearest cell sky130_fd_sc_hs__xor3_1."),
+              std::string::npos)
+        << page;
+    EXPECT_EQ(page.find("other pins or another function"), std::string::npos);
+
+    // every arc and edge beside the kit's, at the stated entry of the tt case library
+    const Entry entry = stated_entry(*libraries.tt.cell("xor3_1"), cell.stick);
+    const LibertyPin& ours = *libraries.tt.cell("xor3_1")->pin("X");
+    const LibertyPin& kit = *libraries.kit.cell("sky130_fd_sc_hs__xor3_1")->pin("X");
+    for (const char* input : {"A", "B", "C"})
+        for (bool rise : {true, false}) {
+            std::string row = std::string("   * - ") + input + " to X\n     - " + (rise ? "rise" : "fall") + "\n     - " +
+                              tenth(slowest_delay(ours, input, rise, entry.slew, entry.load)) + "\n     - " +
+                              tenth(slowest_delay(kit, input, rise, entry.slew, entry.load)) + "\n";
+            EXPECT_NE(page.find(row), std::string::npos) << row << page;
+        }
+
+    // each input's capacitance beside the kit's pin of the same name
+    char capacitance[128];
+    std::snprintf(capacitance, sizeof capacitance, "   * - C\n     - input\n     - %.2f\n     - %.2f\n     - %.2f\n",
+                  libraries.tt.cell("xor3_1")->pin("C")->capacitance * 1000, libraries.ss.cell("xor3_1")->pin("C")->capacitance * 1000,
+                  libraries.kit.cell("sky130_fd_sc_hs__xor3_1")->pin("C")->capacitance * 1000);
+    EXPECT_NE(page.find(capacitance), std::string::npos) << capacitance << page;
+}
+
+TEST(Datasheet, FourInputCellBesideAKitCellOfOtherPins)
+{
+    auto cell = wide_cell("eq2_1");
+    auto libraries = read_library_sources(wide_tt, wide_ss, kit_lib(), kit_lef());
+    std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
+    EXPECT_NE(page.find("It is a static cell of 24 transistors (12 nfet_01v8 and 12 pfet_01v8), 17 sites wide (8.16 um), "
+                        "as wide as the kit's nearest cell sky130_fd_sc_hs__xnor3_1."),
+              std::string::npos)
+        << page;
+    EXPECT_NE(page.find("The kit's cell has other pins or another function"), std::string::npos);
+    EXPECT_NE(page.find("   * - smallest kit netlist\n     - 9.12\n     - 19\n"), std::string::npos) << page;
+    EXPECT_EQ(page.find("kit delay, ps"), std::string::npos);
+
+    // the slowest delay and the largest energy over every arc of each cell
+    const Entry entry = stated_entry(*libraries.tt.cell("eq2_1"), cell.stick);
+    const LibertyPin& ours = *libraries.tt.cell("eq2_1")->pin("EQ");
+    const LibertyPin& kit = *libraries.kit.cell("sky130_fd_sc_hs__xnor3_1")->pin("X");
+    double our_delay = std::max(slowest_delay(ours, "", true, entry.slew, entry.load), slowest_delay(ours, "", false, entry.slew, entry.load));
+    double kit_delay = std::max(slowest_delay(kit, "", true, entry.slew, entry.load), slowest_delay(kit, "", false, entry.slew, entry.load));
+    auto largest_energy = [&](const LibertyPin& pin) {
+        double largest = -1;
+        for (const auto& power : pin.power)
+            largest = std::max(largest, power.rise_power.interpolate(entry.slew, entry.load) + power.fall_power.interpolate(entry.slew, entry.load));
+        return largest;
+    };
+    auto slowest_transition = [&](const LibertyPin& pin) {
+        return std::max(slowest_of(pin, "", &TimingGroup::rise_transition, entry.slew, entry.load),
+                        slowest_of(pin, "", &TimingGroup::fall_transition, entry.slew, entry.load));
+    };
+    char row[200];
+    std::snprintf(row, sizeof row, "   * - eq2_1\n     - %s\n     - %s\n     - %.2f\n   * - sky130_fd_sc_hs__xnor3_1\n     - %s\n"
+                  "     - %s\n     - %.2f\n",
+                  tenth(our_delay).c_str(), tenth(slowest_transition(ours)).c_str(), largest_energy(ours) * 1000,
+                  tenth(kit_delay).c_str(), tenth(slowest_transition(kit)).c_str(), largest_energy(kit) * 1000);
+    EXPECT_NE(page.find(row), std::string::npos) << row << page;
+
+    // no kit capacitance beside pins that the kit's cell does not have
+    std::snprintf(row, sizeof row, "   * - A0\n     - input\n     - %.2f\n     - %.2f\n     -\n",
+                  libraries.tt.cell("eq2_1")->pin("A0")->capacitance * 1000, libraries.ss.cell("eq2_1")->pin("A0")->capacitance * 1000);
+    EXPECT_NE(page.find(row), std::string::npos) << row << page;
 }
 
 TEST(Datasheet, LibraryPageHoldsEveryCell)
