@@ -8,6 +8,9 @@ shows it in the stage delay and the swing. ``benches/xor2_chain.sp`` chains
 xor2_1 and ``benches/xnor2_chain.sp`` is the same deck with xnor2_1. Each deck
 holds two chains, one through input A and one through input B, fed from one
 ramp source (0 to VPWR in 0.1 ns, rising at 0.5 ns and falling at 4.5 ns).
+``benches/xor3_chain.sp`` and ``benches/eq2_chain.sp`` hold a chain through
+every input of xor3_1 and of eq2_1 in the same form (see Cells of three and
+four inputs).
 signoff runs them on its own extraction of the layouts, with the corner's
 models, temperature and supply.
 
@@ -65,6 +68,77 @@ source's rise, 4.5 to 9 ns for its fall) and in the direction the table gives.
 A node that moves the wrong way, or too late, fails its measure, and the run
 is void. Delays are taken at 50 % of the supply and slews from 20 % to 80 %,
 the thresholds of the library's Liberty.
+
+Cells of three and four inputs
+------------------------------
+
+The xor3_1 deck holds three chains (a, b and c) and the eq2_1 deck four (a0,
+a1, b0 and b1), each of nine cells as above. With two or three side inputs an
+input has four sensitising side states, so stages 1 to 4 hold the other inputs
+in the four of them, one stage each, in the order that keeps the edges of the
+xor2_1 chains: stages 1 and 3 follow their input, stages 2 and 4 invert it.
+Every chain thus takes each sensitising side state of its input once, both
+senses and both edges. Stage 0 follows its input, and the fan-out holds every
+other input low, which in eq2_1 is a state that inverts, so that every output
+moves and the swing is measured on all of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - chain
+     - other inputs, in port order
+     - stages 0 and 1
+     - stage 2
+     - stage 3
+     - stage 4
+   * - a, xor3_1
+     - B C
+     - 00
+     - 01
+     - 11
+     - 10
+   * - b, xor3_1
+     - A C
+     - 00
+     - 01
+     - 11
+     - 10
+   * - c, xor3_1
+     - A B
+     - 00
+     - 01
+     - 11
+     - 10
+   * - a0, eq2_1
+     - A1 B0 B1
+     - 010
+     - 000
+     - 111
+     - 101
+   * - a1, eq2_1
+     - A0 B0 B1
+     - 001
+     - 000
+     - 111
+     - 110
+   * - b0, eq2_1
+     - A0 A1 B1
+     - 100
+     - 000
+     - 111
+     - 011
+   * - b1, eq2_1
+     - A0 A1 B0
+     - 010
+     - 000
+     - 111
+     - 101
+
+The nets of a chain are named by its input in lower case and the stage
+(``a0`` to ``a8``), and with ``_`` between the two where the input's name ends
+in a digit (``a0_0`` to ``a0_8``), so that stage 1 of chain a1 is ``a1_1``
+and never stage 11 of a chain a. The figures carry the same names
+(``a0_1_first_ps``, ``a0_stage_ps``).
 
 Figures
 -------
@@ -132,6 +206,13 @@ the same rows under ``xnor2_chain``.
      - ``xor2_chain.a_liberty_shortfall_pct``, ``xor2_chain.b_liberty_shortfall_pct``
      - -10 to 10 %
      - both
+
+xor3_1 has the same rows under ``xor3_chain`` with a delay row and a pair of
+Liberty rows for each of a, b and c, and eq2_1 under ``eq2_chain`` for each of
+a0, a1, b0 and b1 (``eq2_chain_a0_tt`` reads ``eq2_chain.a0_stage_ps``). The
+stage delay of both is bounded at 400 ps at tt_025C_1v80 and 800 ps at
+ss_100C_1v60. Their swing and Liberty rows are those of xor2_1. These rows
+run once the two layouts are drawn and listed among the library's cells.
 
 The swing rows have both limits because a low level that undershoots the rail
 is negative, and a lone upper limit met only by a negative value fails. The
@@ -291,16 +372,20 @@ each chain bench, after every run of the deck, and reads:
    * - ``--log``
      - the run's log, ``$SIGNOFF_DIR/run.log``, for the stage figures
    * - ``--chain``
-     - the prefix of a chain's nets (``a``, ``b``), once for each chain
+     - a chain, named by its input in any case (``a``, ``b``, ``c``, ``a0``, ``b1``), once for each chain
    * - ``--floor-ps``
      - the delay below which a percentage is taken of this value instead (50 ps)
 
 The stages are found in the deck. Stage k of chain a is the cell that drives
-net ``ak``, and its chained input is the one input that is not tied to
-VGND, VPWR or ground. Stages 1 to the last stage whose output drives another
-cell are measured. The output edge follows from the Liberty function in the
-side state, starting from the source's rise on the first edge, and must agree
-with the ``timing_sense`` of the timing group read.
+net ``ak`` (``a0_k`` for chain a0, see Cells of three and four inputs), and
+its chained input is the one input that is not tied to VGND, VPWR or ground.
+That input must be the pin that names the chain, in every stage from stage 0
+on, so a deck whose chain a0 runs through A1 fails with the stage named. The
+other inputs give the side state, whatever their number, and the timing group
+read is the one whose ``when`` holds in it. Stages 1 to the last stage whose
+output drives another cell are measured. The output edge follows from the
+Liberty function in the side state, starting from the source's rise on the
+first edge, and must agree with the ``timing_sense`` of the timing group read.
 
 The command prints one line ``name = number`` for each of the figures below,
 which signoff adds to the bench's figures.
@@ -342,10 +427,20 @@ corner or a corner of another Liberty file, on a figure that is missing,
 printed twice or not a number, on a stage delay that is not above zero (a
 broken measurement, named by its stage), on a Liberty file that can't be read,
 on a stage with no timing group whose ``when`` holds or with two, on a missing
-table, and on a slew or load outside the table's range. It never
+table, on a slew or load outside the table's range, and on a stage chained
+through another pin than the one that names its chain. It never
 extrapolates. The cases views.corner.stagebound_* and
 views.stagebound.negative_delay of ``tests/views.cmake`` run it on logs of
-the xor2_1 chain with the committed libraries.
+the xor2_1 chain with the committed libraries. The cases
+views.stagebound.xor3_chain.* and views.stagebound.eq2_chain.* run it on the
+lines that it reads of the logs of the runs below (Schematic runs of xor3_1
+and eq2_1), with the case libraries of those cells (Verilog models and
+datasheets, section Tests of three and four inputs), and views.stagebound.eq2_chain.no_net
+shows that a chain a finds no net ``a0`` in the eq2_1 deck. The unit tests
+take a chain through the third input of a cell of three, reading the group of
+each of its four side states, and a chain through one input of a cell of four
+(Stagebound.ChainThroughAThirdInput, Stagebound.ChainThroughOneInputOfFour),
+and refuse a chain that runs through another pin than its name.
 
 Results
 ~~~~~~~
@@ -398,3 +493,75 @@ excess of 25.1 to 27.4 % through A and 20.3 to 23.1 % through B, and all four
 xor2_1 Liberty rows fail at both corners. With ``--lib`` naming a file that
 does not exist, the post script exits with ``cannot open``, and every row of
 the xnor2_1 bench fails as a run with no value.
+
+Schematic runs of xor3_1 and eq2_1
+----------------------------------
+
+The rows of xor3_1 and eq2_1 run at sign-off on the extracted layouts. Before
+the layouts were drawn, both decks were run in plain ngspice on the cells'
+schematics, as netlists without parasitics (``tests/cases/charz/xor3_1.spice``
+and ``eq2_1.spice``), by ``tests/cases/benches/run_chain.sh BENCH NETLIST
+CORNER RUN``. The script puts the title, models, temperature and supply that
+signoff gives a run in place of the deck's title line. Each log was then read
+by ``whorl stagebound`` against a library of both cells characterised from the
+same netlists on the full grid. The decks are those of commit 57fc7cc, the
+characterisation that of commit 3b5f2ee, ngspice-45.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - xor3_1, tt
+     - xor3_1, ss
+     - eq2_1, tt
+     - eq2_1, ss
+   * - stage delay through A or A0, ps
+     - 202.4
+     - 292.9
+     - 160.9
+     - 231.1
+   * - stage delay through B or A1, ps
+     - 213.0
+     - 307.9
+     - 152.6
+     - 219.0
+   * - stage delay through C or B0, ps
+     - 125.7
+     - 180.8
+     - 170.5
+     - 244.9
+   * - stage delay through B1, ps
+     -
+     -
+     - 162.4
+     - 233.0
+   * - highest low level, %
+     - -0.44
+     - -0.34
+     - -2.10
+     - -2.11
+   * - lowest high level, %
+     - 101.01
+     - 101.26
+     - 101.34
+     - 101.51
+   * - greatest excess over Liberty, %
+     - 8.17 (a)
+     - 5.93 (a)
+     - 9.32 (a1)
+     - 7.56 (a1)
+   * - greatest shortfall against Liberty, %
+     - 1.92 (a)
+     - 2.13 (c)
+     - 2.73 (a0)
+     - 2.56 (a0)
+
+On the schematics every row of both cells is met. The slowest stage is stage
+4 rising into the fan-out of four, in the chain through B of xor3_1 (378.6 ps
+at tt and 509.7 ps at ss) and through B0 of eq2_1 (327.9 ps and 438.1 ps).
+The largest excess is stage 4 of the eq2_1 chain through A1 rising at tt
+(306.6 ps against Liberty's 280.5 ps, at an input slew of 27.8 ps and
+12.7 fF). At tt the excess passes 8 % only on that rise of stage 4 into the
+fan-out, in the chains through A of xor3_1 and through A0 and A1 of eq2_1,
+as it does in the xor2_1 chain through A. The layouts add the wiring's
+capacitance, so these figures are no sign-off result.

@@ -46,8 +46,11 @@ The deck loads the kit's models once, with
 ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"`` and the
 section of the corner. ngspice expands ``$PDK_ROOT`` itself, so no path of the
 machine is written into the deck. VPWR and VPB are driven by one source and
-VGND and VNB by another. The netlist is included by its path relative to the
-run folder. The ``.spiceinit`` sets ``ngbehavior=hsa``, ``ng_nomodcheck``,
+VGND and VNB by another. Every signal node is named ``pin_`` and the port in
+lower case (``pin_eq``), because the control language reads ``eq``, ``ne``,
+``gt``, ``lt``, ``ge``, ``le``, ``and``, ``or`` and ``not`` as operators, so
+that ``let level = v(eq)`` fails. The netlist is included by its path
+relative to the run folder. The ``.spiceinit`` sets ``ngbehavior=hsa``, ``ng_nomodcheck``,
 ``norefvalue`` and ``num_threads=1``, and the control section sets
 ``num_threads=1`` again before the first analysis. The options are those of
 the sign-off's own runs (``klu method=gear reltol=1e-3 chgtol=1e-16
@@ -59,7 +62,10 @@ Grid
 Both corners use 7 input slews by 7 loads. On commit 0a7ef44 a run of xor2_1
 took 19.3 s at tt and 19.0 s at ss (the time that ``whorl char`` prints), and
 ``ngspice -b`` on a deck that only loads the tt models took 7.6 s, so the ss
-grid is not reduced.
+grid is not reduced. On commit 3b5f2ee a full grid of the schematic netlists
+of ``tests/cases/charz`` took 86.7 s for xor3_1 and 149.3 s for eq2_1 at tt,
+and 88.5 s and 152.5 s at ss, each run alone on one core under ``taskset -c``
+while other jobs shared the machine.
 
 =================  =====================================================
 index              values
@@ -97,7 +103,31 @@ the output rises with the input. Every input state is also a leakage state.
      - input state
 
 xor2_1 and xnor2_1 have four sensitising side states each and no held edge,
-because every edge of one input moves the output.
+because every edge of one input moves the output. The same holds for xor3_1,
+whose inputs have four side states each, two of either sense. In eq2_1 an edge
+of A0 moves EQ only when A1 equals B1, positive with B0 high and negative with
+B0 low. With A1 unlike B1 it leaves EQ held at 0, and likewise for the other
+three inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - sensitising side states of each input
+     - held edges of each input
+     - timing groups of each input
+   * - xor2_1, xnor2_1
+     - 2 (one of each sense)
+     - 0
+     - 4
+   * - xor3_1
+     - 4 (two of each sense)
+     - 0
+     - 6
+   * - eq2_1
+     - 4 (two of each sense)
+     - 4
+     - 6
 
 Transients
 ----------
@@ -195,7 +225,7 @@ corner, voltage_map for VPWR, VPB, VGND and VNB, and one delay and one power
 template for each grid size.
 
 Each cell has its area from the LEF SIZE (``--lef``, by default
-``build/views/{cell}/{cell}.lef``), the footprint whorlgen_ and the name
+``build/views/{cell}/{cell}.lef``), the footprint ``whorlgen_`` and the name
 without its drive, leakage_power with its when condition in every input state,
 cell_leakage_power as their mean, and pg_pins VGND and VNB (primary_ground)
 and VPB and VPWR (primary_power). Inputs carry their capacitances and
@@ -213,8 +243,13 @@ side state for hold and the slowest for setup. On xor2_1 at tt, 0.1317 ns and
 (``lib/whorlgen__tt_025C_1v80.lib`` of commit e4b7b67). For each
 input and sense a group without a condition follows, whose tables hold the
 slowest side state of that sense at every point. For xor2_1 and xnor2_1 that
-group repeats the one conditional group of its sense. Held edges are written
-as internal_power on the input pin with the side state's when condition.
+group repeats the one conditional group of its sense. For xor3_1 it takes the
+slower of two, which is not always the same state: on the schematic at tt,
+0.0585 ns and 4 fF, the A-to-X rise takes 235 ps with B and C low and 156 ps
+with both high, and the group without a condition holds 235 ps (printed by
+the case charz.wide.groups.xor3_1 on commit 3b5f2ee). Held edges are written
+as internal_power on the input pin with the side state's when condition, so
+eq2_1 has four such groups on each input.
 
 Corner of a library
 -------------------
@@ -266,6 +301,23 @@ within 30 % of its gate area times the oxide capacitance of the kit's models
 a plain ngspice deck at 0.2963 ns and 16 fF gives the A-to-X rise with B low
 within 2 % of the table.
 
+The cases charz.xor3_1 and charz.eq2_1 characterise both cells at tt on two
+slews by two loads, from netlists written from their CDL by ``sed`` (each
+device line called as a subcircuit, as the extracted netlists have them, with
+no parasitics) and from stick files under ``tests/cases/charz`` that hold the
+header and pins alone. The drawn layouts are not needed for them. The library
+of both is then read by ``tests/cases/charz/groups.py``, which works out the
+side states from the stick file's function on its own and requires, for every
+input, one timing group with the right when and timing_sense for each
+sensitising side state, one group without a condition for each sense whose
+four tables equal the slowest conditional group of that sense at every point,
+one output internal_power group for each sensitising side state, one
+internal_power group with its when on the input pin for each held side state,
+and a leakage state for each of the 8 or 16 input states. The counts are
+given apart (6 timing groups and no held edge on each input of xor3_1, 6 and
+4 on each input of eq2_1). OpenSTA and Yosys read the library with no warning
+(charz.wide.opensta and charz.wide.yosys).
+
 The committed libraries, ``lib/whorlgen__tt_025C_1v80.lib`` and
 ``lib/whorlgen__ss_100C_1v60.lib`` with xor2_1 and xnor2_1, are read by
 OpenSTA (``read_liberty``) and by Yosys (``read_liberty -lib``) in the cases
@@ -280,7 +332,9 @@ crossing exactly at the stop time must pass. ``whorl liberty`` must fail with
 exit status 2 on result files with a negative cell_rise, fall_transition or
 capacitance.
 
-The unit tests cover the reader on garbled, missing, failed and off-rail
+The unit tests also require that a deck for pins named EQ, A0 to B1 or GT
+names no node ``v(eq)``, ``v(gt)`` or any other control-language operator.
+They cover the reader on garbled, missing, failed and off-rail
 output, an output 1.9 % and 2.1 % of the supply from its rail, the slowest
 side state with unequal tables in both orders, and the leakage conditions of
 two, three and four inputs.

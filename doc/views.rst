@@ -6,7 +6,7 @@ The Verilog model, the datasheet of each cell and the library's summary page are
    whorl verilog --lib build/views/whorlgen__tt_025C_1v80.lib --stick cells/xor2_1/xor2_1.stick \
                  --out build/views/xor2_1/xor2_1.v
    whorl datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl \
-                   --lef build/views/xor2_1/xor2_1.lef \
+                   --lef build/views/xor2_1/xor2_1.lef --topology cells/xor2_1/xor2_1.topology.rst \
                    --lib-tt build/views/whorlgen__tt_025C_1v80.lib --lib-ss build/views/whorlgen__ss_100C_1v60.lib \
                    --kit-lib $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib \
                    --kit-lef $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef \
@@ -48,14 +48,14 @@ The module is named as the cell. Its ports are the inputs in the kit's order and
 
 Liberty's function is compared with the stick file's over every input state, and the command fails when they differ. Liberty's ``when`` conditions are translated with Liberty's own precedence (inversion, then XOR, then AND, then OR) and written with parentheses, because Verilog binds AND before XOR.
 
-The characterised library holds, for each input and sense, one timing group for every sensitising side state and one group without ``when`` that holds the slowest of them. Where conditional groups exist, only they are written, because the groups without ``when`` repeat their worst values. The delays are the tables' values at the stated entry, written without rounding. A simulator rounds them to the 1 ps precision of the timescale. Two comment lines after the first name the Liberty file, the entry with its index positions and the target.
+The characterised library holds, for each input and sense, one timing group for every sensitising side state and one group without ``when`` that holds the slowest of them. A cell of three or four inputs has a condition over two or three pins, and each input of xor3_1 and eq2_1 gets four conditional paths, for example ``if ((!A1 & B0) & !B1) (A0 +=> EQ) = (...);``. An edge that leaves the output held has no path, so the model holds EQ where eq2_1 holds it. Where conditional groups exist, only they are written, because the groups without ``when`` repeat their worst values. The delays are the tables' values at the stated entry, written without rounding. A simulator rounds them to the 1 ps precision of the timescale. Two comment lines after the first name the Liberty file, the entry with its index positions and the target.
 
-signoff's liberty check requires only that each specify delay lies within its arc's tables. The unit tests read the written model back and require each path's rise and fall to equal the stated entry of the timing group with the same input and condition. A ctest case simulates the model of the case library with specify delays on (``iverilog -gspecify``) and checks each path's delay to 1 ps.
+signoff's liberty check requires only that each specify delay lies within its arc's tables. The unit tests read the written model back and require each path's rise and fall to equal the stated entry of the timing group with the same input and condition. A ctest case simulates the model of the case library with specify delays on (``iverilog -gspecify``) and checks each path's delay to 1 ps. The cases views.verilog.compile.CELL and views.verilog.delays.CELL do the same for models of xor3_1 and eq2_1 written from their case libraries (see Tests of three and four inputs). Nine edges of xor3_1 and eight of eq2_1 take every input in several side states of both senses, each checked to 1 ps, and two edges of A0 with A1 low and B1 high must leave EQ unchanged for 1 ns. Both models also compile with ``USE_POWER_PINS``.
 
 Datasheet
 ---------
 
-The datasheet gives the cell's function, its topology from the stick file and its transistor count by model from the CDL. The width in sites is read from the cell's LEF and set beside the nearest kit cell, whose width is read from the platform's merged LEF. Where the whorlgen architecture (section Cells) gives the smallest kit netlist of the function (eq2_1 19 sites, par4_1 21, cmpgt_1 10), that width is a third row.
+The datasheet gives the cell's function, its topology from the stick file and its transistor count by model from the CDL. A Topology section follows this first paragraph and holds the fragment given by ``--topology`` (``cells/CELL/CELL.topology.rst``), word for word and from its first line on, in reStructuredText. The fragment is written with the cell and gives the topologies that were counted for it in stick form and the choice between them. A fragment that does not exist, or that holds only blanks, stops the command with status 2, and the Sources table names the fragment beside the stick file. The width in sites is read from the cell's LEF and set beside the nearest kit cell, whose width is read from the platform's merged LEF. Where the whorlgen architecture (section Cells) gives the smallest kit netlist of the function (eq2_1 19 sites, par4_1 21, cmpgt_1 10), that width is a third row.
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +93,33 @@ The datasheet gives the cell's function, its topology from the stick file and it
 
 Delays, transitions and energies are given at tt and ss at the stated entry of each corner. A delay or transition is that of the slowest side state of its arc, as the groups without ``when`` hold it. The energy of an arc is the internal energy of an output rise plus an output fall in one side state, the largest over the states. Characterisers split the load's charge between the two edges in different ways, while the sum holds only the cell's own energy, so only the sum is compared.
 
-Where the kit's cell has the same pins and function, each arc is set beside the kit's at the same slew and load, interpolated bilinearly in the kit's tt tables. Where it has not (eq2_1, par4_1 and cmpgt_1), the slowest delay and the largest energy over all arcs of both cells are compared. The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so ss has no kit comparison, and the datasheet says so. Pin capacitances and the mean leakage over the input states complete the page. A Sources table names for each group of figures the file it was read from and the command in that file's first line.
+Where the kit's cell has the same pins and function, each arc is set beside the kit's at the same slew and load, interpolated bilinearly in the kit's tt tables, and so is each input's capacitance. Where it has not (eq2_1, par4_1 and cmpgt_1), the slowest delay and the largest energy over all arcs of both cells are compared, and no kit capacitance is given. The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so ss has no kit comparison, and the datasheet says so. Pin capacitances and the mean leakage over the input states complete the page. A Sources table names for each group of figures the file it was read from and the command in that file's first line.
+
+Tests of three and four inputs
+------------------------------
+
+xor3_1 and eq2_1 are tested before their layouts exist, with case libraries characterised from their schematics (``tests/cases/views/whorlgen_wide__tt_025C_1v80.lib`` and its ss twin, written by ``whorl liberty`` from runs of ``whorl char`` on 3 slews by 3 loads, whose commands the files' first lines and the grids name) and with test abstracts at the kit cell's width. The grid spans the slews and loads of the chain benches, so the same libraries serve ``whorl stagebound``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - requires
+   * - Datasheet.ThreeInputCellBesideTheKitsArcByArc
+     - xor3_1 beside sky130_fd_sc_hs__xor3_1: every arc and edge with the kit's delay, and each input's capacitance with the kit's, read from the tables apart from the datasheet's code
+   * - Datasheet.FourInputCellBesideAKitCellOfOtherPins
+     - eq2_1 beside sky130_fd_sc_hs__xnor3_1: the slowest delay, the slowest transition and the largest energy over all arcs of each cell, no kit capacitance, and the smallest kit netlist of 19 sites
+   * - Datasheet.TopologyAfterTheFirstParagraph
+     - the fragment's text, its first line included, between the first paragraph and the Ports section, and a fragment of blanks refused
+   * - views.datasheet.xor3_1, views.datasheet.eq2_1
+     - both pages written by the command, with exit status 0
+   * - views.datasheet.no_topology
+     - exit status 2 and the message for a fragment that does not exist
 
 Library page
 ------------
 
-``whorl library`` writes one row for each cell: function, topology, transistor count, sites beside the nearest kit cell's, the slowest delay at tt beside the kit's, the slowest delay at ss, and the largest energy at tt beside the kit's, all at the datasheet's entry.
+``whorl library`` writes one row for each cell: function, topology (the stick file's word, static or transmission-gate, since the fragments stand on the datasheets alone), transistor count, sites beside the nearest kit cell's, the slowest delay at tt beside the kit's, the slowest delay at ss, and the largest energy at tt beside the kit's, all at the datasheet's entry.
 
 Liberty reader
 --------------

@@ -42,7 +42,7 @@ Subcommands
      - the tt Liberty file and the stick file
      - the Verilog model
    * - ``datasheet``
-     - the stick file, CDL, LEF, both Liberty files and the kit's Liberty and LEF
+     - the stick file, CDL, LEF, topology fragment, both Liberty files and the kit's Liberty and LEF
      - the datasheet of one cell
    * - ``library``
      - the same sources for each cell
