@@ -65,7 +65,7 @@ CI prints on every run. No release is cut while that list holds a row.
 
 | folder | contents |
 | --- | --- |
-| `cells/CELL` | `CELL.stick` and `CELL.cdl` (sources); `CELL.mag`, `CELL.lef` and `CELL.v` (built, copied by `make views`) |
+| `cells/CELL` | `CELL.stick`, `CELL.cdl` and `CELL.topology.rst`, the datasheet's topology fragment (sources); `CELL.mag`, `CELL.lef` and `CELL.v` (built, copied by `make views`) |
 | `lib` | the Liberty files at tt_025C_1v80 and ss_100C_1v60 (built, copied by `make views`) |
 | `rules` | `sky130_hs.rules`, written by `tools/rules_gen.py` from the kit's decks and the sky130hs platform, and `scmos_lambda.rules`, the lambda rules of the inverter cases |
 | `benches` | the chain benches of the sign-off's spec rows, and the side-state study |
