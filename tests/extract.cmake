@@ -19,14 +19,18 @@ if(CMAKE_SCRIPT_MODE_FILE)
   file(REMOVE_RECURSE ${RUN})
   file(MAKE_DIRECTORY ${RUN})
 
-  # a drawn cell: 10 devices, nfets 0.64 and pfets 0.84 wide, 0.15 long, and a clean comparison
+  # a drawn cell: FETS nfets 0.64 and FETS pfets 0.84 wide, 0.15 long, and a clean comparison
+  # that names the ports in the stick's order
   if(STEP STREQUAL "cell")
     compact(cells/${CELL}/${CELL}.stick ${RUN}/${CELL}.gds)
     run_whorl(0 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
               --cdl cells/${CELL}/${CELL}.cdl --stick cells/${CELL}/${CELL}.stick
               --spice ${RUN}/${CELL}.spice --report ${RUN}/${CELL}.rpt)
-    if(NOT out MATCHES "^match ${CELL}\n.*\nports A B VGND VNB VPB VPWR [XY], order compared with the stick file\n$")
-      message(FATAL_ERROR "no match with the stick's port order")
+    file(STRINGS ${SOURCE}/cells/${CELL}/${CELL}.stick port_line REGEX "^ports ")
+    string(REGEX REPLACE "^ports +" "" ports "${port_line}")
+    string(REGEX REPLACE " +" " " ports "${ports}")
+    if(NOT out MATCHES "^match ${CELL}\n.*\nports ${ports}, order compared with the stick file\n$")
+      message(FATAL_ERROR "no match with the stick's port order (${ports})")
     endif()
     file(STRINGS ${RUN}/${CELL}.spice devices REGEX "^M")
     file(STRINGS ${RUN}/${CELL}.spice nfets REGEX " sky130_fd_pr__nfet_01v8 w=0.64 l=0.15$")
@@ -34,8 +38,10 @@ if(CMAKE_SCRIPT_MODE_FILE)
     list(LENGTH devices device_count)
     list(LENGTH nfets nfet_count)
     list(LENGTH pfets pfet_count)
-    if(NOT device_count EQUAL 10 OR NOT nfet_count EQUAL 5 OR NOT pfet_count EQUAL 5)
-      message(FATAL_ERROR "${device_count} devices (${nfet_count} nfets, ${pfet_count} pfets), expected 10 (5, 5)")
+    math(EXPR device_total "2 * ${FETS}")
+    if(NOT device_count EQUAL device_total OR NOT nfet_count EQUAL FETS OR NOT pfet_count EQUAL FETS)
+      message(FATAL_ERROR
+        "${device_count} devices (${nfet_count} nfets, ${pfet_count} pfets), expected ${device_total} (${FETS}, ${FETS})")
     endif()
 
   # the issue's fault: xnor2_1 without the licon of its n-side output node, where the
@@ -53,6 +59,41 @@ if(CMAKE_SCRIPT_MODE_FILE)
               --cdl cells/xnor2_1/xnor2_1.cdl --report ${RUN}/${CELL}.rpt)
     if(NOT out MATCHES "\nopen Y: the layout splits it into ")
       message(FATAL_ERROR "no open on Y")
+    endif()
+
+  # a fault kept as a patch of the stick file: patch -p1 applies it to a copy, as the sign-off
+  # does, and the copy must stay clean in the precheck while the comparison reports PATTERN
+  elseif(STEP STREQUAL "patch")
+    find_program(patch_program patch)
+    if(NOT patch_program)
+      message(FATAL_ERROR "patch is not found")
+    endif()
+    set(tree ${RUN}/tree)
+    set(copy ${tree}/cells/${CELL}/${CELL}.stick)
+    file(MAKE_DIRECTORY ${tree}/cells/${CELL})
+    configure_file(${SOURCE}/cells/${CELL}/${CELL}.stick ${copy} COPYONLY)
+    execute_process(COMMAND ${patch_program} -p1 --batch --forward -i ${SOURCE}/${PATCH}
+      WORKING_DIRECTORY ${tree} RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)
+    message("patch -p1 -i ${PATCH}\n${out}${err}")
+    if(NOT code EQUAL 0)
+      message(FATAL_ERROR "patch exited with ${code}")
+    endif()
+    file(READ ${SOURCE}/cells/${CELL}/${CELL}.stick original)
+    file(READ ${copy} damaged)
+    if(damaged STREQUAL original)
+      message(FATAL_ERROR "the patch left ${CELL}.stick as it was")
+    endif()
+    compact(${copy} ${RUN}/${CELL}.gds)
+    run_whorl(0 out check --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds)
+    if(NOT out MATCHES "^0 errors\n$")
+      message(FATAL_ERROR "the precheck reports more than '0 errors'")
+    endif()
+    run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
+              --cdl cells/${CELL}/${CELL}.cdl --stick ${copy} --report ${RUN}/${CELL}.rpt)
+    string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray|name|port) [^\n]*" problems "${out}")
+    list(LENGTH problems problem_count)
+    if(NOT problem_count EQUAL 1 OR NOT out MATCHES "${PATTERN}")
+      message(FATAL_ERROR "${problem_count} problem lines, expected one that matches '${PATTERN}'")
     endif()
 
   # every diffusion contact of the cell left out in turn: each copy must give exactly one open
@@ -145,24 +186,31 @@ if(CMAKE_SCRIPT_MODE_FILE)
 endif()
 
 function(extract_test name step cell)
-  cmake_parse_arguments(PARSE_ARGV 3 option "" "CODE;PATTERN;GDS;STICK" "")
+  cmake_parse_arguments(PARSE_ARGV 3 option "" "CODE;PATTERN;GDS;STICK;FETS;PATCH" "")
   add_test(NAME extract.${name}
     COMMAND ${CMAKE_COMMAND} -DWHORL=$<TARGET_FILE:whorl> -DSOURCE=${CMAKE_SOURCE_DIR}
             -DRUN=${CMAKE_BINARY_DIR}/run/extract/${name} -DSTEP=${step} -DCELL=${cell}
             -DCODE=${option_CODE} -DPATTERN=${option_PATTERN} -DGDS=${option_GDS} -DSTICK=${option_STICK}
+            -DFETS=${option_FETS} -DPATCH=${option_PATCH}
             -P ${CMAKE_CURRENT_LIST_FILE})
   if(option_GDS)
     set_tests_properties(extract.${name} PROPERTIES FIXTURES_REQUIRED cells_xor2_1)
   endif()
 endfunction()
 
-foreach(cell xor2_1 xnor2_1)
-  extract_test(${cell} cell ${cell})
-endforeach()
+extract_test(xor2_1 cell xor2_1 FETS 5)
+extract_test(xnor2_1 cell xnor2_1 FETS 5)
+extract_test(xor3_1 cell xor3_1 FETS 10)
 extract_test(fault.xnor2_1_contact_n_12 fault xnor2_1)
-foreach(cell xor2_1 xnor2_1)
+extract_test(fault.xor3_1_inner_licon patch xor3_1 PATCH tests/faults/xor3_inner_licon.patch
+             PATTERN "\nopen t: the layout splits it into net[0-9]+ \\(MNAOI1 drain, MNAOI3 drain\\) and ")
+foreach(cell xor2_1 xnor2_1 xor3_1)
   extract_test(fault.${cell}_every_contact every_contact ${cell})
 endforeach()
+# listed miss: without the VGND contact at column 0 of its n row, where only the source of
+# MNNOR2 lies, xor3_1 gets the right open of VGND and four more lines (opens of n1 and t,
+# shorts of n1 with ns1 and of VGND with t) that the layout does not have
+set_tests_properties(extract.fault.xor3_1_every_contact PROPERTIES LABELS miss)
 
 extract_test(lambda.inverter lambda inverter CODE 0
              PATTERN "^match inverter\ndevices 2 schematic, 2 layout\nnets 4 schematic, 4 layout\nports A Y VDD GND, order not compared without a stick file\n$")
