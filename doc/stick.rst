@@ -148,22 +148,40 @@ pin extensions.
 Widths
 ------
 
-``build/compact/CELL.rpt`` of ``make views-built`` on commit 0a7ef44 gives the widths:
+``build/compact/CELL.rpt`` of ``make views-built`` on commit 0a7ef44 gives the widths
+of xor2_1 and xnor2_1, and the report of ``whorl compact --rules rules/sky130_hs.rules
+--stick cells/xor3_1/xor3_1.stick`` on commit 562c996 gives those of xor3_1:
 
-=======  =====  ==========  ================================
-cell     sites  kit sites   reached, um (before / with pins)
-=======  =====  ==========  ================================
-xor2_1   7      8           3.27 / 3.29
-xnor2_1  7      7           3.27 / 3.29
-=======  =====  ==========  ================================
+=======  =====  ===========  ==========  ================================
+cell     sites  least sites  kit sites   reached, um (before / with pins)
+=======  =====  ===========  ==========  ================================
+xor2_1   7      7            8           3.27 / 3.29
+xnor2_1  7      7            7           3.27 / 3.29
+xor3_1   13     13           19          6.185 / 6.185
+=======  =====  ===========  ==========  ================================
 
-Both cells keep the middle band for the input contacts and the output. The
+xor2_1 and xnor2_1 keep the middle band for the input contacts and the output. The
 li1 of n1 runs under the band on a half track, over the single low licon of a
 rail node and under the flat contact of A, and the third net of the output
 stage (X in xor2_1, m in xnor2_1) runs on another half track below it. Drawn
 with n1 in the band, both cells took 8 sites (3.46 um before the pin
 extensions, ``whorl compact`` on the stick files of commit 3d400af, rerun on
 commit 0a7ef44), because n1 then crossed the band beside the contact of A.
+
+xor3_1 is the two XOR stages of its schematic in one row. Its p row holds three
+pieces: the first NOR with the B pfet of the first AOI21, then that AOI21's n1 and A
+pfets running on through a VPWR node into the second NOR, then the second AOI21. The
+nfets of the first stage and of the second NOR form one piece. The nfet of A in the
+first AOI21 stands in the gap between the first two p pieces and the A pfet of that
+AOI21 has no nfet, so the three gates of A join over the p row. n1 reaches its gate
+under the band on a half track, passing between the two nodes of t, which leave on
+track 5 and on track 1.5 and meet at column 12. Drawn as two xor2_1 layouts side by
+side, the cell took 14 sites (6.54 / 6.65 um, commit 593e33c) with the series pairs
+of the second stage swapped, which the sign-off's LVS refuses, and 15 sites (6.73 /
+6.73 um, commit 556f486) in the schematic's order. With the first stage mirrored onto
+the second stage's rail nodes, t has to cross n1, and the compactor stops on li1 of
+n1 and a strap of t that collide (commit d7ad7a2). Each figure is from the same
+command on the stick file of the commit named.
 
 Errors
 ------
