@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
-CELLS := xor2_1 xnor2_1
+CELLS := xor2_1 xnor2_1 xor3_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 BUILD := build
 TOOLS := $(BUILD)/tools
@@ -119,7 +119,9 @@ views-built: layouts $(LIBS) $(CELL_VIEWS) $(BUILD)/views/library.rst
 
 # copies the built views into their committed places; run before a commit,
 # never in CI, so that [[rebuilt]] compares what was committed
-views: views-built
+views:
+	$(MAKE) tools
+	$(MAKE) -j$(JOBS) views-built
 	@mkdir -p lib doc/cells
 	@for cell in $(CELLS); do \
 	  for view in mag lef v; do cp $(BUILD)/views/$$cell/$$cell.$$view cells/$$cell/; done; \
