@@ -77,12 +77,31 @@ name, and all other nets by structure. The two circuits are colored by
 repeated refinement (a device by its model and the colors of its nets, a net
 by the devices and terminals on it) and, where classes of equal color remain,
 one pair is fixed at a time and the search backs out of a choice that fails.
-Drain and source are interchangeable. A series stack (devices of one model
-joined through inner nets that carry exactly two channel terminals) may be
-drawn in any order, because each stack is put in a canonical order before
-matching. Parallel devices may be paired either way. A first pass compares
-sizes as well, and a second pass without sizes names the devices whose sizes
-differ.
+Drain and source of a device are interchangeable, and parallel devices may be
+paired either way. A series stack (devices of one model joined through inner
+nets that carry exactly two channel terminals) must be drawn in the
+schematic's order, as netgen requires it in the sign-off's LVS (see "Series
+order in netgen" below). A stack may be read from either end, so a stack drawn
+in the schematic's order with every drain and source exchanged matches. A
+first pass compares sizes as well, and a second pass without sizes names the
+devices whose sizes differ.
+
+Where no pairing exists in the drawn order, the comparison puts every stack of
+both circuits in a canonical order (by the colors of its gates) and searches
+again. A pairing found there means that the circuits differ only in the order
+of some stacks, and each such stack is reported with a ``series`` line. The
+line names the schematic's devices and the stack's end nets, and gives the
+gates from the first end in the schematic and in the layout, followed by the
+layout's devices in that order:
+
+.. code-block:: text
+
+   series MPNOR3 MPNOR4 from VPWR to n2: gates C t in the schematic, t C in the layout (M12 M14)
+
+Where the circuits differ in more than the order of their stacks, each layout
+stack is put in the order of the schematic stack whose gate names it shares
+most, and the other differences are reported. A stack's order is then
+reported once those differences are mended.
 
 The subcircuit's name, its ports and their order are compared as well. The
 name on the ``.SUBCKT`` line must be the layout's cell name, which is the top
@@ -101,8 +120,12 @@ order. Without ``--stick`` the order is not compared, and the report says so
 on its ``ports`` line.
 
 Where no exact pairing exists, devices are paired so that the fewest schematic
-nets are split and the fewest layout nets are joined. The report gives one
-line for each difference that remains:
+nets are split and the fewest layout nets are joined. The pairing starts from
+the pairs whose colors agree for the most rounds of refinement. Each pass then
+takes the one swap of two devices (or move of a device to an unpaired one)
+that lowers that count most, because taking the first swap that lowers it can
+end in a pairing that two swaps at once would be needed to leave. The report
+gives one line for each difference that remains:
 
 ===================  ===============================================================
 line                 meaning
@@ -125,6 +148,8 @@ line                 meaning
 ``extra device``     a layout device without a schematic counterpart, with the lower
                      left corner of its gate
 ``size D``           W or L of device D differs (schematic value first)
+``series D1 D2``     the stack of schematic devices D1, D2 (and so on) is drawn
+                     with its gates in another order
 ``stray label``      a text that lies on no shape of its layer
 ===================  ===============================================================
 
@@ -161,6 +186,42 @@ exit code  meaning
            cell, or the search ran out of trials
 =========  =============================================================
 
+Series order in netgen
+----------------------
+
+The sign-off's LVS (``signoff run signoff/whorlgen.toml --only lvs``, signoff
+1.6c, netgen 1.5.321) runs netgen with the script ``permute default`` and
+``property parallel none``, on netlists whose device models are renamed to
+classes. Its treatment of order was read from three copies of
+``cells/xnor2_1/xnor2_1.cdl``, each run against the GDS compacted from the
+committed stick files (``make build/gds/xor2_1.gds build/gds/xnor2_1.gds``).
+The CDL was restored afterwards.
+
+==========================================================  ==================================
+change to the CDL                                           result of the LVS check
+==========================================================  ==================================
+the OAI21's pull-up stack in the other order                FAIL, "devices wired differently"
+(``MPOAI1 Y B ps``, ``MPOAI2 ps A VPWR``)                   (MPOAI1, MPOAI2 and MPNAND2)
+the NAND's pull-down stack in its order, each drain and     PASS, "Circuits match uniquely"
+source exchanged (``MNNAND1 VGND B ns``,
+``MNNAND2 ns A n1``)
+the lines of the parallel pairs MPNAND1, MPNAND2 and        PASS, "Circuits match uniquely"
+MNOAI1, MNOAI2 exchanged
+==========================================================  ==================================
+
+In a further run, netgen alone was given the sign-off's script and layout
+netlist of the second run and a copy of its schematic netlist with the two
+gates of the OAI21's pull-up stack exchanged
+(``netgen -batch lvs 'netgen.layout.spice top' 'reversed.spice top' netgen.tcl
+reversed.out -blackbox``). It reported "Netlists do not match". netgen
+therefore keeps the order of a series stack, and exchanges the drain and
+source of a single device. The xor3_1 draft kept in
+``tests/cases/extract/xor3_1_series_swapped.stick`` stacks the second stage's
+NOR pull-up as VPWR, t, ps2, C and its AOI21 pull-down as X, C, ns2, t. It
+was reported to fail the sign-off's LVS with "devices wired differently" for
+MPNOR3 and MPNOR4, where the comparison with canonical stacks had called it a
+match.
+
 Tests
 -----
 
@@ -168,18 +229,27 @@ Tests
 two devices (nmos W 6, pmos W 12, L 2) against the reference document's
 figures, its four nets and its match with ``tests/cases/lambda/inverter.cdl``.
 The same file plants opens, a short, an extra net, an extra and a missing
-device and sizes that differ in both directions, reorders series stacks and
-swaps parallel devices, and refuses garbled CDL, a missing file, an unknown
-layer and an empty layout. ``tests/extract.cmake`` runs the command on
-xor2_1 and xnor2_1 (10 devices each, nfets W 0.64, pfets W 0.84, L 0.15,
-matching their CDL), on the lambda cases (each copied to ``inverter.mag``,
-because a ``.mag`` file names its cell by its file name), and on a copy of
-``cells/xnor2_1/xnor2_1.stick`` without the line ``contact n 12``. That copy
-leaves the drain of the n1-gated OAI nfet alone on its diffusion, and the
-comparison must report an open on Y. Two further tests leave out each
-``contact`` line of xor2_1 and xnor2_1 in turn, and each copy must give
-exactly one open. The runs on xor2_1 and xnor2_1 pass their stick files and
-must match with the ports in the stick's order.
+device and sizes that differ in both directions, and swaps parallel devices.
+A two-high and a three-high stack in another order, and the AOI21 pull-down
+of xor2_1 with its gates exchanged, must each give exactly one ``series``
+line. A stack in the schematic's order with every drain and source exchanged,
+the same stack written from its other end, and a stack whose two ends are one
+net read from either end must match. The file also refuses garbled CDL, a
+missing file, an unknown layer and an empty layout.
+
+``tests/extract.cmake`` runs the command on xor2_1 and xnor2_1 (10 devices
+each) and xor3_1 (20 devices), with nfets W 0.64, pfets W 0.84, L 0.15,
+matching their CDL. These runs pass the cells' stick files and must match with
+the ports in the stick's order. The command is also run on the lambda cases
+(each copied to ``inverter.mag``, because a ``.mag`` file names its cell by its
+file name), and on a copy of ``cells/xnor2_1/xnor2_1.stick`` without the line
+``contact n 12``. That copy leaves the drain of the n1-gated OAI nfet alone on
+its diffusion, and the comparison must report an open on Y. Three further
+tests leave out each ``contact`` line of xor2_1, xnor2_1 and xor3_1 in turn,
+and each copy must give exactly one open and no other line. The xor3_1 draft
+``tests/cases/extract/xor3_1_series_swapped.stick`` is compacted and compared
+with ``cells/xor3_1/xor3_1.cdl``. It must be a mismatch with exit code 1 whose
+only lines are the ``series`` lines of MPNOR3, MPNOR4 and of MNAOI4, MNAOI5.
 
 The ports and the name are tested on CDL copies of xor2_1 in
 ``tests/cases/extract``, each run against xor2_1 as compacted for the

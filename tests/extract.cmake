@@ -90,7 +90,7 @@ if(CMAKE_SCRIPT_MODE_FILE)
     endif()
     run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
               --cdl cells/${CELL}/${CELL}.cdl --stick ${copy} --report ${RUN}/${CELL}.rpt)
-    string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray|name|port) [^\n]*" problems "${out}")
+    string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray|name|port|series) [^\n]*" problems "${out}")
     list(LENGTH problems problem_count)
     if(NOT problem_count EQUAL 1 OR NOT out MATCHES "${PATTERN}")
       message(FATAL_ERROR "${problem_count} problem lines, expected one that matches '${PATTERN}'")
@@ -113,7 +113,7 @@ if(CMAKE_SCRIPT_MODE_FILE)
       compact(${RUN}/${CELL}.stick ${RUN}/${CELL}.gds)
       run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
                 --cdl cells/${CELL}/${CELL}.cdl)
-      string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray|name|port) [^\n]*" problems "${out}")
+      string(REGEX MATCHALL "\n(open|short|extra|missing|size|label|stray|name|port|series) [^\n]*" problems "${out}")
       list(LENGTH problems problem_count)
       if(NOT problem_count EQUAL 1 OR NOT out MATCHES "\nopen ")
         message(FATAL_ERROR "without '${line}': ${problem_count} lines, expected one open")
@@ -122,6 +122,16 @@ if(CMAKE_SCRIPT_MODE_FILE)
     endforeach()
     if(count EQUAL 0)
       message(FATAL_ERROR "no contact line in ${CELL}.stick")
+    endif()
+
+  # a stick file whose series stacks run in another order than the CDL's: a mismatch
+  # (exit code 1) whose only lines are the series lines that PATTERN gives
+  elseif(STEP STREQUAL "series")
+    compact(${STICK} ${RUN}/${CELL}.gds)
+    run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
+              --cdl cells/${CELL}/${CELL}.cdl --stick ${STICK} --report ${RUN}/${CELL}.rpt)
+    if(NOT out MATCHES "^mismatch ${CELL}\n.*\nports [^\n]*\n${PATTERN}$")
+      message(FATAL_ERROR "the lines after 'ports' are not '${PATTERN}'")
     endif()
 
   # the lambda cases against the inverter's schematic; a .mag names its cell by its
@@ -207,10 +217,10 @@ extract_test(fault.xor3_1_inner_licon patch xor3_1 PATCH tests/faults/xor3_inner
 foreach(cell xor2_1 xnor2_1 xor3_1)
   extract_test(fault.${cell}_every_contact every_contact ${cell})
 endforeach()
-# listed miss: without the VGND contact at column 0 of its n row, where only the source of
-# MNNOR2 lies, xor3_1 gets the right open of VGND and four more lines (opens of n1 and t,
-# shorts of n1 with ns1 and of VGND with t) that the layout does not have
-set_tests_properties(extract.fault.xor3_1_every_contact PROPERTIES LABELS miss)
+
+# the draft of xor3_1 whose second stage stacks C and t the other way round
+extract_test(series.xor3_1_swapped series xor3_1 STICK tests/cases/extract/xor3_1_series_swapped.stick
+             PATTERN "series MPNOR3 MPNOR4 from VPWR to n2: gates C t in the schematic, t C in the layout \\(M12 M14\\)\nseries MNAOI4 MNAOI5 from X to VGND: gates t C in the schematic, C t in the layout \\(M15 M17\\)\n")
 
 extract_test(lambda.inverter lambda inverter CODE 0
              PATTERN "^match inverter\ndevices 2 schematic, 2 layout\nnets 4 schematic, 4 layout\nports A Y VDD GND, order not compared without a stick file\n$")

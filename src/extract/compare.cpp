@@ -56,7 +56,7 @@ struct Graph {
 
 struct Side {
     const Circuit* circuit = nullptr;
-    std::vector<Device> devices;   // stacks in canonical order
+    std::vector<Device> devices;   // as drawn, or with stacks in canonical order
     std::vector<Hash> net_seed;
     std::vector<bool> inner;       // matched by structure alone
     std::vector<bool> port;
@@ -542,36 +542,43 @@ public:
                 taken[c.layout] = true;
             }
 
-        // then swaps while they lower the cost
+        // then the best swap or move of each pass while it lowers the cost; taking the first
+        // that helps can settle on a pairing that only two swaps at once would leave
         long best = cost(map);
         for (int pass = 0; pass < 100; ++pass) {
             bool better = false;
+            std::vector<int> chosen;
+            long lowest = best;
             for (size_t a = 0; a < map.size(); ++a) {
                 for (size_t b = a + 1; b < map.size(); ++b) {
                     if (s_.devices[a].model != s_.devices[b].model) continue;
                     std::swap(map[a], map[b]);
                     long trial = cost(map);
-                    if (trial < best) {
-                        best = trial;
-                        better = true;
-                    } else {
-                        std::swap(map[a], map[b]);
+                    if (trial < lowest) {
+                        lowest = trial;
+                        chosen = map;
                     }
+                    std::swap(map[a], map[b]);
                 }
                 for (size_t b = 0; b < l_.devices.size(); ++b) {
                     if (taken[b] || s_.devices[a].model != l_.devices[b].model) continue;
                     int old = map[a];
                     map[a] = static_cast<int>(b);
                     long trial = cost(map);
-                    if (trial < best) {
-                        best = trial;
-                        better = true;
-                        taken[b] = true;
-                        if (old >= 0) taken[old] = false;
-                    } else {
-                        map[a] = old;
+                    if (trial < lowest) {
+                        lowest = trial;
+                        chosen = map;
                     }
+                    map[a] = old;
                 }
+            }
+            if (lowest < best) {
+                best = lowest;
+                map = chosen;
+                better = true;
+                std::fill(taken.begin(), taken.end(), false);
+                for (int b : map)
+                    if (b >= 0) taken[b] = true;
             }
             if (!better) better = rotate(map, best);
             if (!better) break;
@@ -809,6 +816,64 @@ std::string joined(const std::vector<std::string>& words, const std::string& bet
     return text;
 }
 
+// A series line for each stack whose gates the layout draws in another order. Each side's stack
+// is read as drawn, from the ends that the pairing joins. False where a stack of the pairing is
+// not one stack of the drawn layout.
+bool series_order(const Side drawn[2], const Match& match, bool with_bulk, std::vector<std::string>& lines)
+{
+    const Side& schematic = drawn[0];
+    const Side& layout = drawn[1];
+    std::vector<Chain> stacks = chains(layout, with_bulk);
+    std::vector<int> stack_of(layout.devices.size(), -1);
+    for (size_t c = 0; c < stacks.size(); ++c)
+        for (int d : stacks[c].devices) stack_of[d] = static_cast<int>(c);
+    std::vector<int> partner(layout.devices.size(), -1);
+    for (size_t d = 0; d < match.device.size(); ++d) partner[match.device[d]] = static_cast<int>(d);
+
+    const auto& s_nets = schematic.circuit->nets;
+    for (const Chain& chain : chains(schematic, with_bulk)) {
+        size_t length = chain.devices.size();
+        if (length < 2) continue;
+        int index = stack_of[match.device[chain.devices.front()]];
+        for (int d : chain.devices)
+            if (stack_of[match.device[d]] != index) return false;
+        const Chain& stack = stacks[index];
+        if (stack.devices.size() != length) return false;
+
+        // from the layout end paired with the schematic's first end
+        int front = match.net[chain.nets.front()];
+        int back = match.net[chain.nets.back()];
+        bool forward = stack.nets.front() == front && stack.nets.back() == back;
+        bool backward = stack.nets.back() == front && stack.nets.front() == back;
+        if (!forward && !backward) return false;
+        auto drawn_order = [&](bool reversed) {
+            std::vector<int> order;
+            for (size_t i = 0; i < length; ++i) order.push_back(stack.devices[reversed ? length - 1 - i : i]);
+            return order;
+        };
+        auto same = [&](const std::vector<int>& order) {
+            for (size_t i = 0; i < length; ++i)
+                if (schematic.devices[partner[order[i]]].gate != schematic.devices[chain.devices[i]].gate) return false;
+            return true;
+        };
+        if ((forward && same(drawn_order(false))) || (backward && same(drawn_order(true)))) continue;
+
+        std::vector<std::string> devices, wanted, have, placed;
+        for (int d : chain.devices) {
+            devices.push_back(schematic.devices[d].name);
+            wanted.push_back(s_nets[schematic.devices[d].gate].name);
+        }
+        for (int d : drawn_order(!forward)) {
+            have.push_back(s_nets[schematic.devices[partner[d]].gate].name);
+            placed.push_back(layout.devices[d].name);
+        }
+        lines.push_back("series " + joined(devices, " ") + " from " + s_nets[chain.nets.front()].name + " to " +
+                        s_nets[chain.nets.back()].name + ": gates " + joined(wanted, " ") + " in the schematic, " +
+                        joined(have, " ") + " in the layout (" + joined(placed, " ") + ")");
+    }
+    return true;
+}
+
 int used_nets(const Circuit& circuit)
 {
     std::vector<bool> used(circuit.nets.size(), false);
@@ -899,24 +964,33 @@ Comparison compare(const Circuit& schematic, const Circuit& layout, const Techno
         connect(sides[s], with_bulk, false);
     }
     Side drawn[2] = {sides[0], sides[1]};
-    canonical_stacks(sides, with_bulk);
 
     // exact pairing with sizes, then without them to name the sizes that differ
     int budget = 20000;
     Match match;
-    bool found = false;
     bool sized = false;
-    for (bool with_sizes : {true, false}) {
-        for (auto& side : sides) connect(side, with_bulk, with_sizes);
-        if (sides[0].devices.size() == sides[1].devices.size() &&
-            sides[0].circuit->nets.size() == sides[1].circuit->nets.size()) {
-            Search search(sides[0], sides[1], with_sizes, with_bulk, budget);
-            if (search.run(match)) {
-                found = true;
-                sized = with_sizes;
-                break;
+    auto exact = [&]() {
+        for (bool with_sizes : {true, false}) {
+            for (auto& side : sides) connect(side, with_bulk, with_sizes);
+            if (sides[0].devices.size() == sides[1].devices.size() &&
+                sides[0].circuit->nets.size() == sides[1].circuit->nets.size()) {
+                Search search(sides[0], sides[1], with_sizes, with_bulk, budget);
+                if (search.run(match)) {
+                    sized = with_sizes;
+                    return true;
+                }
             }
         }
+        return false;
+    };
+    bool found = exact();
+
+    // stacks in another order, as netgen reports them: a pairing once each stack is in canonical order
+    std::vector<std::string> orders;
+    if (!found) {
+        canonical_stacks(sides, with_bulk);
+        found = exact() && series_order(drawn, match, with_bulk, orders) && !orders.empty();
+        if (!found) orders.clear();
     }
     if (!found) {
         for (int s = 0; s < 2; ++s) sides[s] = drawn[s];
@@ -961,6 +1035,7 @@ Comparison compare(const Circuit& schematic, const Circuit& layout, const Techno
     }
     for (size_t b = 0; b < l_devices.size(); ++b)
         if (!paired[b]) result.problems.push_back("extra device " + device_text(l_devices[b], layout, tech, true));
+    result.problems.insert(result.problems.end(), orders.begin(), orders.end());
 
     // nets
     if (!found) {

@@ -421,8 +421,9 @@ TEST(ExtractCompare, LabelOnNoShape)
 
 // matching by structure
 
-TEST(ExtractCompare, SeriesOrderMayDiffer)
+TEST(ExtractCompare, ReversedSeriesStackIsAMismatch)
 {
+    // netgen keeps a stack's order, so B next to Y where the schematic has A is wired differently
     Circuit schematic = sky130_cdl(".SUBCKT nand A B Y VGND VNB\n"
                                    "MN1 Y A x VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
                                    "MN2 x B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
@@ -432,10 +433,48 @@ TEST(ExtractCompare, SeriesOrderMayDiffer)
                                           "M2 inner B Y VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
                                           ".ENDS\n"));
     Comparison comparison = compare(schematic, layout, sky130());
+    EXPECT_FALSE(comparison.match);
+    ASSERT_EQ(comparison.problems.size(), 1u) << all(comparison.problems);
+    EXPECT_EQ(comparison.problems[0],
+              "series MN1 MN2 from Y to VGND: gates A B in the schematic, B A in the layout (M2 M1)");
+}
+
+TEST(ExtractCompare, SeriesStackWithDrainAndSourceSwappedMatches)
+{
+    // the schematic's order, each device written the other way round, then the stack from its other end
+    std::string head = ".SUBCKT nand A B Y VGND VNB\n";
+    Circuit schematic = sky130_cdl(head +
+                                   "MN1 Y A x VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
+                                   "MN2 x B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n.ENDS\n");
+    Circuit swapped = as_layout(sky130_cdl(head +
+                                           "M1 inner A Y VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
+                                           "M2 VGND B inner VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n.ENDS\n"));
+    Comparison comparison = compare(schematic, swapped, sky130());
+    EXPECT_TRUE(comparison.match) << all(comparison.problems);
+
+    Circuit from_ground = as_layout(sky130_cdl(head +
+                                               "M1 VGND B inner VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
+                                               "M2 inner A Y VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n.ENDS\n"));
+    comparison = compare(schematic, from_ground, sky130());
+    EXPECT_TRUE(comparison.match) << all(comparison.problems);
+    EXPECT_EQ(comparison.device_map, (std::vector<int>{1, 0}));
+}
+
+TEST(ExtractCompare, StackBetweenOneNetRunsEitherWay)
+{
+    // both ends on Y: read from either end, the stack is the same circuit
+    std::string head = ".SUBCKT loop A B Y VNB\n";
+    Circuit schematic = sky130_cdl(head +
+                                   "MN1 Y A x VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
+                                   "MN2 x B Y VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n.ENDS\n");
+    Circuit layout = as_layout(sky130_cdl(head +
+                                          "M1 Y B inner VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
+                                          "M2 inner A Y VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n.ENDS\n"));
+    Comparison comparison = compare(schematic, layout, sky130());
     EXPECT_TRUE(comparison.match) << all(comparison.problems);
 }
 
-TEST(ExtractCompare, ThreeHighStackInAnyOrder)
+TEST(ExtractCompare, ThreeHighStackInAnotherOrderIsAMismatch)
 {
     std::string head = ".SUBCKT nand3 A B C Y VGND VNB\n";
     Circuit schematic = sky130_cdl(head +
@@ -446,7 +485,11 @@ TEST(ExtractCompare, ThreeHighStackInAnyOrder)
                                           "M1 Y C a VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
                                           "M3 b B VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
                                           "M2 b A a VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n.ENDS\n"));
-    EXPECT_TRUE(compare(schematic, layout, sky130()).match);
+    Comparison comparison = compare(schematic, layout, sky130());
+    EXPECT_FALSE(comparison.match);
+    ASSERT_EQ(comparison.problems.size(), 1u) << all(comparison.problems);
+    EXPECT_EQ(comparison.problems[0],
+              "series MN1 MN2 MN3 from Y to VGND: gates A B C in the schematic, C A B in the layout (M1 M2 M3)");
 }
 
 TEST(ExtractCompare, ParallelDevicesMaySwap)
@@ -466,11 +509,11 @@ TEST(ExtractCompare, ParallelDevicesMaySwap)
 TEST(ExtractCompare, Xor2ShuffledMatches)
 {
     Circuit schematic = parse_cdl(read_text(source_dir + "/cells/xor2_1/xor2_1.cdl"), "xor2_1.cdl", sky130());
-    // devices reversed, inner nets renamed, source and drain swapped, the AOI pull-down stack reordered
+    // devices reversed, inner nets renamed, source and drain swapped, stacks in the schematic's order
     Circuit layout = as_layout(sky130_cdl(".SUBCKT xor2_1 A B VGND VNB VPB VPWR X\n"
                                           "M1 VGND q X VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
-                                          "M2 r A VGND VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
-                                          "M3 X B r VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
+                                          "M2 VGND B r VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
+                                          "M3 r A X VNB sky130_fd_pr__nfet_01v8 w=0.64 l=0.15\n"
                                           "M4 X q s VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
                                           "M5 VPWR B s VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
                                           "M6 s A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15\n"
@@ -481,6 +524,20 @@ TEST(ExtractCompare, Xor2ShuffledMatches)
                                           ".ENDS\n"));
     Comparison comparison = compare(schematic, layout, sky130());
     EXPECT_TRUE(comparison.match) << all(comparison.problems);
+}
+
+TEST(ExtractCompare, Xor2StackReorderedIsReported)
+{
+    // the AOI21 pull-down with B next to X, where the schematic has A
+    Circuit schematic = parse_cdl(read_text(source_dir + "/cells/xor2_1/xor2_1.cdl"), "xor2_1.cdl", sky130());
+    std::string text = read_text(source_dir + "/cells/xor2_1/xor2_1.cdl");
+    text.replace(text.find("MNAOI1 X A ns"), 13, "MNAOI1 X B ns");
+    text.replace(text.find("MNAOI2 ns B VGND"), 16, "MNAOI2 ns A VGND");
+    Comparison comparison = compare(schematic, as_layout(sky130_cdl(text)), sky130());
+    EXPECT_FALSE(comparison.match);
+    ASSERT_EQ(comparison.problems.size(), 1u) << all(comparison.problems);
+    EXPECT_EQ(comparison.problems[0],
+              "series MNAOI1 MNAOI2 from X to VGND: gates A B in the schematic, B A in the layout (MNAOI1 MNAOI2)");
 }
 
 TEST(ExtractCompare, Xor2WrongGateIsReported)
