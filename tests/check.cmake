@@ -98,7 +98,7 @@ check_case(check.two_layouts 2
   MATCH "usage: whorl check")
 
 # the drawn cells as tests/readback_cells.cmake compacts them
-foreach(cell xor2_1 xnor2_1)
+foreach(cell xor2_1 xnor2_1 eq2_1)
   set(cell_gds ${CMAKE_BINARY_DIR}/run/cells/${cell}/${cell}.gds)
   check_case(check.cells.${cell} 0 "check|--rules|${check_sky_rules}|--gds|${cell_gds}" TOTAL 0)
   set_tests_properties(check.cells.${cell} PROPERTIES FIXTURES_REQUIRED cells_${cell})

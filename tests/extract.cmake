@@ -19,23 +19,34 @@ if(CMAKE_SCRIPT_MODE_FILE)
   file(REMOVE_RECURSE ${RUN})
   file(MAKE_DIRECTORY ${RUN})
 
-  # a drawn cell: 10 devices, nfets 0.64 and pfets 0.84 wide, 0.15 long, and a clean comparison
+  # a drawn cell: as many nfets and pfets as its CDL, nfets 0.64 and pfets 0.84 wide,
+  # 0.15 long, and a clean comparison in the stick's port order
   if(STEP STREQUAL "cell")
     compact(cells/${CELL}/${CELL}.stick ${RUN}/${CELL}.gds)
     run_whorl(0 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
               --cdl cells/${CELL}/${CELL}.cdl --stick cells/${CELL}/${CELL}.stick
               --spice ${RUN}/${CELL}.spice --report ${RUN}/${CELL}.rpt)
-    if(NOT out MATCHES "^match ${CELL}\n.*\nports A B VGND VNB VPB VPWR [XY], order compared with the stick file\n$")
-      message(FATAL_ERROR "no match with the stick's port order")
+    file(STRINGS ${SOURCE}/cells/${CELL}/${CELL}.stick ports REGEX "^ports ")
+    string(REGEX REPLACE "^ports +" "" ports "${ports}")
+    string(REGEX REPLACE " +" " " ports "${ports}")
+    if(ports STREQUAL "" OR NOT out MATCHES "^match ${CELL}\n.*\nports ${ports}, order compared with the stick file\n$")
+      message(FATAL_ERROR "no match with the stick's port order '${ports}'")
     endif()
+    file(STRINGS ${SOURCE}/cells/${CELL}/${CELL}.cdl drawn_nfets REGEX "^M[^ ]* .* sky130_fd_pr__nfet_01v8 ")
+    file(STRINGS ${SOURCE}/cells/${CELL}/${CELL}.cdl drawn_pfets REGEX "^M[^ ]* .* sky130_fd_pr__pfet_01v8 ")
     file(STRINGS ${RUN}/${CELL}.spice devices REGEX "^M")
     file(STRINGS ${RUN}/${CELL}.spice nfets REGEX " sky130_fd_pr__nfet_01v8 w=0.64 l=0.15$")
     file(STRINGS ${RUN}/${CELL}.spice pfets REGEX " sky130_fd_pr__pfet_01v8 w=0.84 l=0.15$")
+    list(LENGTH drawn_nfets drawn_nfet_count)
+    list(LENGTH drawn_pfets drawn_pfet_count)
     list(LENGTH devices device_count)
     list(LENGTH nfets nfet_count)
     list(LENGTH pfets pfet_count)
-    if(NOT device_count EQUAL 10 OR NOT nfet_count EQUAL 5 OR NOT pfet_count EQUAL 5)
-      message(FATAL_ERROR "${device_count} devices (${nfet_count} nfets, ${pfet_count} pfets), expected 10 (5, 5)")
+    math(EXPR drawn_count "${drawn_nfet_count} + ${drawn_pfet_count}")
+    if(drawn_count EQUAL 0 OR NOT device_count EQUAL drawn_count OR NOT nfet_count EQUAL drawn_nfet_count
+       OR NOT pfet_count EQUAL drawn_pfet_count)
+      message(FATAL_ERROR "${device_count} devices (${nfet_count} nfets, ${pfet_count} pfets), "
+                          "expected ${drawn_count} (${drawn_nfet_count}, ${drawn_pfet_count})")
     endif()
 
   # the issue's fault: xnor2_1 without the licon of its n-side output node, where the
@@ -156,7 +167,7 @@ function(extract_test name step cell)
   endif()
 endfunction()
 
-foreach(cell xor2_1 xnor2_1)
+foreach(cell xor2_1 xnor2_1 eq2_1)
   extract_test(${cell} cell ${cell})
 endforeach()
 extract_test(fault.xnor2_1_contact_n_12 fault xnor2_1)
