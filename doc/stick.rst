@@ -148,22 +148,36 @@ pin extensions.
 Widths
 ------
 
-``build/compact/CELL.rpt`` of ``make views-built`` on commit 0a7ef44 gives the widths:
+``build/compact/CELL.rpt`` gives the widths, from ``make views-built`` on commit
+0a7ef44 for xor2_1 and xnor2_1 and from the run given below for eq2_1:
 
 =======  =====  ==========  ================================
 cell     sites  kit sites   reached, um (before / with pins)
 =======  =====  ==========  ================================
 xor2_1   7      8           3.27 / 3.29
 xnor2_1  7      7           3.27 / 3.29
+eq2_1    14     17          6.54 / 6.54
 =======  =====  ==========  ================================
 
-Both cells keep the middle band for the input contacts and the output. The
-li1 of n1 runs under the band on a half track, over the single low licon of a
+xor2_1 and xnor2_1 keep the middle band for the input contacts and the output.
+The li1 of n1 runs under the band on a half track, over the single low licon of a
 rail node and under the flat contact of A, and the third net of the output
 stage (X in xor2_1, m in xnor2_1) runs on another half track below it. Drawn
 with n1 in the band, both cells took 8 sites (3.46 um before the pin
 extensions, ``whorl compact`` on the stick files of commit 3d400af, rerun on
 commit 0a7ef44), because n1 then crossed the band beside the contact of A.
+
+eq2_1 is drawn as NAND0, one complex gate and NAND1, left to right. The two
+halves of the gate meet in a shared pull-up node in the p row and a shared
+VGND node in the n row, so each row is cut only between each NAND2 and the
+gate. The li1 of EQ rises from the n row to the p row between the halves, and
+the gate of m1 is split into a p column and an n column whose poly bar passes
+under that li1 in the band. Drawn as two xor2_1 stages with the output NOR
+between them (commit 35a5d67), the cell took 17 sites (8.16 um). The eq2_1
+row is the report of ``whorl compact --rules rules/sky130_hs.rules --stick
+cells/eq2_1/eq2_1.stick --gds build/gds/eq2_1.gds --mag
+build/views/eq2_1/eq2_1.mag --report build/compact/eq2_1.rpt`` on commit
+9c4ae7d, whose least_sites is 14 as well.
 
 Errors
 ------
