@@ -150,7 +150,8 @@ Widths
 
 ``build/compact/CELL.rpt`` of ``make views-built`` on commit 0a7ef44 gives the widths
 of xor2_1 and xnor2_1, and the report of ``whorl compact --rules rules/sky130_hs.rules
---stick cells/xor3_1/xor3_1.stick`` on commit 562c996 gives those of xor3_1:
+--stick cells/CELL/CELL.stick`` on commit 562c996 for xor3_1 and on commit 9c4ae7d for
+eq2_1 gives theirs:
 
 =======  =====  ===========  ==========  ================================
 cell     sites  least sites  kit sites   reached, um (before / with pins)
@@ -158,6 +159,7 @@ cell     sites  least sites  kit sites   reached, um (before / with pins)
 xor2_1   7      7            8           3.27 / 3.29
 xnor2_1  7      7            7           3.27 / 3.29
 xor3_1   13     13           19          6.185 / 6.185
+eq2_1    14     14           17          6.54 / 6.54
 =======  =====  ===========  ==========  ================================
 
 xor2_1 and xnor2_1 keep the middle band for the input contacts and the output. The
@@ -182,6 +184,15 @@ of the second stage swapped, which the sign-off's LVS refuses, and 15 sites (6.7
 the second stage's rail nodes, t has to cross n1, and the compactor stops on li1 of
 n1 and a strap of t that collide (commit d7ad7a2). Each figure is from the same
 command on the stick file of the commit named.
+
+eq2_1 is drawn as NAND0, one complex gate and NAND1, left to right. The two
+halves of the gate meet in a shared pull-up node in the p row and a shared
+VGND node in the n row, so each row is cut only between each NAND2 and the
+gate. The li1 of EQ rises from the n row to the p row between the halves, and
+the gate of m1 is split into a p column and an n column whose poly bar passes
+under that li1 in the band. Drawn as two xor2_1 stages with the output NOR
+between them (commit 35a5d67), the cell took 17 sites (8.16 um). Each figure
+is from the same command on the stick file of the commit named.
 
 Errors
 ------
