@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
 
-CELLS := xor2_1 xnor2_1 xor3_1
+CELLS := xor2_1 xnor2_1 xor3_1 eq2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 BUILD := build
 TOOLS := $(BUILD)/tools

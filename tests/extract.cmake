@@ -1,5 +1,6 @@
 # the extractor run as the command; this file is also the script of each test (cmake -P, STEP set)
 if(CMAKE_SCRIPT_MODE_FILE)
+  cmake_minimum_required(VERSION 3.22)
   function(run_whorl expected_code output)
     execute_process(COMMAND ${WHORL} ${ARGN} WORKING_DIRECTORY ${SOURCE}
       RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)
@@ -101,8 +102,10 @@ if(CMAKE_SCRIPT_MODE_FILE)
       message(FATAL_ERROR "${problem_count} problem lines, expected one that matches '${PATTERN}'")
     endif()
 
-  # every diffusion contact of the cell left out in turn: each copy must give exactly one open
+  # every diffusion contact of the cell left out in turn: each copy must give exactly one open,
+  # but for the contacts in REFUSED, whose li1 closes a gap of its net, which the compactor refuses
   elseif(STEP STREQUAL "every_contact")
+    string(REPLACE "|" ";" refused "${REFUSED}")
     file(STRINGS ${SOURCE}/cells/${CELL}/${CELL}.stick lines)
     file(READ ${SOURCE}/cells/${CELL}/${CELL}.stick stick)
     set(count 0)
@@ -115,6 +118,15 @@ if(CMAKE_SCRIPT_MODE_FILE)
         message(FATAL_ERROR "line '${line}' was not taken out")
       endif()
       file(WRITE ${RUN}/${CELL}.stick "${damaged}")
+      if(line IN_LIST refused)
+        run_whorl(2 out compact --rules rules/sky130_hs.rules --stick ${RUN}/${CELL}.stick --gds ${RUN}/${CELL}.gds
+                  --mag ${RUN}/${CELL}.mag --report ${RUN}/${CELL}.rpt)
+        if(NOT out MATCHES "of one net are [0-9.]+ nm apart, under li1 spacing")
+          message(FATAL_ERROR "without '${line}': the compactor refused for another reason")
+        endif()
+        list(REMOVE_ITEM refused "${line}")
+        continue()
+      endif()
       compact(${RUN}/${CELL}.stick ${RUN}/${CELL}.gds)
       run_whorl(1 out extract --rules rules/sky130_hs.rules --gds ${RUN}/${CELL}.gds
                 --cdl cells/${CELL}/${CELL}.cdl)
@@ -127,6 +139,9 @@ if(CMAKE_SCRIPT_MODE_FILE)
     endforeach()
     if(count EQUAL 0)
       message(FATAL_ERROR "no contact line in ${CELL}.stick")
+    endif()
+    if(refused)
+      message(FATAL_ERROR "no contact line '${refused}' in ${CELL}.stick")
     endif()
 
   # a stick file whose series stacks run in another order than the CDL's: a mismatch
@@ -201,12 +216,12 @@ if(CMAKE_SCRIPT_MODE_FILE)
 endif()
 
 function(extract_test name step cell)
-  cmake_parse_arguments(PARSE_ARGV 3 option "" "CODE;PATTERN;GDS;STICK;FETS;PATCH" "")
+  cmake_parse_arguments(PARSE_ARGV 3 option "" "CODE;PATTERN;GDS;STICK;PATCH;REFUSED" "")
   add_test(NAME extract.${name}
     COMMAND ${CMAKE_COMMAND} -DWHORL=$<TARGET_FILE:whorl> -DSOURCE=${CMAKE_SOURCE_DIR}
             -DRUN=${CMAKE_BINARY_DIR}/run/extract/${name} -DSTEP=${step} -DCELL=${cell}
             -DCODE=${option_CODE} -DPATTERN=${option_PATTERN} -DGDS=${option_GDS} -DSTICK=${option_STICK}
-            -DFETS=${option_FETS} -DPATCH=${option_PATCH}
+            -DPATCH=${option_PATCH} "-DREFUSED=${option_REFUSED}"
             -P ${CMAKE_CURRENT_LIST_FILE})
   if(option_GDS)
     set_tests_properties(extract.${name} PROPERTIES FIXTURES_REQUIRED cells_xor2_1)
@@ -222,6 +237,7 @@ extract_test(fault.xor3_1_inner_licon patch xor3_1 PATCH tests/faults/xor3_inner
 foreach(cell xor2_1 xnor2_1 xor3_1)
   extract_test(fault.${cell}_every_contact every_contact ${cell})
 endforeach()
+extract_test(fault.eq2_1_every_contact every_contact eq2_1 REFUSED "contact p 24|contact n 16 low|contact n 18 high")
 
 # the draft of xor3_1 whose second stage stacks C and t the other way round
 extract_test(series.xor3_1_swapped series xor3_1 STICK tests/cases/extract/xor3_1_series_swapped.stick
