@@ -196,8 +196,13 @@ charge times its voltage, less the leakage current of the state that the edge
 ends in over the window. Where the output rises, the load's C V\ :sup:`2` is
 taken off as well, because the supply delivers it. Energies are in pJ. The pin
 capacitance is the input charge over the swing, at the slew nearest 0.05 ns and
-the lightest load, averaged over the input's side states. rise_capacitance and
-fall_capacitance come from the two edges and capacitance is their mean.
+the lightest load, the largest over the input's side states. rise_capacitance and
+fall_capacitance come from the two edges and capacitance is their mean. The
+largest is taken because a mean lets a fan-out whose inputs sit in their
+heaviest side state load its driver past the sum that STA reads: with the mean,
+stage 4 of eq2_1's chain through B1 at tt, which raises EQ through four series
+pfets into four B1 pins, took 10.4 % longer than Liberty gave (``signoff run
+signoff/whorlgen.toml``, row eq2_chain_b1_liberty_excess, on commit 007c9f1).
 Leakage is the supply current times its voltage in nW.
 
 The result file holds the command in its first line, then one line per item:

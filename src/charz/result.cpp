@@ -309,7 +309,8 @@ Result tabulate(const RunLog& log, const Setup& setup)
         result.held.push_back(held);
     }
 
-    // charge over swing at the slew nearest 50 ps and the lightest load, averaged over side states
+    // charge over swing at the slew nearest 50 ps and the lightest load, the largest over side
+    // states, because a mean lets a fan-out in a heavy state load its driver past Liberty's sum
     size_t quick = 0;
     for (size_t slew = 0; slew < slews; ++slew)
         if (std::fabs(setup.grid.slews[slew] - 0.05) < std::fabs(setup.grid.slews[quick] - 0.05)) quick = slew;
@@ -322,13 +323,11 @@ Result tabulate(const RunLog& log, const Setup& setup)
             const Point& point = state.sensitising
                                      ? log.points.at({input, state.bits(), static_cast<int>(quick), 0})
                                      : log.held.at({input, state.bits(), static_cast<int>(quick)});
-            pin.rise += std::fabs(point.input[0]) / vdd * 1e12;
-            pin.fall += std::fabs(point.input[1]) / vdd * 1e12;
+            pin.rise = std::max(pin.rise, std::fabs(point.input[0]) / vdd * 1e12);
+            pin.fall = std::max(pin.fall, std::fabs(point.input[1]) / vdd * 1e12);
             ++count;
         }
         if (count == 0) throw std::runtime_error(input + " has no side state");
-        pin.rise /= count;
-        pin.fall /= count;
         result.capacitance.push_back(pin);
     }
 
