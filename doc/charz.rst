@@ -324,10 +324,10 @@ given apart (6 timing groups and no held edge on each input of xor3_1, 6 and
 (charz.wide.opensta and charz.wide.yosys).
 
 The committed libraries, ``lib/whorlgen__tt_025C_1v80.lib`` and
-``lib/whorlgen__ss_100C_1v60.lib`` with xor2_1 and xnor2_1, are read by
-OpenSTA (``read_liberty``) and by Yosys (``read_liberty -lib``) in the cases
-charz.committed.opensta.CORNER and charz.committed.yosys.CORNER. Each must
-exit with status 0, count two cells and print no warning or error.
+``lib/whorlgen__ss_100C_1v60.lib`` with xor2_1, xnor2_1, xor3_1 and eq2_1, are
+read by OpenSTA (``read_liberty``) and by Yosys (``read_liberty -lib``) in the
+cases charz.committed.opensta.CORNER and charz.committed.yosys.CORNER. Each
+must exit with status 0, count four cells and print no warning or error.
 
 The reader's bounds on measured times are tested on lines of ngspice's output
 for nand2_1, replayed by a stand-in for ngspice under

@@ -402,7 +402,8 @@ Comparison with the kit's decks
 
 On xor2_1 and xnor2_1 the precheck reports 0 errors, and so does the
 sign-off's drc (the KLayout deck ``sky130A_mr.drc`` and Magic's ``drc(full)``
-style) in ``signoff run signoff/whorlgen.toml`` on commit 0a7ef44. On the li1
+style) in ``signoff run signoff/whorlgen.toml`` on commit 0a7ef44, and the
+same holds for xor3_1 and eq2_1 on commit 007c9f1. On the li1
 gap fault the precheck reports li.3 (``check.fault.xor2_li1_gap``) and the
 sign-off's drc fails xor2_1 (its faults check, same run).
 
@@ -433,7 +434,7 @@ both orders wherever a least or a better value is reported. It refuses a
 garbled rule table, an unknown layer, a key missing from the table and an
 empty layout, and it checks the technology line, the .mag reader and the four
 lambda cases. ``tests/check.cmake`` runs the command on the lambda cases, on
-garbled, empty and missing inputs (exit 2), on xor2_1 and xnor2_1 as
+garbled, empty and missing inputs (exit 2), on the four drawn cells as
 ``tests/readback_cells.cmake`` compacts them (0 errors), and on a copy of
 xor2_1 with the li1 gap of ``tests/faults/xor2_li1_gap.py`` (exactly one
 error, li.3 at 0.16 um).

@@ -238,7 +238,7 @@ net read from either end must match. The file also refuses garbled CDL, a
 missing file, an unknown layer and an empty layout.
 
 ``tests/extract.cmake`` runs the command on xor2_1 and xnor2_1 (10 devices
-each) and xor3_1 (20 devices), with nfets W 0.64, pfets W 0.84, L 0.15,
+each), xor3_1 and eq2_1 (20 devices each), with nfets W 0.64, pfets W 0.84, L 0.15,
 matching their CDL. These runs pass the cells' stick files and must match with
 the ports in the stick's order. The command is also run on the lambda cases
 (each copied to ``inverter.mag``, because a ``.mag`` file names its cell by its

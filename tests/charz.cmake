@@ -130,12 +130,12 @@ foreach(corner tt_025C_1v80 ss_100C_1v60)
   set(library ${CMAKE_SOURCE_DIR}/lib/whorlgen__${corner}.lib)
   string(REPLACE ";" "|" command "${charz_sta};-no_init;-no_splash;${charz_cases}/read_liberty.tcl")
   add_test(NAME charz.committed.opensta.${corner}
-    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=cells 2" "-DREFUSE=[Ww]arning|[Ee]rror"
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=cells 4" "-DREFUSE=[Ww]arning|[Ee]rror"
             -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
   set_tests_properties(charz.committed.opensta.${corner} PROPERTIES ENVIRONMENT CHARZ_LIB=${library})
   string(REPLACE ";" "|" command "${charz_yosys};-p;read_liberty -lib ${library}")
   add_test(NAME charz.committed.yosys.${corner}
-    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=Imported 2 cell types" "-DREFUSE=[Ww]arning|ERROR"
+    COMMAND ${CMAKE_COMMAND} "-DCOMMAND=${command}" "-DMESSAGE=Imported 4 cell types" "-DREFUSE=[Ww]arning|ERROR"
             -P ${CMAKE_SOURCE_DIR}/tests/tools/expect_clean.cmake)
 endforeach()
 

@@ -1,6 +1,6 @@
 // whorl verilog --lib build/views/whorlgen__tt_025C_1v80.lib --stick cells/xor3_1/xor3_1.stick --out build/views/xor3_1/xor3_1.v
 // specify delays: cell_rise and cell_fall of build/views/whorlgen__tt_025C_1v80.lib at input slew 0.1317 ns (index_1 point 4 of 7) and load 0.016 pF (index_2 point 5 of 7),
-// the entry nearest 0.1 ns and four times the capacitance of C (0.01922 pF)
+// the entry nearest 0.1 ns and four times the capacitance of C (0.01951 pF)
 `timescale 1ns / 1ps
 
 `celldefine

@@ -7,7 +7,7 @@ them. Every cell starts as a stick file and a CDL schematic. The project's
 tool `whorl` compacts the stick file into GDS and a Magic layout under the
 rules of `rules/sky130_hs.rules`, checks and extracts it, writes the LEF
 abstract, and characterises the cells into Liberty, Verilog and datasheets. The
-cells drawn so far are xor2_1 and xnor2_1.
+cells drawn so far are xor2_1, xnor2_1, xor3_1 and eq2_1.
 
 ## Commands
 
