@@ -565,3 +565,71 @@ The largest excess is stage 4 of the eq2_1 chain through A1 rising at tt
 fan-out, in the chains through A of xor3_1 and through A0 and A1 of eq2_1,
 as it does in the xor2_1 chain through A. The layouts add the wiring's
 capacitance, so these figures are no sign-off result.
+The eq2_1 netlist of these runs is the schematic of its topology (b), the NOR
+of two XOR stages, which the complex gate (c) replaced before the layout was
+drawn (see the eq2_1 datasheet).
+
+Sign-off of xor3_1 and eq2_1
+----------------------------
+
+``signoff run signoff/whorlgen.toml`` on commit eb3cde9, on signoff's
+extraction of the drawn layouts, meets every row of both cells. The Liberty
+is that of the same commit, with each pin's capacitance the largest over its
+side states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - xor3_1, tt
+     - xor3_1, ss
+     - eq2_1, tt
+     - eq2_1, ss
+   * - stage delay through A or A0, ps
+     - 304.1
+     - 448.1
+     - 291.5
+     - 431.6
+   * - stage delay through B or A1, ps
+     - 298.6
+     - 440.1
+     - 243.8
+     - 361.7
+   * - stage delay through C or B0, ps
+     - 184.1
+     - 270.0
+     - 268.1
+     - 399.0
+   * - stage delay through B1, ps
+     -
+     -
+     - 248.8
+     - 368.1
+   * - greatest excess over Liberty, %
+     - 5.01 (a)
+     - 4.04 (c)
+     - 2.97 (a0)
+     - 4.25 (b1)
+   * - greatest shortfall against Liberty, %
+     - 1.54 (a)
+     - 3.13 (c)
+     - 8.00 (b0)
+     - 7.64 (b1)
+
+The swing rows hold within 1 % of each rail. With the pin capacitance averaged
+over side states, as the library was first characterised, stage 4 of the eq2_1
+chain through B1 at tt took 10.4 % longer than Liberty gave (commit 007c9f1),
+because its four B1 loads sit in a heavier side state than the mean. Taking the
+largest over side states moved that excess to 3.3 % and the greatest shortfall
+to 8.0 %.
+
+eq2_1's output is named EQ, and signoff's logic and arcs decks read it as
+``v(eq)``, which ngspice parses as its comparison operator, so both runs of
+eq2_1 stop (the rows ``whorlgen:logic:eq2_1/*`` and ``whorlgen:arcs:eq2_1/*``
+on ``signoff/pending``). ``benches/eq2_logic.sp`` stands in for the logic
+check. It steps the four inputs through all 16 states, 10 ns each, names the
+output node ``out``, and prints how many states end within 10 % of VPWR of the
+function (``right_states``, at least 16) and how many do not (``wrong_states``,
+at most 0). The chain rows above, which hold every stage to Liberty's delay at
+its slew and load, stand in for the arcs check.
+

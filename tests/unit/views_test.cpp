@@ -677,7 +677,7 @@ TEST(Datasheet, FourInputCellBesideAKitCellOfOtherPins)
     auto cell = wide_cell("eq2_1");
     auto libraries = read_library_sources(wide_tt, wide_ss, kit_lib(), kit_lef());
     std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
-    EXPECT_NE(page.find("It is a static cell of 24 transistors (12 nfet_01v8 and 12 pfet_01v8), 17 sites wide (8.16 um), "
+    EXPECT_NE(page.find("It is a static cell of 20 transistors (10 nfet_01v8 and 10 pfet_01v8), 17 sites wide (8.16 um), "
                         "as wide as the kit's nearest cell sky130_fd_sc_hs__xnor3_1."),
               std::string::npos)
         << page;
