@@ -17,36 +17,52 @@ adds a stage times the run on a fresh clone with an empty HOME under
 Times on 2 cores
 ----------------
 
-The run of commit 5a89ffe took 372 s in all.
+The run of commit ebe41ac, with xor2_1, xnor2_1, xor3_1 and eq2_1, took 971 s
+in all. Other jobs ran on the machine's other cores at the same time (load
+average 4 to 5 on 8 cores), so the figures are upper bounds. The run of commit
+5a89ffe, with xor2_1 and xnor2_1 alone, took 372 s.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - what it runs
-     - time, s
+     - ebe41ac, s
+     - 5a89ffe, s
      - budget on 2 cores, min
    * - apt-get
      - GoogleTest, already installed on this machine
      - 0
+     - 0
      - with the build
    * - ``make test``
-     - the CMake build of ``whorl`` and the unit tests, then 583 ctest cases
+     - the CMake build of ``whorl`` and the unit tests, then every ctest case
+       (647 at ebe41ac, 583 at 5a89ffe)
+     - 299
      - 263
      - 5
    * - ``make tools``, ``make check``
-     - compaction, writing, precheck and comparison of xor2_1 and xnor2_1
+     - compaction, writing, precheck and comparison of every drawn cell
+     - 2
      - 1
      - 2
    * - ``make views-built``
      - ``signoff extract``, characterisation at tt and ss, LEF, Liberty,
        Verilog and datasheets
+     - 368
      - 49
      - 12 (tt) and 15 (ss, beside the flows)
    * - ``signoff run``
-     - the whole sign-off of ``signoff/whorlgen.toml`` with its three faults
+     - the whole sign-off of ``signoff/whorlgen.toml`` with its faults
+     - 302
      - 58
      - 15
+
+Characterisation grows with the side states: one full 7 by 7 run at one
+corner takes about 20 s for xor2_1 and xnor2_1, 95 s for xor3_1 (12 side
+states) and 115 s for eq2_1 (16 side states and 16 held edges), each on one
+core (``whorl char`` as ``make`` runs it, on commit eb3cde9). ``make test``
+is at its budget of 5 minutes, of which the build takes about 3.
 
 The proof block, hamcmp with its kit-only twin and the kit comparison decks
 are not built yet, so their stages (15, 8 and 2 minutes of the budget) have
