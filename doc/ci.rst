@@ -59,8 +59,9 @@ average 4 to 5 on 8 cores), so the figures are upper bounds. The run of commit
      - 15
 
 Characterisation grows with the side states: one full 7 by 7 run at one
-corner takes about 20 s for xor2_1 and xnor2_1, 95 s for xor3_1 (12 side
-states) and 115 s for eq2_1 (16 side states and 16 held edges), each on one
+corner takes 20.2 to 22.7 s for xor2_1 and xnor2_1, 96.8 to 98.2 s for xor3_1
+(12 side states) and 113.0 to 121.4 s for eq2_1 (16 side states and 16 held
+edges), each on one
 core (``whorl char`` as ``make views`` ran it on commit 80f93a1, eight runs side by side). ``make test``
 is at its budget of 5 minutes, of which the build takes about 3.
 
