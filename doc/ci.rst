@@ -18,7 +18,7 @@ Times on 2 cores
 ----------------
 
 The run of commit ebe41ac, with xor2_1, xnor2_1, xor3_1 and eq2_1, took 971 s
-in all. Other jobs ran on the machine's other cores at the same time (load
+in all, 16.2 of the specification's 60 minutes. Other jobs ran on the machine's other cores at the same time (load
 average 4 to 5 on 8 cores), so the figures are upper bounds. The run of commit
 5a89ffe, with xor2_1 and xnor2_1 alone, took 372 s.
 
