@@ -148,3 +148,15 @@ endforeach()
 whorl_case(views.stagebound.eq2_chain.no_net 2 ERR "^whorl stagebound: no cell drives net a0\n$" QUIET OUT
   ARGS stagebound --lib ${views_wide_tt} --deck benches/eq2_chain.sp --cells cells/eq2_1/eq2_1.cdl
        --log ${views_cases}/eq2_chain_tt.out --chain a --floor-ps 50)
+
+# an output on no diffusion: the layout compacts, and its abstract fails with exit status 2
+add_test(NAME views.lef.output_uncontacted.compact
+  COMMAND $<TARGET_FILE:whorl> compact --rules rules/sky130_hs.rules --stick ${views_cases}/xor2_1_x_uncontacted.stick
+          --gds ${views_run}/xor2_1_x_uncontacted.gds --mag ${views_run}/xor2_1_x_uncontacted.mag
+          --report ${views_run}/xor2_1_x_uncontacted.rpt
+  WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
+set_tests_properties(views.lef.output_uncontacted.compact PROPERTIES FIXTURES_SETUP views_lef_uncontacted)
+whorl_case(views.lef.output_uncontacted 2 ERR "^whorl lef: xor2_1: the output X touches no diffusion\n$" QUIET OUT
+  ARGS lef --rules rules/sky130_hs.rules --stick ${views_cases}/xor2_1_x_uncontacted.stick
+       --gds ${views_run}/xor2_1_x_uncontacted.gds --out ${views_run}/xor2_1_x_uncontacted.lef)
+set_tests_properties(views.lef.output_uncontacted PROPERTIES FIXTURES_REQUIRED views_lef_uncontacted)

@@ -357,7 +357,14 @@ Circuit extract(const geom::Cell& cell, const Technology& tech)
         device.length = gate.length;
         const Rectangle& b = gate.shape.bound;
         device.box = {bp::xl(b), bp::yl(b), bp::xh(b), bp::yh(b)};
+        device.area = area(gate.shape);
         circuit.devices.push_back(device);
+    }
+
+    // diffusion of each net
+    for (int piece : by_layer[Layer::diff]) {
+        auto owner = net_of_root.find(joins.find(piece));
+        if (owner != net_of_root.end()) circuit.nets[owner->second].diffusion_area += area(nodes[piece]);
     }
 
     for (const auto& net : circuit.nets)

@@ -11,6 +11,7 @@ namespace whorl::extract {
 struct Net {
     std::string name;
     std::vector<std::string> labels;  // layout only: every text found on the net
+    geom::Coord diffusion_area = 0;   // layout only: diffusion outside the channels, in layout units squared
 };
 
 struct Device {
@@ -23,6 +24,7 @@ struct Device {
     geom::Coord width = 0;   // layout units
     geom::Coord length = 0;
     geom::Rect box;          // layout only: the gate's bounding box
+    geom::Coord area = 0;    // layout only: poly over diffusion
 };
 
 struct Circuit {

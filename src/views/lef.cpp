@@ -14,6 +14,7 @@
 
 #include <boost/polygon/polygon.hpp>
 
+#include "extract/extract.h"
 #include "geom/gds.h"
 #include "views/lef_writer.h"
 #include "views/output.h"
@@ -172,6 +173,16 @@ std::string um(Coord nm)
 
 std::string at(Point p) { return "(" + um(p.x) + ", " + um(p.y) + ")"; }
 
+// nm squared as um squared, right-aligned in nine places as the platform writes it
+std::string um2(Coord nm2)
+{
+    char text[48];
+    std::snprintf(text, sizeof text, "%lld.%06lld", static_cast<long long>(nm2 / 1000000),
+                  static_cast<long long>(nm2 % 1000000));
+    std::string value = text;
+    return value.size() < 9 ? std::string(9 - value.size(), ' ') + value : value;
+}
+
 void write_rects(std::ostringstream& out, const std::string& indent, const std::vector<Rect>& rects)
 {
     for (const auto& r : rects)
@@ -187,6 +198,8 @@ struct PinView {
     std::string use;
     std::vector<Rect> li1;
     std::vector<Rect> met1;
+    Coord gate_area = 0;
+    Coord diff_area = 0;
 };
 
 }  // namespace
@@ -205,6 +218,7 @@ LefTemplate lef_template(const rules::Table& rules)
     grid.vgnd_met1_y1 = rules.nm("vgnd_met1_y1");
     grid.vpwr_met1_y0 = rules.nm("vpwr_met1_y0");
     grid.vpwr_met1_y1 = rules.nm("vpwr_met1_y1");
+    grid.technology = rules.technology();
     return grid;
 }
 
@@ -369,6 +383,30 @@ std::string write_lef(const geom::Cell& cell, const stick::StickCell& stick, con
         pins.push_back(pin);
     }
 
+    // antenna areas from the extracted devices and nets
+    const extract::Circuit circuit = extract::extract(cell, extract::technology(grid.technology));
+    for (auto& pin : pins) {
+        if (pin.kind != PinKind::signal) continue;
+        int net = -1;
+        for (std::size_t i = 0; i < circuit.nets.size() && net < 0; ++i) {
+            const auto& labels = circuit.nets[i].labels;
+            if (std::find(labels.begin(), labels.end(), pin.name) != labels.end()) net = static_cast<int>(i);
+        }
+        if (net < 0) fail("the port " + pin.name + " is on no net of the extracted layout");
+        for (const auto& label : circuit.nets[net].labels)
+            if (label != pin.name && std::find(stick.ports.begin(), stick.ports.end(), label) != stick.ports.end())
+                fail("the ports " + pin.name + " and " + label + " are joined through poly, diffusion and licon");
+
+        if (pin.direction == "INPUT") {
+            for (const auto& device : circuit.devices)
+                if (device.gate == net) pin.gate_area += device.area;
+            if (pin.gate_area == 0) fail("the input " + pin.name + " gates no device");
+        } else {
+            pin.diff_area = circuit.nets[net].diffusion_area;
+            if (pin.diff_area == 0) fail("the output " + pin.name + " touches no diffusion");
+        }
+    }
+
     // everything else is obstruction
     std::map<Conductor, std::vector<Rect>> blocked;
     for (std::size_t i = 0; i < shapes.size(); ++i)
@@ -388,6 +426,8 @@ std::string write_lef(const geom::Cell& cell, const stick::StickCell& stick, con
     out << "  SITE " << grid.site << " ;\n";
     for (const auto& pin : pins) {
         out << "  PIN " << pin.name << "\n";
+        if (pin.gate_area > 0) out << "    ANTENNAGATEAREA " << um2(pin.gate_area) << " ;\n";
+        if (pin.diff_area > 0) out << "    ANTENNADIFFAREA " << um2(pin.diff_area) << " ;\n";
         out << "    DIRECTION " << pin.direction << " ;\n";
         out << "    USE " << pin.use << " ;\n";
         // a well pin has no shape, because the well holds no metal of its net

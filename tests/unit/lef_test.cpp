@@ -15,6 +15,7 @@
 #include "geom/gds.h"
 #include "geom/geom.h"
 #include "rules/rules.h"
+#include "stick/compact.h"
 #include "stick/stick.h"
 #include "views/lef.h"
 #include "views/lef_writer.h"
@@ -95,6 +96,21 @@ Cell case_cell()
     cell.add(Layer::li1, {400, 500, 570, 1000}, "m");
     cell.add(Layer::li1, {100, 85, 330, 600}, "VGND");
 
+    // an n row 360 high and a p row 420 high, crossed by A (150 wide) and B (200 wide)
+    cell.add(Layer::diff, {50, 300, 1400, 660});
+    cell.add(Layer::diff, {50, 2300, 1400, 2720});
+    cell.add(Layer::poly, {400, 200, 550, 2850}, "A");
+    cell.add(Layer::poly, {160, 1450, 550, 1700}, "A");
+    cell.add(Layer::licon1, {170, 1490, 310, 1660}, "A");
+    cell.add(Layer::poly, {950, 200, 1150, 2850}, "B");
+    cell.add(Layer::poly, {640, 1450, 1150, 1700}, "B");
+    cell.add(Layer::licon1, {650, 1490, 790, 1660}, "B");
+
+    // diffusion contacts: VGND on the left, X right of B in both rows
+    cell.add(Layer::licon1, {150, 400, 320, 570}, "VGND");
+    cell.add(Layer::licon1, {1170, 400, 1280, 570}, "X");
+    cell.add(Layer::licon1, {1170, 2400, 1280, 2570}, "X");
+
     cell.labels.push_back({Layer::li1_label, {240, 1665}, "A"});
     cell.labels.push_back({Layer::li1_label, {720, 1665}, "B"});
     cell.labels.push_back({Layer::li1_label, {1200, 1665}, "X"});
@@ -130,6 +146,8 @@ struct ParsedPin {
     std::string direction;
     std::string use;
     bool has_port = false;
+    std::vector<std::string> keywords;          // the first word of each line, in order
+    std::map<std::string, std::string> antenna;  // keyword to value as written
     std::map<std::string, std::vector<Rect>> layers;
 };
 
@@ -154,6 +172,7 @@ Parsed parse_lef(const std::string& text)
         std::vector<std::string> words;
         for (std::string word; words_in >> word;) words.push_back(word);
         if (words.empty()) continue;
+        if (!pin.empty() && words[0] != "PIN") parsed.pins[pin].keywords.push_back(words[0]);
         if (words[0] == "PIN") {
             pin = words[1];
             parsed.order.push_back(pin);
@@ -166,6 +185,8 @@ Parsed parse_lef(const std::string& text)
             in_obs = false;
         } else if (words[0] == "PORT") {
             parsed.pins[pin].has_port = true;
+        } else if (words[0].rfind("ANTENNA", 0) == 0) {
+            parsed.pins[pin].antenna[words[0]] = words[1];
         } else if (words[0] == "DIRECTION") {
             parsed.pins[pin].direction = words[1];
         } else if (words[0] == "USE" && !pin.empty()) {
@@ -532,6 +553,264 @@ TEST(Lef, CellNameMismatchFails)
     cell.name = "othercase_1";
     std::string error = error_of(cell);
     EXPECT_NE(error.find("the layout's cell is othercase_1"), std::string::npos) << error;
+}
+
+// antenna data
+
+Coord area_nm2(const std::string& um2) { return static_cast<Coord>(std::llround(std::stod(um2) * 1e6)); }
+
+TEST(LefAntenna, InputGateAreaIsThePolyOverDiffusionOfItsNet)
+{
+    std::string text = lef_of(case_cell());
+    Parsed lef = parse_lef(text);
+
+    // A: 150 x 360 in the n row and 150 x 420 in the p row; B: 200 wide
+    EXPECT_EQ(lef.pins["A"].antenna, (std::map<std::string, std::string>{{"ANTENNAGATEAREA", "0.117000"}}));
+    EXPECT_EQ(lef.pins["B"].antenna, (std::map<std::string, std::string>{{"ANTENNAGATEAREA", "0.156000"}}));
+    EXPECT_NE(text.find("  PIN A\n    ANTENNAGATEAREA  0.117000 ;\n    DIRECTION INPUT ;\n"), std::string::npos)
+        << text;
+}
+
+TEST(LefAntenna, OutputDiffAreaIsTheDiffusionOfItsNet)
+{
+    std::string text = lef_of(case_cell());
+    Parsed lef = parse_lef(text);
+
+    // right of B, 250 long: 250 x 360 + 250 x 420
+    EXPECT_EQ(lef.pins["X"].antenna, (std::map<std::string, std::string>{{"ANTENNADIFFAREA", "0.195000"}}));
+    EXPECT_NE(text.find("  PIN X\n    ANTENNADIFFAREA  0.195000 ;\n    DIRECTION OUTPUT ;\n"), std::string::npos)
+        << text;
+}
+
+TEST(LefAntenna, RailsAndBodiesHaveNone)
+{
+    Parsed lef = parse_lef(lef_of(case_cell()));
+    for (const char* pin : {"VGND", "VNB", "VPB", "VPWR"}) {
+        EXPECT_TRUE(lef.pins[pin].antenna.empty()) << pin;
+        ASSERT_FALSE(lef.pins[pin].keywords.empty()) << pin;
+        EXPECT_EQ(lef.pins[pin].keywords.front(), "DIRECTION") << pin;
+    }
+}
+
+// each area is a sum, so neither the larger nor the first of two unequal parts may stand for it
+TEST(LefAntenna, UnequalPartsSumInEitherOrder)
+{
+    for (bool larger_first : {false, true}) {
+        Cell cell = case_cell();
+        if (larger_first) {
+            box_of(cell, Layer::diff, {50, 300, 1400, 660}) = {50, 300, 1400, 720};
+            box_of(cell, Layer::diff, {50, 2300, 1400, 2720}) = {50, 2300, 1400, 2660};
+        }
+        for (bool reversed : {false, true}) {
+            Cell drawn = cell;
+            if (reversed) std::reverse(drawn.boxes.begin(), drawn.boxes.end());
+            Parsed lef = parse_lef(lef_of(drawn));
+            EXPECT_EQ(area_nm2(lef.pins["A"].antenna["ANTENNAGATEAREA"]), 150 * 780) << larger_first << reversed;
+            EXPECT_EQ(area_nm2(lef.pins["B"].antenna["ANTENNAGATEAREA"]), 200 * 780) << larger_first << reversed;
+            EXPECT_EQ(area_nm2(lef.pins["X"].antenna["ANTENNADIFFAREA"]), 250 * 780) << larger_first << reversed;
+        }
+    }
+}
+
+TEST(LefAntenna, InputWithoutGateFails)
+{
+    Cell cell = case_cell();
+    cell.boxes.erase(std::find_if(cell.boxes.begin(), cell.boxes.end(), [](const auto& box) {
+        return box.layer == Layer::licon1 && box.net == "A";
+    }));
+    std::string error = error_of(cell);
+    EXPECT_NE(error.find("lefcase_1: the input A gates no device"), std::string::npos) << error;
+}
+
+TEST(LefAntenna, PolyContactOverlapDecidesTheGate)
+{
+    // the licon B is 650 to 790: a poly pad from 785 overlaps it by one grid step, one from 790 only touches
+    Cell cell = case_cell();
+    box_of(cell, Layer::poly, {640, 1450, 1150, 1700}) = {785, 1450, 1150, 1700};
+    EXPECT_EQ(error_of(cell), "");
+
+    box_of(cell, Layer::poly, {785, 1450, 1150, 1700}) = {790, 1450, 1150, 1700};
+    std::string error = error_of(cell);
+    EXPECT_NE(error.find("lefcase_1: the input B gates no device"), std::string::npos) << error;
+}
+
+TEST(LefAntenna, OutputOnNoDiffusionFails)
+{
+    Cell cell = case_cell();
+    cell.boxes.erase(std::remove_if(cell.boxes.begin(), cell.boxes.end(),
+                                    [](const auto& box) { return box.layer == Layer::licon1 && box.net == "X"; }),
+                     cell.boxes.end());
+    std::string error = error_of(cell);
+    EXPECT_NE(error.find("lefcase_1: the output X touches no diffusion"), std::string::npos) << error;
+}
+
+TEST(LefAntenna, OneDiffusionContactIsEnough)
+{
+    Cell cell = case_cell();
+    cell.boxes.erase(std::find_if(cell.boxes.begin(), cell.boxes.end(), [](const auto& box) {
+        return box.layer == Layer::licon1 && box.net == "X" && box.rect.y0 == 2400;
+    }));
+    Parsed lef = parse_lef(lef_of(cell));
+    EXPECT_EQ(lef.pins["X"].antenna["ANTENNADIFFAREA"], "0.090000");
+}
+
+TEST(LefAntenna, PortsJoinedThroughPolyFail)
+{
+    Cell cell = case_cell();
+    cell.add(Layer::poly, {550, 1450, 640, 1700});
+    std::string error = error_of(cell);
+    EXPECT_NE(error.find("lefcase_1: the ports A and B are joined through poly, diffusion and licon"),
+              std::string::npos)
+        << error;
+}
+
+TEST(LefAntenna, LayoutWithoutDeviceFails)
+{
+    Cell cell = case_cell();
+    cell.boxes.erase(std::remove_if(cell.boxes.begin(), cell.boxes.end(),
+                                    [](const auto& box) { return box.layer == Layer::diff; }),
+                     cell.boxes.end());
+    std::string error = error_of(cell);
+    EXPECT_NE(error.find("lefcase_1: no device"), std::string::npos) << error;
+}
+
+// the committed cells compacted afresh, against figures from their CDL
+
+struct CdlDevice {
+    std::string name;
+    std::string drain;
+    std::string gate;
+    std::string source;
+    Coord width = 0;
+    Coord length = 0;
+};
+
+std::vector<CdlDevice> read_cdl_devices(const std::string& path)
+{
+    std::ifstream file(path);
+    EXPECT_TRUE(file.good()) << path;
+    std::vector<CdlDevice> devices;
+    for (std::string line; std::getline(file, line);) {
+        if (line.empty() || line[0] != 'M') continue;
+        std::istringstream words(line);
+        CdlDevice device;
+        std::string bulk, model;
+        words >> device.name >> device.drain >> device.gate >> device.source >> bulk >> model;
+        for (std::string word; words >> word;) {
+            if (word.rfind("w=", 0) == 0) device.width = nm_of(word.substr(2));
+            if (word.rfind("l=", 0) == 0) device.length = nm_of(word.substr(2));
+        }
+        devices.push_back(device);
+    }
+    return devices;
+}
+
+Parsed fresh_lef(const std::string& cell_name, std::string* text = nullptr)
+{
+    const std::string source = WHORL_SOURCE_DIR;
+    auto rules = whorl::rules::Table::load(source + "/rules/sky130_hs.rules");
+    auto stick = whorl::stick::parse_file(source + "/cells/" + cell_name + "/" + cell_name + ".stick");
+    whorl::stick::CompactReport report;
+    Cell cell = whorl::stick::compact(stick, rules, report);
+    std::string written = whorl::views::write_lef(cell, stick, whorl::views::lef_template(rules), "whorl lef test");
+    if (text) *text = written;
+    return parse_lef(written);
+}
+
+const std::vector<std::string> drawn_cells = {"xor2_1", "xnor2_1", "xor3_1", "eq2_1"};
+
+TEST(LefAntennaCells, GateAreaOfEachInputIsTheSumOfWTimesL)
+{
+    for (const auto& name : drawn_cells) {
+        const std::string source = WHORL_SOURCE_DIR;
+        auto stick = whorl::stick::parse_file(source + "/cells/" + name + "/" + name + ".stick");
+        auto devices = read_cdl_devices(source + "/cells/" + name + "/" + name + ".cdl");
+        Parsed lef = fresh_lef(name);
+        int inputs = 0;
+        for (const auto& port : stick.ports) {
+            if (port == stick.output || port == "VGND" || port == "VPWR" || port == "VPB" || port == "VNB") continue;
+            ++inputs;
+            Coord expected = 0;
+            for (const auto& device : devices)
+                if (device.gate == port) expected += device.width * device.length;
+            ASSERT_GT(expected, 0) << name << " " << port;
+            ASSERT_EQ(lef.pins[port].antenna.count("ANTENNAGATEAREA"), 1u) << name << " " << port;
+            EXPECT_EQ(area_nm2(lef.pins[port].antenna["ANTENNAGATEAREA"]), expected) << name << " " << port;
+            EXPECT_EQ(lef.pins[port].antenna.count("ANTENNADIFFAREA"), 0u) << name << " " << port;
+        }
+        EXPECT_GE(inputs, 2) << name;
+    }
+}
+
+TEST(LefAntennaCells, Xor2GateAreaOfA)
+{
+    // MPNOR2 and MPAOI1 0.84 x 0.15, MNNOR2 and MNAOI1 0.64 x 0.15
+    std::string text;
+    fresh_lef("xor2_1", &text);
+    EXPECT_NE(text.find("  PIN A\n    ANTENNAGATEAREA  0.444000 ;\n    DIRECTION INPUT ;\n"), std::string::npos)
+        << text;
+}
+
+// A drain region on the output, with the devices of the CDL that share it and its drawn
+// length along the channel. The lengths are the x extents of the diffusion pieces (diff 65/20
+// less poly 66/20) that hold a contact of the output, listed by tests/tools/diffusion_pieces.py
+// from the compacted GDS.
+struct DrainRegion {
+    std::vector<std::string> devices;
+    Coord length = 0;
+};
+
+const std::map<std::string, std::vector<DrainRegion>> output_drains = {
+    {"xor2_1", {{{"MPAOI3"}, 390}, {{"MNAOI1"}, 260}, {{"MNAOI3"}, 390}}},
+    {"xnor2_1", {{{"MPOAI1"}, 260}, {{"MPOAI3"}, 390}, {{"MNOAI3"}, 390}}},
+    {"xor3_1", {{{"MPAOI6"}, 390}, {{"MNAOI4"}, 260}, {{"MNAOI6"}, 390}}},
+    {"eq2_1", {{{"MPOUT5", "MPOUT6"}, 900}, {{"MNOUT1", "MNOUT2"}, 280}, {{"MNOUT4", "MNOUT5"}, 280}}},
+};
+
+TEST(LefAntennaCells, DiffAreaOfTheOutputIsWTimesTheDrawnDrainLength)
+{
+    for (const auto& name : drawn_cells) {
+        const std::string source = WHORL_SOURCE_DIR;
+        auto stick = whorl::stick::parse_file(source + "/cells/" + name + "/" + name + ".stick");
+        auto devices = read_cdl_devices(source + "/cells/" + name + "/" + name + ".cdl");
+        const std::string& output = stick.output;
+
+        // every device with the output on a drain or source is in exactly one listed region
+        std::map<std::string, int> listed;
+        Coord expected = 0;
+        for (const auto& region : output_drains.at(name)) {
+            Coord width = 0;
+            for (const auto& device_name : region.devices) {
+                auto device = std::find_if(devices.begin(), devices.end(),
+                                           [&](const CdlDevice& d) { return d.name == device_name; });
+                ASSERT_NE(device, devices.end()) << name << " " << device_name;
+                EXPECT_TRUE(device->drain == output || device->source == output) << name << " " << device_name;
+                if (width == 0) width = device->width;
+                EXPECT_EQ(device->width, width) << name << " " << device_name;
+                ++listed[device_name];
+            }
+            expected += width * region.length;
+        }
+        for (const auto& device : devices) {
+            if (device.drain == output || device.source == output) {
+                EXPECT_EQ(listed[device.name], 1) << name << " " << device.name;
+            }
+        }
+
+        Parsed lef = fresh_lef(name);
+        ASSERT_EQ(lef.pins[output].antenna.count("ANTENNADIFFAREA"), 1u) << name;
+        EXPECT_EQ(area_nm2(lef.pins[output].antenna["ANTENNADIFFAREA"]), expected) << name;
+        EXPECT_EQ(lef.pins[output].antenna.count("ANTENNAGATEAREA"), 0u) << name;
+    }
+}
+
+TEST(LefAntennaCells, Xor2DiffAreaOfX)
+{
+    // 0.84 x 0.39 + 0.64 x 0.26 + 0.64 x 0.39
+    std::string text;
+    fresh_lef("xor2_1", &text);
+    EXPECT_NE(text.find("  PIN X\n    ANTENNADIFFAREA  0.743600 ;\n    DIRECTION OUTPUT ;\n"), std::string::npos)
+        << text;
 }
 
 // the command
