@@ -10,6 +10,7 @@ MACRO eq2_1
   SYMMETRY X Y ;
   SITE unit ;
   PIN A0
+    ANTENNAGATEAREA  0.444000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -19,6 +20,7 @@ MACRO eq2_1
     END
   END A0
   PIN A1
+    ANTENNAGATEAREA  0.444000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -28,6 +30,7 @@ MACRO eq2_1
     END
   END A1
   PIN B0
+    ANTENNAGATEAREA  0.444000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -37,6 +40,7 @@ MACRO eq2_1
     END
   END B0
   PIN B1
+    ANTENNAGATEAREA  0.444000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -70,6 +74,7 @@ MACRO eq2_1
     END
   END VPWR
   PIN EQ
+    ANTENNADIFFAREA  1.114400 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT

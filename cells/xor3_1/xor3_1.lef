@@ -10,6 +10,7 @@ MACRO xor3_1
   SYMMETRY X Y ;
   SITE unit ;
   PIN A
+    ANTENNAGATEAREA  0.444000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -19,6 +20,7 @@ MACRO xor3_1
     END
   END A
   PIN B
+    ANTENNAGATEAREA  0.444000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -28,6 +30,7 @@ MACRO xor3_1
     END
   END B
   PIN C
+    ANTENNAGATEAREA  0.444000 ;
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
@@ -60,6 +63,7 @@ MACRO xor3_1
     END
   END VPWR
   PIN X
+    ANTENNADIFFAREA  0.743600 ;
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
