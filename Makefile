@@ -10,13 +10,15 @@ RULES := rules/sky130_hs.rules
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 KIT_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
 JOBS ?= $(shell nproc)
+BLOCK := $(BUILD)/block/proof
+BLOCK_RESULTS := $(BLOCK)/results/sky130hs/proof/base
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 CHECKS := $(CELLS:%=$(BUILD)/check/%.rpt) $(CELLS:%=$(BUILD)/extract/%.rpt)
 LIBS := $(CORNERS:%=$(BUILD)/views/whorlgen__%.lib)
 CELL_VIEWS := $(foreach cell,$(CELLS),$(foreach view,lef v rst,$(BUILD)/views/$(cell)/$(cell).$(view)))
 
-.PHONY: all setup tools test layouts check views-built views signoff clean
+.PHONY: all setup tools test layouts check views-built views block signoff clean
 
 # the whole job: tools, the precheck and comparison of every cell, every view
 # under build/, then the sign-off run; each stage prints its time for doc/ci.rst
@@ -24,6 +26,7 @@ all:
 	@start=$$(date +%s); $(MAKE) tools && echo "time: tools $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) -j$(JOBS) check && echo "time: check $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) -j$(JOBS) views-built && echo "time: views-built $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) block && echo "time: block $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); signoff run signoff/whorlgen.toml && echo "time: signoff $$(( $$(date +%s) - start )) s"
 
 # Debian's GoogleTest and the klayout module of $PYTHON_EXE, the Python that the tests
@@ -130,9 +133,17 @@ views:
 	@for corner in $(CORNERS); do cp $(BUILD)/views/whorlgen__$$corner.lib lib/; done
 	cp $(BUILD)/views/library.rst doc/library.rst
 
+# the proof block: OpenROAD-flow-scripts from the structural netlist to the routed
+# database and the flow's GDS, then the check that it holds no kit cell but tap and fill
+block: $(GDS)
+	@mkdir -p $(BLOCK)
+	$(MAKE) -C $(BLOCK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/proof/config.mk \
+	  WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(shell nproc) finish
+	"$(PYTHON_EXE)" block/proof/check_masters.py --odb $(BLOCK_RESULTS)/6_final.odb --cells $(CELLS)
+
 signoff:
 	signoff run signoff/whorlgen.toml
 
 clean:
 	rm -rf $(BUILD)/gds $(BUILD)/views $(BUILD)/compact $(BUILD)/check $(BUILD)/extract \
-	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/signoff
+	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/signoff $(BUILD)/block
