@@ -24,4 +24,5 @@ the result. The machine's ``signoff`` command signs the library off.
    views
    benches
    ci
+   block
    design_review
