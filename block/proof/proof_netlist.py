@@ -13,9 +13,9 @@ COMPARE_BITS = 16
 DROPPED_COLUMNS = [(0, 1, 2), (0, 3, 4), (1, 5, 6)]
 
 
+# columns of H as tuples of rows: data bits 0 to 31, then check bits 32 to 38
 def hsiao_columns():
-    """Columns of H as sets of rows: data bits 0..31, then check bits 32..38."""
-    data = [c for c in itertools.combinations(range(CHECK_BITS), 3) if c not in DROPPED_COLUMNS]
+    data = [column for column in itertools.combinations(range(CHECK_BITS), 3) if column not in DROPPED_COLUMNS]
     assert len(data) == DATA_BITS
     return data + [(row,) for row in range(CHECK_BITS)]
 
@@ -38,8 +38,8 @@ class Netlist:
         self.wires.append(name)
         return name
 
+    # the last cell of the tree drives root
     def xor_tree(self, prefix, leaves, root):
-        """Reduce leaves with xor3_1 and xor2_1, level by level; the last cell drives root."""
         level = 1
         while len(leaves) > 1:
             groups = [leaves[i:i + 3] for i in range(0, len(leaves), 3)]
@@ -60,8 +60,8 @@ class Netlist:
             level += 1
 
     def conjunction(self, name, p, q, out):
-        # eq2_1 gives (A0 == B0) & (A1 == B1); with A0 = A1 = p, B0 = q and B1 = xnor(p, q)
-        # it gives p & q without a constant input
+        # eq2_1 gives (A0 == B0) & (A1 == B1), which is p & q with A0 = A1 = p,
+        # B0 = q and B1 = xnor(p, q), so no constant input is needed
         agree = self.wire(f"{name}_agree")
         self.cell("xnor2_1", f"u_{name}_agree", [("A", p), ("B", q), ("Y", agree)])
         self.cell("eq2_1", f"u_{name}", [("A0", p), ("A1", p), ("B0", q), ("B1", agree), ("EQ", out)])
