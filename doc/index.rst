@@ -24,5 +24,6 @@ the result. The machine's ``signoff`` command signs the library off.
    views
    benches
    ci
+   block
    stream
    design_review
