@@ -134,12 +134,23 @@ views:
 	cp $(BUILD)/views/library.rst doc/library.rst
 
 # the proof block: OpenROAD-flow-scripts from the structural netlist to the routed
-# database and the flow's GDS, then the check that it holds no kit cell but tap and fill
+# database, the check that it holds no kit cell but tap and fill, then its GDS streamed
+# again with a tech file that KLayout 0.30 reads, and its shapes counted against the
+# database. The flow's own 6_final.gds puts every wire on the wrong layer.
 block: $(GDS)
 	@mkdir -p $(BLOCK)
 	$(MAKE) -C $(BLOCK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/proof/config.mk \
 	  WORK_HOME=$(CURDIR)/$(BLOCK) NUM_CORES=$(shell nproc) finish
 	"$(PYTHON_EXE)" block/proof/check_masters.py --odb $(BLOCK_RESULTS)/6_final.odb --cells $(CELLS)
+	"$(PYTHON_EXE)" block/stream/tech.py write --platform-lyt $(FLOW_HOME)/platforms/sky130hs/sky130hs.lyt \
+	  --lef $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs.tlef --lef $(KIT_LEF) \
+	  $(foreach cell,$(CELLS),--lef cells/$(cell)/$(cell).lef) --reference-dir $(BLOCK_RESULTS) \
+	  --out $(BLOCK)/whorlgen.lyt
+	"$(PYTHON_EXE)" block/stream/stream.py --tech $(BLOCK)/whorlgen.lyt --def $(BLOCK_RESULTS)/6_final.def \
+	  --gds $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds $(foreach cell,$(CELLS),--gds $(BUILD)/gds/$(cell).gds) \
+	  --out $(BLOCK)/proof.gds
+	set -o pipefail; "$(PYTHON_EXE)" block/stream/count.py --gds $(BLOCK)/proof.gds \
+	  --odb $(BLOCK_RESULTS)/6_final.odb | tee $(BLOCK)/count.rpt
 
 signoff:
 	signoff run signoff/whorlgen.toml

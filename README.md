@@ -16,7 +16,7 @@ set-up and build the tools with CMake:
 
 | command | what it does |
 | --- | --- |
-| `make` | the main job: builds the tools, runs `make check`, builds every view under `build/` (layouts, LEF, the sign-off's extraction, characterisation at both corners, Liberty, Verilog, datasheets), then runs `signoff run signoff/whorlgen.toml` |
+| `make` | the main job: builds the tools, runs `make check`, builds every view under `build/` (layouts, LEF, the sign-off's extraction, characterisation at both corners, Liberty, Verilog, datasheets), places and routes the proof block (`make block`), then runs `signoff run signoff/whorlgen.toml` |
 | `make test` | builds the tools and runs ctest: unit tests, read-back tests, the lambda inverter cases, the rule-table, characterisation, view and command-line tests |
 
 Both start with `make setup`, which installs what the build and the tests
