@@ -295,9 +295,11 @@ the kit's. The flow can't skip these steps:
   removed 0 buffers.
 - The clock-tree step runs ``clock_tree_synthesis``, which finds no clock net
   (CTS-0083), because the clock is virtual, and then detailed placement.
-- The detailed-route step runs ``check_antennas``, which reported 0 net and 0
-  pin violations. Our LEF views carry no antenna areas yet, so the inputs of
-  our cells are not judged by it.
+- The detailed-route step runs ``check_antennas``. Our LEF views carry each
+  input's gate area and each output's diffusion area (see the chapter on the
+  LEF abstract), so it judges the pins of our cells, and at commit af35b30 it
+  reported 0 net and 0 pin violations. Antenna repair stays off, so a
+  violation would stand in the report and is not mended.
 - The final step runs ``global_connect``, RC extraction with the platform's
   rules, static IR-drop analysis of VDD and VSS, and the timing report.
 
@@ -387,17 +389,92 @@ and reads the platform's Liberty each time, which makes up most of the rest.
    * - fill cells, final report, GDS (5_3, 6_1, 6_report, 6_1_merge)
      - 17
 
+Stream and shape count
+----------------------
+
+The flow's own ``6_final.gds`` holds every wire and via on the wrong GDS
+layers, so ``make block`` streams the block again from ``6_final.def`` with a
+tech file that ``block/stream/tech.py`` writes from the platform's own, and
+counts the routing against the database (see the chapter Block GDS and shape count).
+The GDS is ``build/block/proof/proof.gds`` and the count goes to
+``build/block/proof/count.rpt``. At commit af35b30 every count agreed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - ordinary wires
+     - ordinary via shapes
+     - special wires
+     - special via shapes
+   * - li1
+     - 0
+     - 906
+     - 0
+     - 0
+   * - mcon
+     - 0
+     - 906
+     - 0
+     - 0
+   * - met1
+     - 968
+     - 1716
+     - 24
+     - 60
+   * - via
+     - 0
+     - 810
+     - 0
+     - 300
+   * - met2
+     - 700
+     - 927
+     - 60
+     - 120
+   * - via2
+     - 0
+     - 117
+     - 0
+     - 240
+   * - met3
+     - 121
+     - 121
+     - 60
+     - 120
+   * - via3
+     - 0
+     - 4
+     - 0
+     - 240
+   * - met4
+     - 2
+     - 4
+     - 5
+     - 73
+   * - via4
+     - 0
+     - 0
+     - 0
+     - 13
+   * - met5
+     - 0
+     - 0
+     - 5
+     - 13
+
+A via shape is one shape of a via's cell, a cut or a pad, and a wire is one
+segment of a route or one box of a special net.
+
 Sign-off
 --------
 
-``signoff/whorlgen.toml`` names the final database and the flow's GDS in
-``[routed]``. At commit 1fa58a2, ``signoff run signoff/whorlgen.toml --only
-routed`` found every cell used as now drawn and no DRC violation in Magic or
-KLayout, and failed LVS with 2917 nets in the layout against 2211 in the
-schematic: in the layout the port vdd lacks 2035 pfet_01v8 bodies and 1228
-sources or drains, vss lacks 2035 nfet_01v8 bodies and 1561 sources or
-drains, and the first signal ports listed (``a[0]``, ``a[10]``, ``a[11]``)
-lack their gates.
-The flow's GDS carries the wires and vias on the wrong GDS layers (met1 on
-3/0, met2 on 5/0), so neither the DRC nor the LVS of this GDS sees the
-routing.
+``signoff/whorlgen.toml`` names the final database and the streamed GDS in
+``[routed]``. At commit af35b30, ``signoff run signoff/whorlgen.toml --only
+routed -v`` found every cell used as now drawn, no DRC violation in Magic or
+KLayout, and an LVS match of all 4070 devices of the block. With the flow's
+own GDS the same check had failed LVS (commit 1fa58a2), because the wires
+were not on the kit's layers: 2917 nets in the layout against 2211 in the
+schematic, the supply ports lacking the bodies and sources of every device,
+and the first signal ports lacking their gates. The decks found no DRC
+violation in that GDS only because they did not see its wires.

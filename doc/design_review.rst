@@ -231,3 +231,20 @@ Later findings
        ``signoff/whorlgen.limits.toml``. The requirement is unchanged: no
        cell is wider than its nearest kit cell. The 'tool:' row was removed.
      - the width rows of signoff's spec check
+   * - 15
+     - The flow's GDS put every wire on the wrong layers (met1 on 3/0,
+       nothing on 68/20), because the platform's KLayout tech file uses
+       option names that KLayout 0.30 no longer reads; renaming them moves
+       the ordinary nets, but the power grid stays on the wrong layers, since
+       the file has no special-routing option. The routed check has no item
+       for missing wires, so a wire-less GDS could pass its DRC.
+     - high
+     - ``block/stream/tech.py`` writes a tech file from the platform's own
+       with the options renamed and special routing added, reads it back
+       through KLayout and fails on any difference; ``make block`` streams
+       the proof block with it and counts the shapes of every routing and
+       via layer, ordinary and special nets apart, against the database.
+     - the shape count of ``make block`` (``block/stream/count.py``) and its
+       ctest cases in ``tests/stream.cmake``; the routed check's LVS of the
+       proof block, which failed on the flow's own GDS and passes on the
+       streamed one
