@@ -9,6 +9,8 @@ WHORL := $(TOOLS)/whorl
 RULES := rules/sky130_hs.rules
 KIT_LIB := $(FLOW_HOME)/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
 KIT_LEF := $(FLOW_HOME)/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef
+KIT_GDS := $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 BLOCK := $(BUILD)/block/proof
 BLOCK_RESULTS := $(BLOCK)/results/sky130hs/proof/base
@@ -18,7 +20,7 @@ CHECKS := $(CELLS:%=$(BUILD)/check/%.rpt) $(CELLS:%=$(BUILD)/extract/%.rpt)
 LIBS := $(CORNERS:%=$(BUILD)/views/whorlgen__%.lib)
 CELL_VIEWS := $(foreach cell,$(CELLS),$(foreach view,lef v rst,$(BUILD)/views/$(cell)/$(cell).$(view)))
 
-.PHONY: all setup tools test layouts check views-built views block signoff clean
+.PHONY: all setup tools test layouts check views-built views block signoff clean kit kit-pairs kit-compare
 
 # the whole job: tools, the precheck and comparison of every cell, every view
 # under build/, then the sign-off run; each stage prints its time for doc/ci.rst
@@ -116,6 +118,45 @@ $(BUILD)/views/library.rst: $(LIBS) $(CELL_VIEWS)
 	  $(foreach cell,$(CELLS),--stick cells/$(cell)/$(cell).stick --cdl cells/$(cell)/$(cell).cdl --lef $(BUILD)/views/$(cell)/$(cell).lef) \
 	  --out $@
 
+# the kit's nearest cell of each drawn cell, the one that its width row names, is cut
+# from the platform GDS and extracted beside ours by one Magic script; nothing of it
+# leaves build/kit
+nearest_kit_cell = $(shell sed -n '/^name = "$(1)_width"$$/,/^about = /s/^about = "no wider than \(sky130_fd_sc_hs__[a-z0-9_]*\):.*/\1/p' signoff/whorlgen.limits.toml)
+KIT_SPICE :=
+
+# magic gets no terminal, so that a script error ends the run instead of waiting at a prompt
+define kit_extract
+	@mkdir -p $$(@D)
+	KIT_GDS=$(1) KIT_CELL=$(2) KIT_LEF=$(3) KIT_SPICE=$$@ timeout 600 magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  kit/extract.tcl </dev/null >$$(@:.spice=.log) 2>&1 || { cat $$(@:.spice=.log); exit 2; }
+	@grep '^extract.tcl: ' $$(@:.spice=.log)
+endef
+
+define kit_rules
+$(BUILD)/kit/$(2).gds: $(KIT_GDS) kit/cut.py
+	"$(PYTHON_EXE)" kit/cut.py --gds $(KIT_GDS) --cell $(2) --out $$@
+
+$(BUILD)/kit/$(1)/$(2).spice: $(BUILD)/kit/$(2).gds $(KIT_LEF) kit/extract.tcl
+$(call kit_extract,$(BUILD)/kit/$(2).gds,$(2),$(KIT_LEF))
+
+$(BUILD)/kit/$(1)/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).lef kit/extract.tcl
+$(call kit_extract,$(BUILD)/gds/$(1).gds,$(1),cells/$(1)/$(1).lef)
+
+KIT_SPICE += $(BUILD)/kit/$(1)/$(2).spice $(BUILD)/kit/$(1)/$(1).spice
+endef
+$(foreach cell,$(CELLS),$(eval $(call kit_rules,$(cell),$(call nearest_kit_cell,$(cell)))))
+
+kit: $(KIT_SPICE)
+
+kit-pairs:
+	@$(foreach cell,$(CELLS),echo "$(cell) $(call nearest_kit_cell,$(cell))";)
+
+# the script against signoff extract on xor2_1: each net's capacitance and one delay
+kit-compare: $(BUILD)/kit/xor2_1/xor2_1.spice $(BUILD)/extracted/cells.stamp
+	set -o pipefail; { "$(PYTHON_EXE)" kit/compare.py capacitance --cell xor2_1 $(BUILD)/kit/xor2_1/xor2_1.spice \
+	  $(BUILD)/extracted/xor2_1.spice && "$(PYTHON_EXE)" kit/compare.py delay --run $(BUILD)/kit/compare/delay \
+	  $(BUILD)/kit/xor2_1/xor2_1.spice $(BUILD)/extracted/xor2_1.spice; } 2>&1 | tee $(BUILD)/kit/compare.rpt
+
 layouts: $(GDS)
 check: $(CHECKS)
 views-built: layouts $(LIBS) $(CELL_VIEWS) $(BUILD)/views/library.rst
@@ -157,4 +198,4 @@ signoff:
 
 clean:
 	rm -rf $(BUILD)/gds $(BUILD)/views $(BUILD)/compact $(BUILD)/check $(BUILD)/extract \
-	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/signoff $(BUILD)/block
+	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/signoff $(BUILD)/block $(BUILD)/kit
