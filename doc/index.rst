@@ -21,6 +21,7 @@ the result. The machine's ``signoff`` command signs the library off.
    check
    extract
    charz
+   kit
    views
    benches
    ci
