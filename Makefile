@@ -122,7 +122,7 @@ $(BUILD)/views/library.rst: $(LIBS) $(CELL_VIEWS)
 # from the platform GDS and extracted beside ours by one Magic script; nothing of it
 # leaves build/kit
 nearest_kit_cell = $(shell sed -n '/^name = "$(1)_width"$$/,/^about = /s/^about = "no wider than \(sky130_fd_sc_hs__[a-z0-9_]*\):.*/\1/p' signoff/whorlgen.limits.toml)
-KIT_SPICE :=
+KIT_NETLISTS :=
 
 # magic gets no terminal, so that a script error ends the run instead of waiting at a prompt
 define kit_extract
@@ -142,11 +142,11 @@ $(call kit_extract,$(BUILD)/kit/$(2).gds,$(2),$(KIT_LEF))
 $(BUILD)/kit/$(1)/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).lef kit/extract.tcl
 $(call kit_extract,$(BUILD)/gds/$(1).gds,$(1),cells/$(1)/$(1).lef)
 
-KIT_SPICE += $(BUILD)/kit/$(1)/$(2).spice $(BUILD)/kit/$(1)/$(1).spice
+KIT_NETLISTS += $(BUILD)/kit/$(1)/$(2).spice $(BUILD)/kit/$(1)/$(1).spice
 endef
 $(foreach cell,$(CELLS),$(eval $(call kit_rules,$(cell),$(call nearest_kit_cell,$(cell)))))
 
-kit: $(KIT_SPICE)
+kit: $(KIT_NETLISTS)
 
 kit-pairs:
 	@$(foreach cell,$(CELLS),echo "$(cell) $(call nearest_kit_cell,$(cell))";)
