@@ -5,8 +5,9 @@ Characterisation
 writes its tables to a result file. ``whorl liberty`` gathers the result files
 of one corner into a Liberty library. Both work on the netlist that
 ``signoff extract`` writes, because the sign-off's arcs check simulates that
-netlist again, so both sides of its comparison see the same parasitics. No
-other extraction has been compared with it yet::
+netlist again, so both sides of its comparison see the same parasitics. The
+project's own Magic script of the kit comparison gives the same capacitance on
+every net of xor2_1 and the same delay (see the chapter on the kit's cells)::
 
    signoff extract signoff/whorlgen.toml xor2_1
    whorl char --cell xor2_1 --corner tt_025C_1v80 --netlist build/extracted/xor2_1.spice \
