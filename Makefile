@@ -17,8 +17,21 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 CHECKS := $(CELLS:%=$(BUILD)/check/%.rpt) $(CELLS:%=$(BUILD)/extract/%.rpt)
 LIBS := $(CORNERS:%=$(BUILD)/views/whorlgen__%.lib)
 CELL_VIEWS := $(foreach cell,$(CELLS),$(foreach view,lef v rst,$(BUILD)/views/$(cell)/$(cell).$(view)))
+COMPARES := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/compare/$(corner)/%.cmp))
 
-.PHONY: all setup tools test layouts check views-built views block signoff clean
+# the nearest kit cell of each drawn cell, as its width row names it
+KIT_CELL_xor2_1 := sky130_fd_sc_hs__xor2_1
+KIT_CELL_xnor2_1 := sky130_fd_sc_hs__xnor2_1
+KIT_CELL_xor3_1 := sky130_fd_sc_hs__xor3_1
+KIT_CELL_eq2_1 := sky130_fd_sc_hs__xnor3_1
+
+# the Liberty files that give the datasheet's entry at each corner; ss takes its target load from tt
+ENTRY_LIBS_tt_025C_1v80 := $(BUILD)/views/whorlgen__tt_025C_1v80.lib
+ENTRY_LIBS_ss_100C_1v60 := $(BUILD)/views/whorlgen__tt_025C_1v80.lib $(BUILD)/views/whorlgen__ss_100C_1v60.lib
+ENTRY_OPTIONS_tt_025C_1v80 := --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib
+ENTRY_OPTIONS_ss_100C_1v60 := --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib
+
+.PHONY: all setup tools test layouts check compare views-built views block signoff clean
 
 # the whole job: tools, the precheck and comparison of every cell, every view
 # under build/, then the sign-off run; each stage prints its time for doc/ci.rst
@@ -84,11 +97,12 @@ $(BUILD)/views/$(1)/$(1).v: $(BUILD)/views/whorlgen__tt_025C_1v80.lib cells/$(1)
 	$(WHORL) verilog --lib $$< --stick cells/$(1)/$(1).stick --out $$@
 
 $(BUILD)/views/$(1)/$(1).rst: $(LIBS) $(BUILD)/views/$(1)/$(1).lef cells/$(1)/$(1).stick cells/$(1)/$(1).cdl \
-                             cells/$(1)/$(1).topology.rst $(WHORL)
+                             cells/$(1)/$(1).topology.rst $(CORNERS:%=$(BUILD)/compare/%/$(1).cmp) $(WHORL)
 	$(WHORL) datasheet --stick cells/$(1)/$(1).stick --cdl cells/$(1)/$(1).cdl \
 	  --lef $(BUILD)/views/$(1)/$(1).lef --topology cells/$(1)/$(1).topology.rst \
 	  --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
-	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) --out $$@
+	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) \
+	  --compare-tt $(BUILD)/compare/tt_025C_1v80/$(1).cmp --compare-ss $(BUILD)/compare/ss_100C_1v60/$(1).cmp --out $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
@@ -106,18 +120,30 @@ $(BUILD)/char/$(1)/$(2)/$(2).char: $(BUILD)/extracted/cells.stamp cells/$(2)/$(2
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call corner_rules,$(corner),$(cell)))))
 
+# each cell beside its nearest kit cell in one deck for each corner, at the datasheet's
+# entry, from the netlists that the project's own Magic script extracts into build/kit/CELL
+define compare_rules
+$(BUILD)/compare/$(1)/$(2).cmp: $(BUILD)/kit/$(2)/$(2).spice $(BUILD)/kit/$(2)/$(KIT_CELL_$(2)).spice cells/$(2)/$(2).stick \
+                               $(ENTRY_LIBS_$(1)) $(WHORL)
+	$(WHORL) compare --cell $(2) --corner $(1) --stick cells/$(2)/$(2).stick --netlist $(BUILD)/kit/$(2)/$(2).spice \
+	  --kit-netlist $(BUILD)/kit/$(2)/$(KIT_CELL_$(2)).spice $(ENTRY_OPTIONS_$(1)) --out $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call compare_rules,$(corner),$(cell)))))
+
 $(BUILD)/views/whorlgen__%.lib: $(foreach cell,$(CELLS),$(BUILD)/char/%/$(cell)/$(cell).char) \
                                  $(foreach cell,$(CELLS),$(BUILD)/views/$(cell)/$(cell).lef)
 	$(WHORL) liberty --corner $* --out $@ $(CELLS:%=$(BUILD)/char/$*/%)
 
-$(BUILD)/views/library.rst: $(LIBS) $(CELL_VIEWS)
+$(BUILD)/views/library.rst: $(LIBS) $(CELL_VIEWS) $(COMPARES)
 	$(WHORL) library --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
 	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) \
-	  $(foreach cell,$(CELLS),--stick cells/$(cell)/$(cell).stick --cdl cells/$(cell)/$(cell).cdl --lef $(BUILD)/views/$(cell)/$(cell).lef) \
+	  $(foreach cell,$(CELLS),--stick cells/$(cell)/$(cell).stick --cdl cells/$(cell)/$(cell).cdl --lef $(BUILD)/views/$(cell)/$(cell).lef \
+	    --compare-tt $(BUILD)/compare/tt_025C_1v80/$(cell).cmp --compare-ss $(BUILD)/compare/ss_100C_1v60/$(cell).cmp) \
 	  --out $@
 
 layouts: $(GDS)
 check: $(CHECKS)
+compare: $(COMPARES)
 views-built: layouts $(LIBS) $(CELL_VIEWS) $(BUILD)/views/library.rst
 
 # copies the built views into their committed places; run before a commit,
@@ -157,4 +183,4 @@ signoff:
 
 clean:
 	rm -rf $(BUILD)/gds $(BUILD)/views $(BUILD)/compact $(BUILD)/check $(BUILD)/extract \
-	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/signoff $(BUILD)/block
+	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/compare $(BUILD)/signoff $(BUILD)/block

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "charz/charz.h"
+#include "charz/compare.h"
 #include "check/check.h"
 #include "extract/extract.h"
 #include "stick/compact.h"
@@ -31,6 +32,7 @@ const std::vector<Subcommand> subcommands = {
     {"width", whorl::views::width_usage, whorl::views::width_main},
     {"char", whorl::charz::char_usage, whorl::charz::char_main},
     {"liberty", whorl::charz::liberty_usage, whorl::charz::liberty_main},
+    {"compare", whorl::charz::compare_usage, whorl::charz::compare_main},
     {"verilog", whorl::views::verilog_usage, whorl::views::verilog_main},
     {"datasheet", whorl::views::datasheet_usage, whorl::views::datasheet_main},
     {"library", whorl::views::library_usage, whorl::views::library_main},

@@ -4,6 +4,8 @@ set(views_case_tt ${views_cases}/whorlgen_case__tt_025C_1v80.lib)
 set(views_case_ss ${views_cases}/whorlgen_case__ss_100C_1v60.lib)
 set(views_kit_lib $ENV{FLOW_HOME}/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib)
 set(views_kit_lef $ENV{FLOW_HOME}/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef)
+# the case's comparisons with a stand-in for the kit's cell, written by whorl compare at the case libraries' entries
+set(views_case_compare --compare-tt ${views_cases}/xor2_1_case__tt_025C_1v80.cmp --compare-ss ${views_cases}/xor2_1_case__ss_100C_1v60.cmp)
 file(MAKE_DIRECTORY ${views_run})
 
 # a missing Icarus fails the simulation tests, never skips them
@@ -43,27 +45,27 @@ whorl_case(views.verilog.truncated 2 ERR
 add_test(NAME views.datasheet.case
   COMMAND $<TARGET_FILE:whorl> datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
           --lef cells/xor2_1/xor2_1.lef --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views_case_tt}
-          --lib-ss ${views_case_ss} --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/xor2_1.rst
+          --lib-ss ${views_case_ss} --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} ${views_case_compare} --out ${views_run}/xor2_1.rst
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 whorl_case(views.datasheet.missing 2 ERR "^whorl datasheet: the ss Liberty [^ ]*absent.lib does not exist\n$" QUIET OUT
   ARGS datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
        --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views_case_tt} --lib-ss ${views_cases}/absent.lib
-       --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/missing.rst)
+       --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} ${views_case_compare} --out ${views_run}/missing.rst)
 whorl_case(views.datasheet.no_topology 2 ERR "^whorl datasheet: the topology fragment [^ ]*absent.topology.rst does not exist\n$"
   QUIET OUT
   ARGS datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
        --topology ${views_cases}/absent.topology.rst --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
-       --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/no_topology.rst)
+       --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} ${views_case_compare} --out ${views_run}/no_topology.rst)
 add_test(NAME views.library.case
   COMMAND $<TARGET_FILE:whorl> library --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
-          --lef cells/xor2_1/xor2_1.lef --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
+          --lef cells/xor2_1/xor2_1.lef ${views_case_compare} --lib-tt ${views_case_tt} --lib-ss ${views_case_ss}
           --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/library.rst
   WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 
 # every Liberty must be at the corner that it is read for
 set(views_kit_hot $ENV{FLOW_HOME}/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_100C_1v80.lib)
 set(views_datasheet_sources datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
-    --lef cells/xor2_1/xor2_1.lef --topology cells/xor2_1/xor2_1.topology.rst --kit-lef ${views_kit_lef})
+    --lef cells/xor2_1/xor2_1.lef --topology cells/xor2_1/xor2_1.topology.rst --kit-lef ${views_kit_lef} ${views_case_compare})
 set(views_tt_at_ss "whorlgen_case__ss_100C_1v60.lib:[0-9]+: the Liberty is at ss_100C_1v60 \\(1.6 V, 100 C\\), where --lib-tt needs tt_025C_1v80 \\(1.8 V, 25 C\\)")
 set(views_ss_at_tt "whorlgen_case__tt_025C_1v80.lib:[0-9]+: the Liberty is at tt_025C_1v80 \\(1.8 V, 25 C\\), where --lib-ss needs ss_100C_1v60 \\(1.6 V, 100 C\\)")
 foreach(case
@@ -71,7 +73,7 @@ foreach(case
     "datasheet_tt_twice|${views_ss_at_tt}|${views_datasheet_sources};--lib-tt;${views_case_tt};--lib-ss;${views_case_tt};--kit-lib;${views_kit_lib}"
     "datasheet_ss_twice|${views_tt_at_ss}|${views_datasheet_sources};--lib-tt;${views_case_ss};--lib-ss;${views_case_ss};--kit-lib;${views_kit_lib}"
     "datasheet_kit_hot|sky130_fd_sc_hs__tt_100C_1v80.lib:[0-9]+: the Liberty is at 1.8 V and 100 C, no corner of the project, where --kit-lib needs tt_025C_1v80|${views_datasheet_sources};--lib-tt;${views_case_tt};--lib-ss;${views_case_ss};--kit-lib;${views_kit_hot}"
-    "library_swapped|${views_tt_at_ss}|library;--stick;cells/xor2_1/xor2_1.stick;--cdl;cells/xor2_1/xor2_1.cdl;--lef;cells/xor2_1/xor2_1.lef;--lib-tt;${views_case_ss};--lib-ss;${views_case_tt};--kit-lib;${views_kit_lib};--kit-lef;${views_kit_lef}"
+    "library_swapped|${views_tt_at_ss}|library;--stick;cells/xor2_1/xor2_1.stick;--cdl;cells/xor2_1/xor2_1.cdl;--lef;cells/xor2_1/xor2_1.lef;${views_case_compare};--lib-tt;${views_case_ss};--lib-ss;${views_case_tt};--kit-lib;${views_kit_lib};--kit-lef;${views_kit_lef}"
     "verilog_ss|whorlgen_case__ss_100C_1v60.lib:[0-9]+: the Liberty is at ss_100C_1v60 \\(1.6 V, 100 C\\), where --lib needs tt_025C_1v80 \\(1.8 V, 25 C\\)|verilog;--lib;${views_case_ss};--stick;cells/xor2_1/xor2_1.stick"
     "stagebound_ss_lib|whorlgen__ss_100C_1v60.lib:[0-9]+: the Liberty is at ss_100C_1v60 \\(1.6 V, 100 C\\), where the run in [^ ]*xor2_chain_tt.out needs tt_025C_1v80 \\(1.8 V, 25 C\\)|stagebound;--lib;lib/whorlgen__ss_100C_1v60.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_tt.out;--chain;a;--chain;b;--floor-ps;50"
     "stagebound_ss_log|whorlgen__tt_025C_1v80.lib:[0-9]+: the Liberty is at tt_025C_1v80 \\(1.8 V, 25 C\\), where the run in [^ ]*xor2_chain_ss.out needs ss_100C_1v60 \\(1.6 V, 100 C\\)|stagebound;--lib;lib/whorlgen__tt_025C_1v80.lib;--deck;benches/xor2_chain.sp;--cells;cells/xor2_1/xor2_1.cdl;--log;${views_cases}/xor2_chain_ss.out;--chain;a;--chain;b;--floor-ps;50"
@@ -124,7 +126,9 @@ foreach(cell xor3_1 eq2_1)
   add_test(NAME views.datasheet.${cell}
     COMMAND $<TARGET_FILE:whorl> datasheet --stick ${views_charz}/${cell}.stick --cdl cells/${cell}/${cell}.cdl
             --lef ${views_charz}/${cell}.lef --topology ${views_cases}/placeholder.topology.rst --lib-tt ${views_wide_tt}
-            --lib-ss ${views_wide_ss} --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef} --out ${views_run}/${cell}.rst
+            --lib-ss ${views_wide_ss} --kit-lib ${views_kit_lib} --kit-lef ${views_kit_lef}
+            --compare-tt ${views_cases}/${cell}_wide__tt_025C_1v80.cmp --compare-ss ${views_cases}/${cell}_wide__ss_100C_1v60.cmp
+            --out ${views_run}/${cell}.rst
     WORKING_DIRECTORY ${CMAKE_SOURCE_DIR})
 endforeach()
 
@@ -160,3 +164,31 @@ whorl_case(views.lef.output_uncontacted 2 ERR "^whorl lef: xor2_1: the output X 
   ARGS lef --rules rules/sky130_hs.rules --stick ${views_cases}/xor2_1_x_uncontacted.stick
        --gds ${views_run}/xor2_1_x_uncontacted.gds --out ${views_run}/xor2_1_x_uncontacted.lef)
 set_tests_properties(views.lef.output_uncontacted PROPERTIES FIXTURES_REQUIRED views_lef_uncontacted)
+
+# the comparisons with the kit's cell: a missing kit Liberty, a missing or garbled
+# comparison, and one of the other corner each stop the datasheet with exit status 2
+set(views_datasheet_case datasheet --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl
+    --lef cells/xor2_1/xor2_1.lef --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views_case_tt}
+    --lib-ss ${views_case_ss} --kit-lef ${views_kit_lef})
+whorl_case(views.datasheet.no_kit_lib 2 ERR "^whorl datasheet: the kit Liberty [^ ]*absent.lib does not exist\n$" QUIET OUT
+  ARGS ${views_datasheet_case} --kit-lib ${views_cases}/absent.lib ${views_case_compare} --out ${views_run}/no_kit_lib.rst)
+whorl_case(views.library.no_kit_lib 2 ERR "^whorl library: the kit Liberty [^ ]*absent.lib does not exist\n$" QUIET OUT
+  ARGS library --stick cells/xor2_1/xor2_1.stick --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
+       ${views_case_compare} --lib-tt ${views_case_tt} --lib-ss ${views_case_ss} --kit-lib ${views_cases}/absent.lib
+       --kit-lef ${views_kit_lef} --out ${views_run}/no_kit_lib_library.rst)
+whorl_case(views.datasheet.no_compare 2 ERR "^whorl datasheet: the comparison [^ ]*absent.cmp does not exist\n$" QUIET OUT
+  ARGS ${views_datasheet_case} --kit-lib ${views_kit_lib} --compare-tt ${views_cases}/absent.cmp
+       --compare-ss ${views_cases}/xor2_1_case__ss_100C_1v60.cmp --out ${views_run}/no_compare.rst)
+whorl_case(views.datasheet.compare_swapped 2 ERR
+  "^whorl datasheet: [^\n]*xor2_1_case__ss_100C_1v60.cmp: the comparison is at ss_100C_1v60, where --compare-tt needs tt_025C_1v80\n$"
+  QUIET OUT
+  ARGS ${views_datasheet_case} --kit-lib ${views_kit_lib} --compare-tt ${views_cases}/xor2_1_case__ss_100C_1v60.cmp
+       --compare-ss ${views_cases}/xor2_1_case__tt_025C_1v80.cmp --out ${views_run}/compare_swapped.rst)
+add_test(NAME views.compare.garble
+  COMMAND sh -c "sed -e '/^state kit A 1 /s/ 0\\.1/ 0.l/' \"$0\" > \"$1\" && ! cmp -s \"$0\" \"$1\""
+          ${views_cases}/xor2_1_case__tt_025C_1v80.cmp ${views_run}/garbled.cmp)
+set_tests_properties(views.compare.garble PROPERTIES FIXTURES_SETUP views_garbled_compare)
+whorl_case(views.datasheet.garbled_compare 2 ERR "^whorl datasheet: [^\n]*garbled.cmp:23: cannot read '0.l[0-9]*'\n$" QUIET OUT
+  ARGS ${views_datasheet_case} --kit-lib ${views_kit_lib} --compare-tt ${views_run}/garbled.cmp
+       --compare-ss ${views_cases}/xor2_1_case__ss_100C_1v60.cmp --out ${views_run}/garbled_compare.rst)
+set_tests_properties(views.datasheet.garbled_compare PROPERTIES FIXTURES_REQUIRED views_garbled_compare)

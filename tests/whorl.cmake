@@ -44,7 +44,7 @@ whorl_case(whorl.help_mag 0 OUT "\n +whorl check --rules RULES \\(--gds GDS \\| 
 
 # every subcommand through the one option parser, with its first option
 set(whorl_first_options
-  compact --rules check --rules extract --rules lef --rules width --limits char --cell liberty --corner
+  compact --rules check --rules extract --rules lef --rules width --limits char --cell liberty --corner compare --cell
   verilog --lib datasheet --stick library --lib-tt stagebound --lib)
 while(whorl_first_options)
   list(POP_FRONT whorl_first_options command first)

@@ -9,16 +9,18 @@ namespace whorl::charz {
 
 namespace {
 
-std::string number(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.6g", value);
-    return text;
-}
-
 std::string lower(std::string text)
 {
     for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+    return text;
+}
+
+}  // namespace
+
+std::string spice_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
     return text;
 }
 
@@ -33,61 +35,59 @@ std::string node_of(const std::string& port)
 
 std::string source_of(const std::string& input) { return "vin_" + lower(input); }
 
-// a constant level as a pwl, so that the source can be altered back to an edge
-std::string constant(const std::string& input, bool level, double vdd)
+std::string models_text(const Corner& corner)
 {
-    std::string volts = level ? number(vdd) : "0";
-    return "alter @" + source_of(input) + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]";
+    return ".lib \"$PDK_ROOT/" + std::string(models_path) + "\" " + corner.process + "\n";
 }
 
-struct Edge {
-    std::string input_word;    // rise or fall, of the input
-    std::string output_word;   // of the output
-};
+std::string options_text() { return ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n"; }
+
+// a constant level as a pwl, so that the source can be altered back to an edge
+std::string constant(const std::string& source, bool level, double vdd)
+{
+    std::string volts = level ? spice_number(vdd) : "0";
+    return "alter @" + source + "[pwl] = [ 0 " + volts + " 1 " + volts + " ]";
+}
 
 // one output edge: delay, 20-80 slew, the supply's and the input's charge, and the level at the end
-void measure_edge(std::ostringstream& deck, const Setup& setup, const std::string& input, int number_of_edge,
-                  const Edge& edge, bool timed)
+void measure_edge(std::ostringstream& deck, double vdd, const std::string& input_node, const std::string& input_source,
+                  const Probe& probe, int number_of_edge, const Edge& edge, bool timed)
 {
-    const double vdd = setup.corner.vdd;
-    const std::string out = "v(" + node_of(setup.output) + ")";
-    const std::string in = "v(" + node_of(input) + ")";
-    const std::string suffix = std::to_string(number_of_edge);
+    const std::string out = "v(" + probe.output + ")";
+    const std::string in = "v(" + input_node + ")";
+    const std::string suffix = std::to_string(number_of_edge) + probe.tag;
     const std::string from = number_of_edge == 1 ? "ta" : "tb";
     const std::string to = number_of_edge == 1 ? "tb" : "tc";
     const std::string after = number_of_edge == 1 ? "" : " td=$&tb";
     const bool rising = edge.output_word == "rise";
     if (timed) {
-        deck << "    meas tran delay" << suffix << " trig " << in << " val=" << number(vdd / 2) << " " << edge.input_word
-             << "=1 targ " << out << " val=" << number(vdd / 2) << " " << edge.output_word << "=1" << after << "\n";
-        deck << "    meas tran slew" << suffix << " trig " << out << " val=" << number((rising ? 0.2 : 0.8) * vdd) << " "
-             << edge.output_word << "=1" << after << " targ " << out << " val=" << number((rising ? 0.8 : 0.2) * vdd)
+        deck << "    meas tran delay" << suffix << " trig " << in << " val=" << spice_number(vdd / 2) << " " << edge.input_word
+             << "=1 targ " << out << " val=" << spice_number(vdd / 2) << " " << edge.output_word << "=1" << after << "\n";
+        deck << "    meas tran slew" << suffix << " trig " << out << " val=" << spice_number((rising ? 0.2 : 0.8) * vdd) << " "
+             << edge.output_word << "=1" << after << " targ " << out << " val=" << spice_number((rising ? 0.8 : 0.2) * vdd)
              << " " << edge.output_word << "=1" << after << "\n";
     }
-    deck << "    meas tran charge" << suffix << " integ i(vsupply) from=$&" << from << " to=$&" << to << "\n";
-    deck << "    meas tran input" << suffix << " integ i(" << source_of(input) << ") from=$&" << from << " to=$&" << to
-         << "\n";
+    deck << "    meas tran charge" << suffix << " integ i(" << probe.supply << ") from=$&" << from << " to=$&" << to << "\n";
+    deck << "    meas tran input" << suffix << " integ i(" << input_source << ") from=$&" << from << " to=$&" << to << "\n";
     deck << "    meas tran level" << suffix << " find " << out << " at=$&" << to << "\n";
 }
 
-void edge_times(std::ostringstream& deck, const Setup& setup, const std::string& input, const std::string& load)
+void edge_times(std::ostringstream& deck, const Setup& setup, const std::string& source, const std::string& load)
 {
     const double scale = setup.corner.settle * setup.settle_scale;
-    const std::string vdd = number(setup.corner.vdd);
-    deck << "    let ramp = $slew / " << number(slew_of_ramp) << "\n";
-    deck << "    let settle = " << number(scale) << " * (6e-10 + " << load << " * 1e5)\n";
+    const std::string vdd = spice_number(setup.corner.vdd);
+    deck << "    let ramp = $slew / " << spice_number(slew_of_ramp) << "\n";
+    deck << "    let settle = " << spice_number(scale) << " * (6e-10 + " << load << " * 1e5)\n";
     deck << "    let ta = 1e-10\n";
     deck << "    let ta_end = ta + ramp\n";
     deck << "    let tb = ta_end + settle\n";
     deck << "    let tb_end = tb + ramp\n";
     deck << "    let tc = tb_end + settle\n";
-    deck << "    let tstop = tc + " << number(stop_margin) << "\n";
+    deck << "    let tstop = tc + " << spice_number(stop_margin) << "\n";
     deck << "    let tmax = tc / 100\n";
-    deck << "    alter @" << source_of(input) << "[pwl] = [ 0 0 $&ta 0 $&ta_end " << vdd << " $&tb " << vdd
+    deck << "    alter @" << source << "[pwl] = [ 0 0 $&ta 0 $&ta_end " << vdd << " $&tb " << vdd
          << " $&tb_end 0 ]\n";
 }
-
-}  // namespace
 
 const std::vector<Corner>& corners()
 {
@@ -152,14 +152,15 @@ std::string deck_text(const Setup& setup)
 {
     if (setup.grid.slews.empty() || setup.grid.loads.empty()) throw std::runtime_error("empty grid");
     const double vdd = setup.corner.vdd;
+    const Probe probe{node_of(setup.output), "vsupply", ""};
     std::ostringstream deck;
     deck << setup.cell << " at " << setup.corner.name << ", written by " << setup.command << "\n";
-    deck << ".lib \"$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice\" " << setup.corner.process << "\n";
+    deck << models_text(setup.corner);
     deck << ".include \"" << setup.netlist << "\"\n";
-    deck << ".temp " << number(setup.corner.temp) << "\n";
-    deck << ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15\n\n";
+    deck << ".temp " << spice_number(setup.corner.temp) << "\n";
+    deck << options_text() << "\n";
 
-    deck << "vsupply vpwr 0 " << number(vdd) << "\n";
+    deck << "vsupply vpwr 0 " << spice_number(vdd) << "\n";
     deck << "vground vgnd 0 0\n";
     for (const auto& input : setup.inputs) deck << source_of(input) << " " << node_of(input) << " 0 pwl(0 0 1 0)\n";
     deck << "xdut";
@@ -168,8 +169,8 @@ std::string deck_text(const Setup& setup)
     deck << "cload " << node_of(setup.output) << " 0 1f\n\n";
 
     std::string slews, loads;
-    for (double slew : setup.grid.slews) slews += " " + number(slew * 1e-9);
-    for (double load : setup.grid.loads) loads += " " + number(load * 1e-12);
+    for (double slew : setup.grid.slews) slews += " " + spice_number(slew * 1e-9);
+    for (double load : setup.grid.loads) loads += " " + spice_number(load * 1e-12);
 
     deck << ".control\n";
     deck << "set num_threads=1\n";
@@ -184,18 +185,18 @@ std::string deck_text(const Setup& setup)
 
     for (const SideState* state : setup.sensitising()) {
         deck << "\n* " << state->input << " with " << (state->held.empty() ? "no other input" : state->when()) << "\n";
-        for (size_t i = 0; i < state->held.size(); ++i) deck << constant(state->held[i], state->levels[i], vdd) << "\n";
+        for (size_t i = 0; i < state->held.size(); ++i) deck << constant(source_of(state->held[i]), state->levels[i], vdd) << "\n";
         deck << "let slew_index = 0\n";
         deck << "foreach slew" << slews << "\n";
         deck << "  let load_index = 0\n";
         deck << "  foreach load" << loads << "\n";
-        edge_times(deck, setup, state->input, "$load");
+        edge_times(deck, setup, source_of(state->input), "$load");
         deck << "    alter cload = $load\n";
         deck << "    tran $&tmax $&tstop 0 $&tmax\n";
         Edge first{"rise", state->positive ? "rise" : "fall"};
         Edge second{"fall", state->positive ? "fall" : "rise"};
-        measure_edge(deck, setup, state->input, 1, first, true);
-        measure_edge(deck, setup, state->input, 2, second, true);
+        measure_edge(deck, vdd, node_of(state->input), source_of(state->input), probe, 1, first, true);
+        measure_edge(deck, vdd, node_of(state->input), source_of(state->input), probe, 2, second, true);
         deck << "    echo point " << state->input << " " << state->bits()
              << " $&slew_index $&load_index $&ta $&tb $&tc $&delay1 $&slew1 $&charge1 $&input1 $&level1"
                 " $&delay2 $&slew2 $&charge2 $&input2 $&level2\n";
@@ -208,17 +209,17 @@ std::string deck_text(const Setup& setup)
     }
 
     // edges that leave the output held, over input slew at the lightest load
-    const std::string lightest = number(setup.grid.loads.front() * 1e-12);
+    const std::string lightest = spice_number(setup.grid.loads.front() * 1e-12);
     for (const SideState* state : setup.held()) {
         deck << "\n* " << state->input << " with " << state->when() << ", output held\n";
-        for (size_t i = 0; i < state->held.size(); ++i) deck << constant(state->held[i], state->levels[i], vdd) << "\n";
+        for (size_t i = 0; i < state->held.size(); ++i) deck << constant(source_of(state->held[i]), state->levels[i], vdd) << "\n";
         deck << "alter cload = " << lightest << "\n";
         deck << "let slew_index = 0\n";
         deck << "foreach slew" << slews << "\n";
-        edge_times(deck, setup, state->input, lightest);
+        edge_times(deck, setup, source_of(state->input), lightest);
         deck << "    tran $&tmax $&tstop 0 $&tmax\n";
-        measure_edge(deck, setup, state->input, 1, {"rise", "rise"}, false);
-        measure_edge(deck, setup, state->input, 2, {"fall", "fall"}, false);
+        measure_edge(deck, vdd, node_of(state->input), source_of(state->input), probe, 1, {"rise", "rise"}, false);
+        measure_edge(deck, vdd, node_of(state->input), source_of(state->input), probe, 2, {"fall", "fall"}, false);
         deck << "    echo held " << state->input << " " << state->bits()
              << " $&slew_index $&ta $&tb $&tc $&charge1 $&input1 $&level1 $&charge2 $&input2 $&level2\n";
         deck << "    unlet " << held_names << "\n";
@@ -229,7 +230,7 @@ std::string deck_text(const Setup& setup)
 
     deck << "\n* leakage in every input state\n";
     for (const auto& state : input_states(setup.inputs)) {
-        for (const auto& input : setup.inputs) deck << constant(input, state.at(input), vdd) << "\n";
+        for (const auto& input : setup.inputs) deck << constant(source_of(input), state.at(input), vdd) << "\n";
         deck << "op\n";
         deck << "let supply = i(vsupply)\n";
         deck << "let level = v(" << node_of(setup.output) << ")\n";

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -51,5 +52,34 @@ struct Setup {
 
 std::string deck_text(const Setup& setup);
 std::string spiceinit_text();
+
+// the kit's combined models, under $PDK_ROOT
+inline constexpr const char* models_path = "sky130A/libs.tech/combined/sky130.lib.spice";
+std::string models_text(const Corner& corner);
+std::string options_text();
+
+// pieces of a deck, shared by the characterisation and the comparison with the kit
+std::string spice_number(double value);
+std::string node_of(const std::string& port);
+std::string source_of(const std::string& input);
+std::string constant(const std::string& source, bool level, double vdd);
+
+struct Edge {
+    std::string input_word;    // rise or fall, of the input
+    std::string output_word;   // of the output
+};
+
+// the output node and supply source that one cell's measures name, and the
+// tag that ends the name of every vector measured for it
+struct Probe {
+    std::string output;
+    std::string supply;
+    std::string tag;
+};
+
+void measure_edge(std::ostringstream& deck, double vdd, const std::string& input_node, const std::string& input_source,
+                  const Probe& probe, int number_of_edge, const Edge& edge, bool timed);
+// the window times of one transient, for a pwl source and a load given as the deck writes it
+void edge_times(std::ostringstream& deck, const Setup& setup, const std::string& source, const std::string& load);
 
 }  // namespace whorl::charz

@@ -11,9 +11,7 @@
 
 namespace whorl::charz {
 
-namespace {
-
-std::vector<std::string> split(const std::string& line)
+std::vector<std::string> split_words(const std::string& line)
 {
     std::istringstream stream(line);
     std::vector<std::string> words;
@@ -22,7 +20,7 @@ std::vector<std::string> split(const std::string& line)
     return words;
 }
 
-bool parse_number(const std::string& word, double& value)
+bool read_number(const std::string& word, double& value)
 {
     if (word.empty()) return false;
     char* end = nullptr;
@@ -30,18 +28,20 @@ bool parse_number(const std::string& word, double& value)
     return end == word.c_str() + word.size() && std::isfinite(value);
 }
 
+std::string write_number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.9g", value);
+    return text;
+}
+
+namespace {
+
 bool parse_index(const std::string& word, int& value)
 {
     if (word.empty() || word.size() > 6 || !std::all_of(word.begin(), word.end(), ::isdigit)) return false;
     value = std::stoi(word);
     return true;
-}
-
-std::string format(double value)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
 }
 
 // the levels of every input, in the cell's order, with one input set
@@ -100,7 +100,7 @@ RunLog read_log(const std::string& text, const Setup& setup)
             problems.push_back(where + "error: " + line);
             continue;
         }
-        auto words = split(line);
+        auto words = split_words(line);
         if (words.empty()) continue;
         const std::string& kind = words[0];
         if (kind == "charz" && words.size() == 2 && words[1] == "done") {
@@ -123,7 +123,7 @@ RunLog read_log(const std::string& text, const Setup& setup)
                 problems.push_back(where + "unknown input state: " + line);
                 continue;
             }
-            if (!parse_number(words[2], leakage.current) || !parse_number(words[3], leakage.level)) {
+            if (!read_number(words[2], leakage.current) || !read_number(words[3], leakage.level)) {
                 problems.push_back(where + "unreadable value: " + line);
                 continue;
             }
@@ -150,7 +150,7 @@ RunLog read_log(const std::string& text, const Setup& setup)
         bool readable = true;
         for (size_t i = first; i < words.size(); ++i) {
             double value = 0;
-            readable = readable && parse_number(words[i], value);
+            readable = readable && read_number(words[i], value);
             values.push_back(value);
         }
         if (!readable) {
@@ -188,10 +188,10 @@ RunLog read_log(const std::string& text, const Setup& setup)
             const double crossing = start + half_ramp + point.delay[edge];
             // a 1e-5 share of the run allows for the six digits that ngspice prints
             if (crossing > stop * (1 + 1e-5))
-                problems.push_back(where + "the delay of " + name + " ends at " + format(crossing) + " s, past the run's stop time of " +
-                                   format(stop) + " s: " + line);
+                problems.push_back(where + "the delay of " + name + " ends at " + write_number(crossing) + " s, past the run's stop time of " +
+                                   write_number(stop) + " s: " + line);
             if (point.slew[edge] > (stop - start) * (1 + 1e-5))
-                problems.push_back(where + "the slew of " + name + " (" + format(point.slew[edge]) +
+                problems.push_back(where + "the slew of " + name + " (" + write_number(point.slew[edge]) +
                                    " s) is longer than its window to the run's stop time: " + line);
         }
         for (int edge = 0; edge < 2; ++edge) {
@@ -203,7 +203,7 @@ RunLog read_log(const std::string& text, const Setup& setup)
             double rail = high ? vdd : 0;
             if (std::fabs(point.level[edge] - rail) > band)
                 problems.push_back(where + "the output is off its rail at the end of edge " + std::to_string(edge + 1) +
-                                   " (" + format(point.level[edge]) + " V): " + line);
+                                   " (" + write_number(point.level[edge]) + " V): " + line);
         }
         if (timed) {
             if (!log.points.emplace(std::make_tuple(input, bits, slew, load), point).second)
@@ -235,7 +235,7 @@ RunLog read_log(const std::string& text, const Setup& setup)
     for (const auto& [bits, leakage] : log.leakage) {
         double rail = function.evaluate(levels_of(bits, setup.inputs)) ? vdd : 0;
         if (std::fabs(leakage.level - rail) > band)
-            problems.push_back("leakage state " + bits + ": the output stands at " + format(leakage.level) + " V");
+            problems.push_back("leakage state " + bits + ": the output stands at " + write_number(leakage.level) + " V");
     }
 
     if (!problems.empty()) {
@@ -345,7 +345,7 @@ namespace {
 
 void write_values(std::ostringstream& out, const std::vector<double>& values)
 {
-    for (double value : values) out << " " << format(value);
+    for (double value : values) out << " " << write_number(value);
     out << "\n";
 }
 
@@ -377,7 +377,7 @@ std::string result_text(const Result& result)
     std::ostringstream out;
     out << "# " << result.command << "\n";
     out << "cell " << result.cell << "\n";
-    out << "corner " << result.corner << " " << format(result.vdd) << " " << format(result.temp) << "\n";
+    out << "corner " << result.corner << " " << write_number(result.vdd) << " " << write_number(result.temp) << "\n";
     out << "function " << result.function << "\n";
     out << "output " << result.output << "\n";
     out << "inputs";
@@ -388,8 +388,8 @@ std::string result_text(const Result& result)
     out << "loads";
     write_values(out, result.grid.loads);
     for (const auto& pin : result.capacitance)
-        out << "capacitance " << pin.input << " " << format(pin.rise) << " " << format(pin.fall) << "\n";
-    for (const auto& leakage : result.leakage) out << "leakage " << leakage.state << " " << format(leakage.power) << "\n";
+        out << "capacitance " << pin.input << " " << write_number(pin.rise) << " " << write_number(pin.fall) << "\n";
+    for (const auto& leakage : result.leakage) out << "leakage " << leakage.state << " " << write_number(leakage.power) << "\n";
     for (const auto& arc : result.arcs) {
         const std::string key = "arc " + arc.input + " " + arc.state + " " + (arc.positive ? "positive" : "negative");
         const std::pair<const char*, const Table*> tables[] = {
@@ -424,7 +424,7 @@ Result parse_result(const std::string& text, const std::string& origin)
         std::vector<double> values;
         for (size_t i = first; i < words.size(); ++i) {
             double value = 0;
-            if (!parse_number(words[i], value)) fail("cannot read '" + words[i] + "'");
+            if (!read_number(words[i], value)) fail("cannot read '" + words[i] + "'");
             values.push_back(value);
         }
         return values;
@@ -440,7 +440,7 @@ Result parse_result(const std::string& text, const std::string& origin)
             result.command = line.substr(2);
             continue;
         }
-        auto words = split(line);
+        auto words = split_words(line);
         if (words.empty()) continue;
         const std::string& key = words[0];
         if (key == "cell" && words.size() == 2) {
@@ -456,8 +456,8 @@ Result parse_result(const std::string& text, const std::string& origin)
                                       [&](const Corner& corner) { return corner.name == result.corner; });
             if (known == corners().end()) fail("unknown corner " + result.corner);
             if (std::fabs(known->vdd - result.vdd) > 1e-6 || std::fabs(known->temp - result.temp) > 1e-6)
-                fail("corner " + result.corner + " is at " + format(known->vdd) + " V and " + format(known->temp) + " C, not at " +
-                     format(result.vdd) + " V and " + format(result.temp) + " C");
+                fail("corner " + result.corner + " is at " + write_number(known->vdd) + " V and " + write_number(known->temp) + " C, not at " +
+                     write_number(result.vdd) + " V and " + write_number(result.temp) + " C");
         } else if (key == "function" && words.size() >= 2) {
             once(key);
             result.function = line.substr(line.find("function") + 9);
@@ -472,7 +472,7 @@ Result parse_result(const std::string& text, const std::string& origin)
             auto values = numbers(words, 1);
             if (values.empty()) fail("no " + key);
             for (size_t i = 0; i < values.size(); ++i) {
-                if (values[i] < 0) fail(key + " hold " + format(values[i]) + ", below zero");
+                if (values[i] < 0) fail(key + " hold " + write_number(values[i]) + ", below zero");
                 if (i > 0 && !(values[i] > values[i - 1])) fail(key + " do not rise");
             }
             (key == "slews" ? result.grid.slews : result.grid.loads) = values;
@@ -480,7 +480,7 @@ Result parse_result(const std::string& text, const std::string& origin)
             once("capacitance " + words[1]);
             auto values = numbers(words, 2);
             for (double value : values)
-                if (!(value > 0)) fail("the capacitance of " + words[1] + " is " + format(value) + " pF, not above zero");
+                if (!(value > 0)) fail("the capacitance of " + words[1] + " is " + write_number(value) + " pF, not above zero");
             result.capacitance.push_back({words[1], values[0], values[1]});
         } else if (key == "leakage" && words.size() == 3) {
             once("leakage " + words[1]);
@@ -513,7 +513,7 @@ Result parse_result(const std::string& text, const std::string& origin)
             for (size_t slew = 0; timing && slew < slews; ++slew)
                 for (size_t load = 0; load < loads; ++load)
                     if (!(table[slew][load] > 0))
-                        fail("arc " + words[1] + " " + words[2] + " " + name + " holds " + format(table[slew][load]) + " ns at slew " +
+                        fail("arc " + words[1] + " " + words[2] + " " + name + " holds " + write_number(table[slew][load]) + " ns at slew " +
                              std::to_string(slew) + " load " + std::to_string(load) + ", not above zero");
             if (name == "cell_rise") found->cell_rise = table;
             else if (name == "rise_transition") found->rise_transition = table;

@@ -76,6 +76,11 @@ struct Result {
     std::vector<LeakageState> leakage;
 };
 
+// the words of a line; a finite number read from a whole word; a number as result files write it
+std::vector<std::string> split_words(const std::string& line);
+bool read_number(const std::string& word, double& value);
+std::string write_number(double value);
+
 Result tabulate(const RunLog& log, const Setup& setup);
 
 std::string result_text(const Result& result);

@@ -79,7 +79,10 @@ std::string lef_command(const std::string& text)
 
 class ListTable {
 public:
-    explicit ListTable(std::vector<std::string> header) : header_(std::move(header)) {}
+    explicit ListTable(std::vector<std::string> header, std::string title = "")
+        : header_(std::move(header)), title_(std::move(title))
+    {
+    }
 
     void row(std::vector<std::string> cells)
     {
@@ -90,7 +93,7 @@ public:
     std::string text() const
     {
         std::ostringstream out;
-        out << ".. list-table::\n   :header-rows: 1\n\n";
+        out << ".. list-table::" << (title_.empty() ? "" : " " + title_) << "\n   :header-rows: 1\n\n";
         auto write = [&](const std::vector<std::string>& cells) {
             for (size_t k = 0; k < cells.size(); ++k) {
                 out << (k == 0 ? "   * -" : "     -");
@@ -105,6 +108,7 @@ public:
 
 private:
     std::vector<std::string> header_;
+    std::string title_;
     std::vector<std::vector<std::string>> rows_;
 };
 
@@ -217,6 +221,102 @@ std::string sites_compared(int sites, int kit_sites)
     if (sites == kit_sites) return "as wide as";
     int difference = std::abs(sites - kit_sites);
     return std::to_string(difference) + (difference == 1 ? " site " : " sites ") + (sites < kit_sites ? "narrower than" : "wider than");
+}
+
+
+std::string ratio(double ours, double kit) { return fixed(ours / kit, 2); }
+std::string ratio_text(double value) { return fixed(value, 2); }
+
+// our simulated figures over the kit's: the largest ratio over arcs and edges where
+// the cells compare arc by arc, else the ratio of the worst figures
+struct Ratios {
+    double delay = 0;
+    double energy = 0;
+    double leakage = 0;
+};
+
+Ratios worst_ratios(const charz::Comparison& comparison)
+{
+    Ratios ratios;
+    if (comparison.arc_by_arc) {
+        const auto kit = comparison.kit.arcs();
+        bool first = true;
+        for (const auto& ours : comparison.ours.arcs()) {
+            auto theirs = std::find_if(kit.begin(), kit.end(), [&](const charz::ArcWorst& arc) { return arc.input == ours.input; });
+            if (theirs == kit.end()) throw std::runtime_error("the kit's cell has no arc from " + ours.input);
+            const double delay = std::max(ours.delay_rise / theirs->delay_rise, ours.delay_fall / theirs->delay_fall);
+            const double energy = ours.energy / theirs->energy;
+            ratios.delay = first ? delay : std::max(ratios.delay, delay);
+            ratios.energy = first ? energy : std::max(ratios.energy, energy);
+            first = false;
+        }
+    } else {
+        ratios.delay = comparison.ours.worst_delay() / comparison.kit.worst_delay();
+        ratios.energy = comparison.ours.largest_energy() / comparison.kit.largest_energy();
+    }
+    ratios.leakage = comparison.ours.mean_leakage() / comparison.kit.mean_leakage();
+    return ratios;
+}
+
+// an arc's simulated figures in the form that Liberty's are read into
+std::vector<ArcFigures> simulated_arcs(const charz::CellFigures& cell)
+{
+    std::vector<ArcFigures> arcs;
+    for (const auto& worst : cell.arcs()) {
+        ArcFigures arc;
+        arc.input = worst.input;
+        arc.delay_rise = worst.delay_rise;
+        arc.delay_fall = worst.delay_fall;
+        arc.transition_rise = worst.transition_rise;
+        arc.transition_fall = worst.transition_fall;
+        arc.cycle_energy = worst.energy;
+        arc.has_energy = true;
+        arcs.push_back(arc);
+    }
+    return arcs;
+}
+
+const ArcFigures& arc_of(const std::vector<ArcFigures>& arcs, const std::string& input, const std::string& what)
+{
+    for (const auto& arc : arcs)
+        if (arc.input == input) return arc;
+    throw std::runtime_error(what + " has no arc from " + input);
+}
+
+// a comparison must be of this cell and its kit cell, at the datasheet's entry of its
+// corner, with the kit's function as the kit's Liberty states it
+void check_comparison(const charz::Comparison& comparison, const std::string& path, const stick::StickCell& stick,
+                      const KitPeer& peer, const Entry& entry, const LibertyCell& kit, bool same)
+{
+    auto fail = [&](const std::string& message) { throw std::runtime_error(path + ": " + message); };
+    if (comparison.ours.function != stick.function || comparison.ours.inputs != stick.inputs())
+        fail("the function or the inputs of " + stick.name + " are not those of " + stick.path);
+    if (comparison.kit.cell != peer.kit_cell)
+        fail("the kit's cell is " + comparison.kit.cell + ", where the nearest kit cell of " + stick.name + " is " + peer.kit_cell);
+
+    const LibertyPin* output = kit.pin(comparison.kit.output);
+    if (!output || output->direction != "output" || output->function.empty())
+        fail("the kit's Liberty gives " + kit.name + " no output " + comparison.kit.output + " with a function");
+    std::vector<std::string> kit_inputs;
+    for (const auto& pin : kit.pins)
+        if (pin.direction == "input") kit_inputs.push_back(pin.name);
+    std::vector<std::string> simulated = comparison.kit.inputs;
+    std::sort(kit_inputs.begin(), kit_inputs.end());
+    std::sort(simulated.begin(), simulated.end());
+    if (kit_inputs != simulated) fail("the inputs of " + kit.name + " are not those of the kit's Liberty");
+    const charz::Function function = charz::Function::parse(comparison.kit.function);
+    const Function stated(output->function);
+    for (const auto& state : charz::input_states(comparison.kit.inputs))
+        if (function.evaluate(state) != stated.evaluate(state))
+            fail("the function " + comparison.kit.function + " of " + kit.name + " is not the kit's Liberty's, " + output->function);
+
+    if (std::fabs(comparison.slew - entry.slew) > 1e-6 * entry.slew || std::fabs(comparison.load - entry.load) > 1e-6 * entry.load)
+        fail("the cells were simulated at " + fixed(comparison.slew, 4) + " ns and " + ff(comparison.load) +
+             " fF, where the datasheet's entry at " + comparison.corner + " is " + fixed(entry.slew, 4) + " ns and " +
+             ff(entry.load) + " fF");
+    if (comparison.arc_by_arc != same)
+        fail(same ? "the cells have the same pins and function but were not compared arc by arc"
+                  : "the cells were compared arc by arc, but the kit's Liberty gives " + kit.name + " other pins or another function");
 }
 
 
@@ -397,6 +497,29 @@ void read_topology(CellSources& cell, const std::string& path)
     cell.topology_path = shown_path(path);
 }
 
+void read_comparisons(CellSources& cell, const std::vector<std::string>& tt_paths, const std::vector<std::string>& ss_paths)
+{
+    const std::string& name = cell.stick.name;
+    auto pick = [&](const std::vector<std::string>& paths, const std::string& corner, const std::string& option,
+                    charz::Comparison& into, std::string& shown) {
+        shown.clear();
+        for (const auto& path : paths) {
+            require_files({{path, "comparison"}});
+            charz::Comparison comparison = charz::parse_comparison(read_input(path), shown_path(path));
+            if (comparison.corner != corner)
+                throw std::runtime_error(shown_path(path) + ": the comparison is at " + comparison.corner + ", where " + option +
+                                         " needs " + corner);
+            if (comparison.ours.cell != name) continue;
+            if (!shown.empty()) throw std::runtime_error("both " + shown + " and " + shown_path(path) + " compare " + name + " at " + corner);
+            into = comparison;
+            shown = shown_path(path);
+        }
+        if (shown.empty()) throw std::runtime_error("no " + option + " file compares " + name);
+    };
+    pick(tt_paths, "tt_025C_1v80", "--compare-tt", cell.tt_comparison, cell.tt_comparison_path);
+    pick(ss_paths, "ss_100C_1v60", "--compare-ss", cell.ss_comparison, cell.ss_comparison_path);
+}
+
 LibrarySources read_library_sources(const std::string& tt_path, const std::string& ss_path, const std::string& kit_path,
                                     const std::string& kit_lef_path)
 {
@@ -489,60 +612,120 @@ std::string write_datasheet(const CellSources& cell, const LibrarySources& libra
            "the largest of the states. Characterisers split the load's charge between the two edges in different ways, "
            "but the sum holds only the cell's own energy.\n\n";
 
-    auto energy = [](const ArcFigures& arc) { return arc.has_energy ? fj(arc.cycle_energy) : std::string("none in Liberty"); };
-    out << heading("At tt_025C_1v80", '^');
-    if (same) {
-        out << "The kit's figures are interpolated bilinearly in its tt tables at the same slew and load.\n\n";
-        const auto kit_tt = arc_figures(kit, stick.output, inputs, tt_entry.slew, tt_entry.load);
-        ListTable timing({"arc", "output edge", "delay, ps", "kit delay, ps", "transition, ps", "kit transition, ps"});
-        ListTable energies({"arc", "energy, fJ", "kit energy, fJ"});
-        for (size_t k = 0; k < ours_tt.size(); ++k) {
-            const ArcFigures& ours = ours_tt[k];
-            const ArcFigures& theirs = kit_tt[k];
-            const std::string arc = ours.input + " to " + stick.output;
-            timing.row({arc, "rise", ps(ours.delay_rise), ps(theirs.delay_rise), ps(ours.transition_rise), ps(theirs.transition_rise)});
-            timing.row({arc, "fall", ps(ours.delay_fall), ps(theirs.delay_fall), ps(ours.transition_fall), ps(theirs.transition_fall)});
-            energies.row({arc, energy(ours), energy(theirs)});
-        }
-        out << timing.text() << "\n" << energies.text() << "\n";
-    } else {
-        out << "The kit's cell has other pins or another function, so its slowest arc and its largest energy over all inputs "
-               "are set beside the cell's own, interpolated bilinearly in its tt tables at the same slew and load.\n\n";
-        ListTable timing({"arc", "output edge", "delay, ps", "transition, ps"});
-        ListTable energies({"arc", "energy, fJ"});
-        for (const auto& ours : ours_tt) {
-            const std::string arc = ours.input + " to " + stick.output;
-            timing.row({arc, "rise", ps(ours.delay_rise), ps(ours.transition_rise)});
-            timing.row({arc, "fall", ps(ours.delay_fall), ps(ours.transition_fall)});
-            energies.row({arc, energy(ours)});
-        }
-        const Worst mine = worst_of(ours_tt);
-        const Worst theirs = kit_worst(kit, tt_entry.slew, tt_entry.load);
-        ListTable compared({"cell", "slowest delay, ps", "slowest transition, ps", "largest energy, fJ"});
-        compared.row({name, ps(mine.delay), ps(mine.transition), mine.has_energy ? fj(mine.cycle_energy) : "none in Liberty"});
-        compared.row({peer.kit_cell, ps(theirs.delay), ps(theirs.transition),
-                      theirs.has_energy ? fj(theirs.cycle_energy) : "none in Liberty"});
-        out << timing.text() << "\n" << energies.text() << "\n" << compared.text() << "\n";
-    }
+    const charz::Comparison& tt_simulated = cell.tt_comparison;
+    const charz::Comparison& ss_simulated = cell.ss_comparison;
+    check_comparison(tt_simulated, cell.tt_comparison_path, stick, peer, tt_entry, kit, same);
+    check_comparison(ss_simulated, cell.ss_comparison_path, stick, peer, ss_entry, kit, same);
+    out << "Both cells are also simulated at the entry of each corner, " << name << " and " << peer.kit_cell
+        << " in one ngspice deck with the same input ramp and load"
+        << (same ? ", driven by the same sources" : "")
+        << ", through every sensitising side state of every input and both edges, with the kit's models ``"
+        << tt_simulated.models.substr(0, tt_simulated.models.find(' ')) << "`` (section "
+        << tt_simulated.models.substr(tt_simulated.models.find(' ') + 1) << " at tt_025C_1v80 and "
+        << ss_simulated.models.substr(ss_simulated.models.find(' ') + 1) << " at ss_100C_1v60). The decks are ``"
+        << tt_simulated.deck << "`` and ``" << ss_simulated.deck
+        << "``, written by the commands that the Sources table names. The ratio is our simulated figure over the kit's "
+           "simulated figure. The kit's Liberty figure is interpolated bilinearly in its tt tables at the same slew and "
+           "load. The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so at ss_100C_1v60 the "
+           "kit's cell is given by simulation alone.";
+    if (!same)
+        out << " The kit's cell has other pins or another function, so each cell is simulated through its own side "
+               "states, and the slowest delay, the slowest transition and the largest energy over all arcs of each cell "
+               "are compared.";
+    out << "\n\n";
 
-    out << heading("At ss_100C_1v60", '^');
-    out << "The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so no kit figure can be set beside "
-           "these.\n\n";
-    ListTable slow({"arc", "output edge", "delay, ps", "transition, ps"});
-    ListTable slow_energies({"arc", "energy, fJ"});
-    for (const auto& ours : ours_ss) {
-        const std::string arc = ours.input + " to " + stick.output;
-        slow.row({arc, "rise", ps(ours.delay_rise), ps(ours.transition_rise)});
-        slow.row({arc, "fall", ps(ours.delay_fall), ps(ours.transition_fall)});
-        slow_energies.row({arc, energy(ours)});
-    }
-    out << slow.text() << "\n" << slow_energies.text() << "\n";
+    auto energy = [](const ArcFigures& arc) { return arc.has_energy ? fj(arc.cycle_energy) : std::string("none in Liberty"); };
+    auto corner_section = [&](const std::string& corner, const Entry& entry, const std::vector<ArcFigures>& liberty,
+                              const charz::Comparison& simulated, bool with_kit_liberty) {
+        out << heading("At " + corner, '^');
+        const auto ours_simulated = simulated_arcs(simulated.ours);
+        const auto kit_simulated = simulated_arcs(simulated.kit);
+        const std::string what = "the simulation of " + name + " at " + corner;
+        if (same) {
+            std::vector<ArcFigures> kit_liberty;
+            if (with_kit_liberty) kit_liberty = arc_figures(kit, stick.output, inputs, entry.slew, entry.load);
+            auto header = [&](const std::string& unit, bool edge) {
+                std::vector<std::string> columns = {"arc"};
+                if (edge) columns.push_back("output edge");
+                for (const char* column : {"Liberty", "simulated", "kit simulated"}) columns.push_back(std::string(column) + ", " + unit);
+                if (with_kit_liberty) columns.push_back("kit Liberty, " + unit);
+                columns.push_back("ratio");
+                return columns;
+            };
+            ListTable delays(header("ps", true), "Delay");
+            ListTable transitions(header("ps", true), "Transition");
+            ListTable energies(header("fJ", false), "Energy of a rise and a fall");
+            for (size_t k = 0; k < liberty.size(); ++k) {
+                const ArcFigures& stated = liberty[k];
+                const ArcFigures& ours = arc_of(ours_simulated, stated.input, what);
+                const ArcFigures& theirs = arc_of(kit_simulated, stated.input, what);
+                const std::string arc = stated.input + " to " + stick.output;
+                for (bool rise : {true, false}) {
+                    auto pick = [&](const ArcFigures& figures, bool delay) {
+                        return delay ? (rise ? figures.delay_rise : figures.delay_fall)
+                                     : (rise ? figures.transition_rise : figures.transition_fall);
+                    };
+                    for (bool delay : {true, false}) {
+                        std::vector<std::string> row = {arc, rise ? "rise" : "fall", ps(pick(stated, delay)), ps(pick(ours, delay)),
+                                                        ps(pick(theirs, delay))};
+                        if (with_kit_liberty) row.push_back(ps(pick(kit_liberty[k], delay)));
+                        row.push_back(ratio(pick(ours, delay), pick(theirs, delay)));
+                        (delay ? delays : transitions).row(row);
+                    }
+                }
+                std::vector<std::string> row = {arc, energy(stated), fj(ours.cycle_energy), fj(theirs.cycle_energy)};
+                if (with_kit_liberty) row.push_back(energy(kit_liberty[k]));
+                row.push_back(ratio(ours.cycle_energy, theirs.cycle_energy));
+                energies.row(row);
+            }
+            out << delays.text() << "\n" << transitions.text() << "\n" << energies.text() << "\n";
+            return;
+        }
+
+        ListTable timing({"arc", "output edge", "delay Liberty, ps", "delay simulated, ps", "transition Liberty, ps",
+                          "transition simulated, ps"},
+                         "Delay and transition of " + name);
+        ListTable energies({"arc", "Liberty, fJ", "simulated, fJ"}, "Energy of a rise and a fall of " + name);
+        for (const auto& stated : liberty) {
+            const ArcFigures& ours = arc_of(ours_simulated, stated.input, what);
+            const std::string arc = stated.input + " to " + stick.output;
+            timing.row({arc, "rise", ps(stated.delay_rise), ps(ours.delay_rise), ps(stated.transition_rise), ps(ours.transition_rise)});
+            timing.row({arc, "fall", ps(stated.delay_fall), ps(ours.delay_fall), ps(stated.transition_fall), ps(ours.transition_fall)});
+            energies.row({arc, energy(stated), fj(ours.cycle_energy)});
+        }
+        const Worst mine = worst_of(liberty);
+        const Worst ours = worst_of(ours_simulated);
+        const Worst theirs = worst_of(kit_simulated);
+        std::vector<std::string> columns = {"figure", "Liberty", "simulated", "kit simulated"};
+        if (with_kit_liberty) columns.push_back("kit Liberty");
+        columns.push_back("ratio");
+        ListTable compared(columns, name + " beside " + peer.kit_cell);
+        const Worst kit_stated = with_kit_liberty ? kit_worst(kit, entry.slew, entry.load) : Worst{};
+        auto row = [&](const std::string& figure, double Worst::*field, std::string (*shown)(double), bool energy_row) {
+            std::vector<std::string> cells = {figure, energy_row && !mine.has_energy ? "none in Liberty" : shown(mine.*field),
+                                              shown(ours.*field), shown(theirs.*field)};
+            if (with_kit_liberty) cells.push_back(energy_row && !kit_stated.has_energy ? "none in Liberty" : shown(kit_stated.*field));
+            cells.push_back(ratio(ours.*field, theirs.*field));
+            compared.row(cells);
+        };
+        row("slowest delay, ps", &Worst::delay, ps, false);
+        row("slowest transition, ps", &Worst::transition, ps, false);
+        row("largest energy, fJ", &Worst::cycle_energy, fj, true);
+        out << timing.text() << "\n" << energies.text() << "\n" << compared.text() << "\n";
+    };
+    corner_section("tt_025C_1v80", tt_entry, ours_tt, tt_simulated, true);
+    corner_section("ss_100C_1v60", ss_entry, ours_ss, ss_simulated, false);
 
     out << heading("Leakage", '-');
-    out << "Leakage is the mean over the input states that Liberty lists.\n\n";
-    ListTable leakage({"corner", name + ", nW", peer.kit_cell + ", nW"});
-    leakage.row({"tt_025C_1v80", fixed(mean_leakage(tt), 4), fixed(mean_leakage(kit), 4)});
-    leakage.row({"ss_100C_1v60", fixed(mean_leakage(ss), 4), ""});
+    out << "Leakage is the mean over the input states, those that Liberty lists for the Liberty figures and every input "
+           "state of the cell for the simulated ones.\n\n";
+    ListTable leakage({"corner", "Liberty, nW", "simulated, nW", "kit simulated, nW", "kit Liberty, nW", "ratio"});
+    const double tt_ours = tt_simulated.ours.mean_leakage(), tt_kit = tt_simulated.kit.mean_leakage();
+    const double ss_ours = ss_simulated.ours.mean_leakage(), ss_kit = ss_simulated.kit.mean_leakage();
+    leakage.row({"tt_025C_1v80", fixed(mean_leakage(tt), 4), fixed(tt_ours, 4), fixed(tt_kit, 4), fixed(mean_leakage(kit), 4),
+                 ratio(tt_ours, tt_kit)});
+    leakage.row({"ss_100C_1v60", fixed(mean_leakage(ss), 4), fixed(ss_ours, 4), fixed(ss_kit, 4), "no Liberty at ss",
+                 ratio(ss_ours, ss_kit)});
     out << leakage.text() << "\n";
 
     out << heading("Sources", '-');
@@ -554,6 +737,8 @@ std::string write_datasheet(const CellSources& cell, const LibrarySources& libra
     sources.row({"tt figures", libraries.tt.path, made_by(libraries.tt)});
     sources.row({"ss figures", libraries.ss.path, made_by(libraries.ss)});
     sources.row({"kit figures", libraries.kit.path, "the kit's own characterisation, as the platform holds it"});
+    sources.row({"tt simulation", cell.tt_comparison_path, "``" + tt_simulated.command + "``"});
+    sources.row({"ss simulation", cell.ss_comparison_path, "``" + ss_simulated.command + "``"});
     out << sources.text();
     return out.str();
 }
@@ -573,6 +758,8 @@ std::string write_library_page(const std::vector<CellSources>& cells, const Libr
 
     ListTable table({"cell", "function", "topology", "transistors", "sites", "nearest kit cell", "kit sites", "delay tt, ps",
                      "kit delay tt, ps", "delay ss, ps", "energy tt, fJ", "kit energy tt, fJ"});
+    ListTable simulated({"cell", "sites", "nearest kit cell", "kit sites", "delay ratio tt", "delay ratio ss", "energy ratio tt",
+                         "energy ratio ss", "leakage ratio tt", "leakage ratio ss"});
     for (const auto& cell : cells) {
         const stick::StickCell& stick = cell.stick;
         const LibertyCell& tt = library_cell(libraries.tt, stick.name);
@@ -591,8 +778,25 @@ std::string write_library_page(const std::vector<CellSources>& cells, const Libr
                    std::to_string(transistor_total(cell.transistors)), std::to_string(sites), peer.kit_cell,
                    std::to_string(kit_sites), ps(mine.delay), ps(theirs.delay), ps(slow.delay),
                    mine.has_energy ? fj(mine.cycle_energy) : "", theirs.has_energy ? fj(theirs.cycle_energy) : ""});
+
+        const bool same = same_cell(kit, stick);
+        check_comparison(cell.tt_comparison, cell.tt_comparison_path, stick, peer, tt_entry, kit, same);
+        check_comparison(cell.ss_comparison, cell.ss_comparison_path, stick, peer, ss_entry, kit, same);
+        const Ratios fast = worst_ratios(cell.tt_comparison), slow_ratios = worst_ratios(cell.ss_comparison);
+        simulated.row({stick.name, std::to_string(sites), peer.kit_cell, std::to_string(kit_sites), ratio_text(fast.delay),
+                       ratio_text(slow_ratios.delay), ratio_text(fast.energy), ratio_text(slow_ratios.energy),
+                       ratio_text(fast.leakage), ratio_text(slow_ratios.leakage)});
     }
     out << table.text() << "\n";
+
+    out << heading("Beside the kit's cells by simulation", '-');
+    out << "Each ratio is our figure over the kit cell's, both simulated by ``whorl compare`` in one ngspice deck with the "
+           "kit's combined models, at the entry of the cell's datasheet at each corner. Where the kit's cell has the same "
+           "pins and function, the delay ratio is the largest over the arcs and output edges and the energy ratio the "
+           "largest over the arcs, so each is the one least in our favour. Where it has not, they are the ratios of the "
+           "slowest delay and of the largest energy of each cell. The leakage ratio is that of the means over every input "
+           "state.\n\n";
+    out << simulated.text() << "\n";
 
     out << heading("Sources", '-');
     ListTable sources({"figures", "read from", "made by"});
@@ -601,6 +805,10 @@ std::string write_library_page(const std::vector<CellSources>& cells, const Libr
     sources.row({"tt figures", libraries.tt.path, made_by(libraries.tt)});
     sources.row({"ss figures", libraries.ss.path, made_by(libraries.ss)});
     sources.row({"kit figures", libraries.kit.path, "the kit's own characterisation, as the platform holds it"});
+    for (const auto& cell : cells) {
+        sources.row({cell.stick.name + " tt simulation", cell.tt_comparison_path, "``" + cell.tt_comparison.command + "``"});
+        sources.row({cell.stick.name + " ss simulation", cell.ss_comparison_path, "``" + cell.ss_comparison.command + "``"});
+    }
     out << sources.text();
     return out.str();
 }
@@ -612,6 +820,7 @@ int datasheet_main(const std::vector<std::string>& args)
     read_topology(cell, options.get("--topology"));
     auto libraries = read_library_sources(options.get("--lib-tt"), options.get("--lib-ss"), options.get("--kit-lib"),
                                           options.get("--kit-lef"));
+    read_comparisons(cell, {options.get("--compare-tt")}, {options.get("--compare-ss")});
     write_output(options.get("--out"), write_datasheet(cell, libraries, options.text()));
     return 0;
 }
@@ -623,6 +832,13 @@ int library_main(const std::vector<std::string>& args)
     for (const auto& stick : options.all("--stick")) cells.push_back(read_cell_sources(stick, options.all("--cdl"), options.all("--lef")));
     auto libraries = read_library_sources(options.get("--lib-tt"), options.get("--lib-ss"), options.get("--kit-lib"),
                                           options.get("--kit-lef"));
+    for (auto& cell : cells) read_comparisons(cell, options.all("--compare-tt"), options.all("--compare-ss"));
+    for (const char* option : {"--compare-tt", "--compare-ss"})
+        for (const auto& path : options.all(option)) {
+            bool used = false;
+            for (const auto& cell : cells) used = used || cell.tt_comparison_path == shown_path(path) || cell.ss_comparison_path == shown_path(path);
+            if (!used) throw std::runtime_error(shown_path(path) + ": the comparison is of none of the cells given");
+        }
     write_output(options.get("--out"), write_library_page(cells, libraries, options.text()));
     return 0;
 }

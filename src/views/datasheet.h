@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "charz/compare.h"
 #include "stick/stick.h"
 #include "views/liberty_read.h"
 
@@ -49,6 +50,9 @@ struct CellSources {
     double width_um = 0;
     std::string topology_path;
     std::string topology;       // reStructuredText, kept as it is written
+    // both cells simulated in one deck by whorl compare, at each corner
+    charz::Comparison tt_comparison, ss_comparison;
+    std::string tt_comparison_path, ss_comparison_path;
 };
 
 struct LibrarySources {
@@ -63,6 +67,9 @@ CellSources read_cell_sources(const std::string& stick_path, const std::vector<s
                               const std::vector<std::string>& lef_paths);
 // the datasheet's topology fragment; throws on a missing file or one without text
 void read_topology(CellSources& cell, const std::string& path);
+// the comparisons with the kit's cell at tt and ss, out of the files given; throws on a
+// missing or garbled file, one of another corner, and a cell that none or two of them hold
+void read_comparisons(CellSources& cell, const std::vector<std::string>& tt_paths, const std::vector<std::string>& ss_paths);
 LibrarySources read_library_sources(const std::string& tt_path, const std::string& ss_path, const std::string& kit_path,
                                     const std::string& kit_lef_path);
 
@@ -71,10 +78,12 @@ std::string write_datasheet(const CellSources& cell, const LibrarySources& libra
 std::string write_library_page(const std::vector<CellSources>& cells, const LibrarySources& libraries, const std::string& command);
 
 inline constexpr const char* datasheet_usage =
-    "whorl datasheet --stick STICK --cdl CDL --lef LEF --topology RST --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF --out RST";
+    "whorl datasheet --stick STICK --cdl CDL --lef LEF --topology RST --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF"
+    " --compare-tt CMP --compare-ss CMP --out RST";
 int datasheet_main(const std::vector<std::string>& args);
 inline constexpr const char* library_usage =
-    "whorl library --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF (--stick STICK --cdl CDL --lef LEF) ... --out RST";
+    "whorl library --lib-tt LIB --lib-ss LIB --kit-lib LIB --kit-lef LEF"
+    " (--stick STICK --cdl CDL --lef LEF --compare-tt CMP --compare-ss CMP) ... --out RST";
 int library_main(const std::vector<std::string>& args);
 
 }  // namespace whorl::views

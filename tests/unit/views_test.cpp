@@ -13,6 +13,7 @@
 #include <tuple>
 #include <vector>
 
+#include "charz/compare.h"
 #include "stick/stick.h"
 #include "views/datasheet.h"
 #include "views/liberty_read.h"
@@ -32,6 +33,9 @@ const std::string xor2_stick = source_dir + "/cells/xor2_1/xor2_1.stick";
 const std::string xor2_cdl = source_dir + "/cells/xor2_1/xor2_1.cdl";
 const std::string xor2_lef = source_dir + "/tests/cases/views/xor2_1.lef";  // the 8-site xor2_1 of an earlier stick file
 const std::string xor2_topology = source_dir + "/cells/xor2_1/xor2_1.topology.rst";
+// the case's comparisons with a stand-in for the kit's cell, at the case libraries' entries
+const std::string case_compare_tt = case_dir + "/xor2_1_case__tt_025C_1v80.cmp";
+const std::string case_compare_ss = case_dir + "/xor2_1_case__ss_100C_1v60.cmp";
 
 std::string flow_home()
 {
@@ -518,6 +522,7 @@ TEST(Datasheet, HoldsTheWidthBesideTheKits)
 {
     auto cell = read_cell_sources(xor2_stick, {xor2_cdl}, {xor2_lef});
     read_topology(cell, xor2_topology);
+    read_comparisons(cell, {case_compare_tt}, {case_compare_ss});
     auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
     EXPECT_DOUBLE_EQ(read_lef_width(libraries.kit_lef_text, "sky130_fd_sc_hs__xor2_1", "kit"), 3.84);
     std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
@@ -529,24 +534,38 @@ TEST(Datasheet, HoldsTheWidthBesideTheKits)
     EXPECT_NE(page.find("only at tt_025C_1v80 and tt_100C_1v80"), std::string::npos);
     EXPECT_NE(page.find("at tt a slew of 0.130 ns and a load of 16.00 fF"), std::string::npos);
 
-    // the case's A-to-X rise at the entry, and the kit's at the same point
+    // the case's A-to-X rise at the entry, both simulated ones, the kit's Liberty at the same point and the ratio
     auto kit = read_liberty(kit_lib());
     double kit_rise = 0;
     for (const auto& timing : kit.cell("sky130_fd_sc_hs__xor2_1")->pin("X")->timing)
         if (timing.related_pin == "A") kit_rise = std::max(kit_rise, timing.cell_rise.interpolate(0.13, 0.016));
-    char expected[128];
-    std::snprintf(expected, sizeof expected, "   * - A to X\n     - rise\n     - 173.1\n     - %.1f\n", kit_rise * 1000);
-    EXPECT_NE(page.find(expected), std::string::npos) << page;
+    auto slowest_rise = [](const whorl::charz::CellFigures& figures) {
+        double slowest = 0;
+        for (const auto& state : figures.states)
+            if (state.input == "A") slowest = std::max(slowest, state.delay_rise);
+        return slowest;
+    };
+    const double ours = slowest_rise(cell.tt_comparison.ours), theirs = slowest_rise(cell.tt_comparison.kit);
+    char expected[200];
+    std::snprintf(expected, sizeof expected,
+                  "   * - A to X\n     - rise\n     - 173.1\n     - %.1f\n     - %.1f\n     - %.1f\n     - %.2f\n", ours * 1000,
+                  theirs * 1000, kit_rise * 1000, ours / theirs);
+    EXPECT_NE(page.find(expected), std::string::npos) << expected << page;
+    EXPECT_NE(page.find("   * - tt simulation\n     - " + case_compare_tt + "\n     - ``whorl compare "), std::string::npos);
+    EXPECT_NE(page.find("``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`` (section tt at tt_025C_1v80 and ss at ss_100C_1v60)"),
+              std::string::npos);
 
     // a wider abstract
     std::string wide = scratch("xor2_1_wide.lef");
     std::ofstream(wide) << "MACRO xor2_1\n  SIZE 4.320000 BY 3.330000 ;\nEND xor2_1\n";
     auto wider = read_cell_sources(xor2_stick, {xor2_cdl}, {wide});
     read_topology(wider, xor2_topology);
+    read_comparisons(wider, {case_compare_tt}, {case_compare_ss});
     EXPECT_NE(write_datasheet(wider, libraries, "c").find("9 sites wide (4.32 um), 1 site wider than"), std::string::npos);
     std::ofstream(wide) << "MACRO xor2_1\n  SIZE 4.000000 BY 3.330000 ;\nEND xor2_1\n";
     auto broken = read_cell_sources(xor2_stick, {xor2_cdl}, {wide});
     read_topology(broken, xor2_topology);
+    read_comparisons(broken, {case_compare_tt}, {case_compare_ss});
     EXPECT_NE(error_of([&] { write_datasheet(broken, libraries, "c"); }).find("not a whole number"), std::string::npos);
 }
 
@@ -554,7 +573,8 @@ TEST(Datasheet, MissingInputFails)
 {
     std::string out = scratch("missing.rst");
     std::vector<std::string> args = {"--stick", xor2_stick, "--cdl", xor2_cdl, "--lef", xor2_lef, "--topology", xor2_topology, "--lib-tt", case_tt,
-                                     "--lib-ss", case_ss, "--kit-lib", kit_lib(), "--kit-lef", kit_lef(), "--out", out};
+                                     "--lib-ss", case_ss, "--compare-tt", case_compare_tt, "--compare-ss", case_compare_ss,
+                                     "--kit-lib", kit_lib(), "--kit-lef", kit_lef(), "--out", out};
     ASSERT_EQ(datasheet_main(args), 0);
     const std::string written = read_input(out);
 
@@ -564,7 +584,8 @@ TEST(Datasheet, MissingInputFails)
             if (changed[k] == key) changed[k + 1] = value;
         return changed;
     };
-    for (const char* key : {"--stick", "--cdl", "--lef", "--topology", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef"}) {
+    for (const char* key : {"--stick", "--cdl", "--lef", "--topology", "--lib-tt", "--lib-ss", "--kit-lib", "--kit-lef", "--compare-tt",
+                            "--compare-ss"}) {
         std::string error = error_of([&] { datasheet_main(without(key, case_dir + "/absent")); });
         EXPECT_NE(error.find("does not exist"), std::string::npos) << key << ": " << error;
         EXPECT_EQ(read_input(out), written) << key;
@@ -586,6 +607,7 @@ TEST(Datasheet, TopologyAfterTheFirstParagraph)
     std::ofstream(fragment) << ".. the first line stays\n\nTwo columns of *A*.\n\n- no layout drawn";
     auto cell = read_cell_sources(xor2_stick, {xor2_cdl}, {xor2_lef});
     read_topology(cell, fragment);
+    read_comparisons(cell, {case_compare_tt}, {case_compare_ss});
     auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
     std::string page = write_datasheet(cell, libraries, "whorl datasheet --case");
     const std::string first = "sky130_fd_sc_hs__xor2_1.\n\n";
@@ -614,6 +636,7 @@ CellSources wide_cell(const std::string& name)
     auto cell = read_cell_sources(charz + name + ".stick", {source_dir + "/cells/" + name + "/" + name + ".cdl"},
                                   {charz + name + ".lef"});
     read_topology(cell, case_dir + "/placeholder.topology.rst");
+    read_comparisons(cell, {case_dir + "/" + name + "_wide__tt_025C_1v80.cmp"}, {case_dir + "/" + name + "_wide__ss_100C_1v60.cmp"});
     return cell;
 }
 
@@ -639,6 +662,30 @@ std::string tenth(double ns)
     return text;
 }
 
+std::string hundredth(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f", value);
+    return text;
+}
+
+// the slowest simulated delay of one input, or of every input where none is named
+double simulated_delay(const whorl::charz::CellFigures& figures, const std::string& input, bool rise, bool fall)
+{
+    double slowest = 0;
+    for (const auto& state : figures.states)
+        if (input.empty() || state.input == input)
+            slowest = std::max({slowest, rise ? state.delay_rise : 0.0, fall ? state.delay_fall : 0.0});
+    return slowest;
+}
+
+double simulated_energy(const whorl::charz::CellFigures& figures)
+{
+    double largest = 0;
+    for (const auto& state : figures.states) largest = std::max(largest, state.energy_rise + state.energy_fall);
+    return largest;
+}
+
 }  // namespace
 
 TEST(Datasheet, ThreeInputCellBesideTheKitsArcByArc)
@@ -658,9 +705,13 @@ TEST(Datasheet, ThreeInputCellBesideTheKitsArcByArc)
     const LibertyPin& kit = *libraries.kit.cell("sky130_fd_sc_hs__xor3_1")->pin("X");
     for (const char* input : {"A", "B", "C"})
         for (bool rise : {true, false}) {
+            const double simulated = simulated_delay(cell.tt_comparison.ours, input, rise, !rise);
+            const double kit_simulated = simulated_delay(cell.tt_comparison.kit, input, rise, !rise);
             std::string row = std::string("   * - ") + input + " to X\n     - " + (rise ? "rise" : "fall") + "\n     - " +
-                              tenth(slowest_delay(ours, input, rise, entry.slew, entry.load)) + "\n     - " +
-                              tenth(slowest_delay(kit, input, rise, entry.slew, entry.load)) + "\n";
+                              tenth(slowest_delay(ours, input, rise, entry.slew, entry.load)) + "\n     - " + tenth(simulated) +
+                              "\n     - " + tenth(kit_simulated) + "\n     - " +
+                              tenth(slowest_delay(kit, input, rise, entry.slew, entry.load)) + "\n     - " +
+                              hundredth(simulated / kit_simulated) + "\n";
             EXPECT_NE(page.find(row), std::string::npos) << row << page;
         }
 
@@ -701,14 +752,22 @@ TEST(Datasheet, FourInputCellBesideAKitCellOfOtherPins)
         return std::max(slowest_of(pin, "", &TimingGroup::rise_transition, entry.slew, entry.load),
                         slowest_of(pin, "", &TimingGroup::fall_transition, entry.slew, entry.load));
     };
-    char row[200];
-    std::snprintf(row, sizeof row, "   * - eq2_1\n     - %s\n     - %s\n     - %.2f\n   * - sky130_fd_sc_hs__xnor3_1\n     - %s\n"
-                  "     - %s\n     - %.2f\n",
-                  tenth(our_delay).c_str(), tenth(slowest_transition(ours)).c_str(), largest_energy(ours) * 1000,
-                  tenth(kit_delay).c_str(), tenth(slowest_transition(kit)).c_str(), largest_energy(kit) * 1000);
-    EXPECT_NE(page.find(row), std::string::npos) << row << page;
+    // beside the slowest delay and the largest energy of each cell by simulation, and their ratios
+    const double simulated = simulated_delay(cell.tt_comparison.ours, "", true, true);
+    const double kit_simulated = simulated_delay(cell.tt_comparison.kit, "", true, true);
+    const std::string delay_row = "   * - slowest delay, ps\n     - " + tenth(our_delay) + "\n     - " + tenth(simulated) + "\n     - " +
+                                  tenth(kit_simulated) + "\n     - " + tenth(kit_delay) + "\n     - " +
+                                  hundredth(simulated / kit_simulated) + "\n";
+    EXPECT_NE(page.find(delay_row), std::string::npos) << delay_row << page;
+    const double energy = simulated_energy(cell.tt_comparison.ours), kit_energy = simulated_energy(cell.tt_comparison.kit);
+    const std::string energy_row = "   * - largest energy, fJ\n     - " + hundredth(largest_energy(ours) * 1000) + "\n     - " +
+                                   hundredth(energy * 1000) + "\n     - " + hundredth(kit_energy * 1000) + "\n     - " +
+                                   hundredth(largest_energy(kit) * 1000) + "\n     - " + hundredth(energy / kit_energy) + "\n";
+    EXPECT_NE(page.find(energy_row), std::string::npos) << energy_row << page;
+    EXPECT_NE(page.find("   * - slowest transition, ps\n     - " + tenth(slowest_transition(ours)) + "\n"), std::string::npos);
 
     // no kit capacitance beside pins that the kit's cell does not have
+    char row[200];
     std::snprintf(row, sizeof row, "   * - A0\n     - input\n     - %.2f\n     - %.2f\n     -\n",
                   libraries.tt.cell("eq2_1")->pin("A0")->capacitance * 1000, libraries.ss.cell("eq2_1")->pin("A0")->capacitance * 1000);
     EXPECT_NE(page.find(row), std::string::npos) << row << page;
@@ -719,6 +778,7 @@ TEST(Datasheet, LibraryPageHoldsEveryCell)
     auto cell = read_cell_sources(xor2_stick, {xor2_cdl, source_dir + "/cells/xnor2_1/xnor2_1.cdl"},
                                   {source_dir + "/cells/xnor2_1/xnor2_1.lef", xor2_lef});
     EXPECT_EQ(cell.lef_path, xor2_lef);
+    read_comparisons(cell, {case_compare_tt}, {case_compare_ss});
     auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
     std::string page = write_library_page({cell}, libraries, "whorl library --case");
     EXPECT_EQ(page.substr(0, page.find('\n')), ".. generated by whorl library --case");
@@ -726,4 +786,88 @@ TEST(Datasheet, LibraryPageHoldsEveryCell)
                         "     - sky130_fd_sc_hs__xor2_1\n     - 8\n     - 173.1\n"),
               std::string::npos)
         << page;
+    EXPECT_NE(page.find("   * - xor2_1 tt simulation\n     - " + case_compare_tt + "\n     - ``whorl compare "), std::string::npos);
+
+    // the largest ratio over arcs and edges, with the larger on either input
+    for (auto [first, second] : {std::pair{1.3, 1.2}, std::pair{1.2, 1.3}}) {
+        auto scaled = cell;
+        for (auto* comparison : {&scaled.tt_comparison, &scaled.ss_comparison}) {
+            comparison->kit.states = comparison->ours.states;
+            comparison->kit.leakage = comparison->ours.leakage;
+            for (auto& state : comparison->ours.states) {
+                const double factor = state.input == "A" ? first : second;
+                state.delay_rise *= factor;
+                state.delay_fall *= factor;
+                state.energy_rise *= factor + 0.5;
+                state.energy_fall *= factor + 0.5;
+            }
+            for (auto& state : comparison->ours.leakage) state.power *= 2;
+        }
+        const std::string written = write_library_page({scaled}, libraries, "whorl library --case");
+        EXPECT_NE(written.find("   * - xor2_1\n     - 8\n     - sky130_fd_sc_hs__xor2_1\n     - 8\n     - 1.30\n     - 1.30\n"
+                               "     - 1.80\n     - 1.80\n     - 2.00\n     - 2.00\n"),
+                  std::string::npos)
+            << written;
+    }
+}
+
+TEST(Datasheet, ComparisonOfTheEntryCornerAndKitCell)
+{
+    auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
+    auto cell = read_cell_sources(xor2_stick, {xor2_cdl}, {xor2_lef});
+    read_topology(cell, xor2_topology);
+    auto written = [&](const std::string& tt_text) {
+        std::string path = scratch("altered.cmp");
+        std::ofstream(path) << tt_text;
+        auto altered = cell;
+        read_comparisons(altered, {path}, {case_compare_ss});
+        return error_of([&] { write_datasheet(altered, libraries, "c"); });
+    };
+    const std::string text = read_input(case_compare_tt);
+    EXPECT_EQ(written(text), "");
+    EXPECT_NE(written(replaced(text, "\nload 0.016\n", "\nload 0.008\n"))
+                  .find("altered.cmp: the cells were simulated at 0.1300 ns and 8.00 fF, where the datasheet's entry at "
+                        "tt_025C_1v80 is 0.1300 ns and 16.00 fF"),
+              std::string::npos);
+    EXPECT_NE(written(replaced(text, "\ncell kit sky130_fd_sc_hs__xor2_1\n", "\ncell kit sky130_fd_sc_hs__xor2_2\n"))
+                  .find("the kit's cell is sky130_fd_sc_hs__xor2_2, where the nearest kit cell of xor2_1 is sky130_fd_sc_hs__xor2_1"),
+              std::string::npos);
+
+    // files of the other corner, of another cell, and two of one cell
+    EXPECT_NE(error_of([&] { read_comparisons(cell, {case_compare_ss}, {case_compare_tt}); })
+                  .find("xor2_1_case__ss_100C_1v60.cmp: the comparison is at ss_100C_1v60, where --compare-tt needs tt_025C_1v80"),
+              std::string::npos);
+    EXPECT_EQ(error_of([&] { read_comparisons(cell, {case_dir + "/xor3_1_wide__tt_025C_1v80.cmp"}, {case_compare_ss}); }),
+              "no --compare-tt file compares xor2_1");
+    EXPECT_NE(error_of([&] { read_comparisons(cell, {case_compare_tt, case_compare_tt}, {case_compare_ss}); }).find("both "),
+              std::string::npos);
+    EXPECT_NE(error_of([&] { read_comparisons(cell, {case_dir + "/absent.cmp"}, {case_compare_ss}); })
+                  .find("the comparison " + case_dir + "/absent.cmp does not exist"),
+              std::string::npos);
+}
+
+TEST(Datasheet, KitFunctionMustBeTheKitLibertys)
+{
+    auto libraries = read_library_sources(wide_tt, wide_ss, kit_lib(), kit_lef());
+    auto cell = wide_cell("eq2_1");
+    EXPECT_EQ(error_of([&] { write_datasheet(cell, libraries, "c"); }), "");
+
+    // xor3 in place of xnor3, with every sense of the kit's side states turned, reads as a whole
+    std::istringstream lines(read_input(case_dir + "/eq2_1_wide__tt_025C_1v80.cmp"));
+    std::string line, text;
+    while (std::getline(lines, line)) {
+        if (line == "function kit X = !(A ^ B ^ C)") line = "function kit X = A ^ B ^ C";
+        if (line.rfind("state kit ", 0) == 0) {
+            auto at = line.find(" positive ");
+            if (at != std::string::npos) line.replace(at, 10, " negative ");
+            else line = replaced(line, " negative ", " positive ");
+        }
+        text += line + "\n";
+    }
+    std::string path = scratch("eq2_1_xor3.cmp");
+    std::ofstream(path) << text;
+    read_comparisons(cell, {path}, {case_dir + "/eq2_1_wide__ss_100C_1v60.cmp"});
+    EXPECT_NE(error_of([&] { write_datasheet(cell, libraries, "c"); })
+                  .find("the function X = A ^ B ^ C of sky130_fd_sc_hs__xnor3_1 is not the kit's Liberty's"),
+              std::string::npos);
 }
