@@ -283,6 +283,12 @@ temperature tell the corners apart.
    * - ``whorl datasheet``, ``whorl library``
      - ``--lib-ss``
      - ss_100C_1v60
+   * - ``whorl compare``
+     - ``--lib-tt``
+     - tt_025C_1v80
+   * - ``whorl compare``
+     - ``--lib-ss``
+     - ss_100C_1v60
    * - ``whorl stagebound``
      - ``--lib``
      - that of the bench run in ``--log``
@@ -343,3 +349,217 @@ They cover the reader on garbled, missing, failed and off-rail
 output, an output 1.9 % and 2.1 % of the supply from its rail, the slowest
 side state with unequal tables in both orders, and the leakage conditions of
 two, three and four inputs.
+
+Comparison with the kit's cells
+-------------------------------
+
+``whorl compare`` simulates one drawn cell and its nearest kit cell in one
+ngspice deck at one corner, at the table point that the cell's datasheet
+states, and writes every figure of both cells to a result file::
+
+   whorl compare --cell xor2_1 --corner tt_025C_1v80 --stick cells/xor2_1/xor2_1.stick \
+                 --netlist build/kit/xor2_1/xor2_1.spice \
+                 --kit-netlist build/kit/xor2_1/sky130_fd_sc_hs__xor2_1.spice \
+                 --lib-tt build/views/whorlgen__tt_025C_1v80.lib \
+                 --out build/compare/tt_025C_1v80/xor2_1.cmp
+
+The Makefile gives it the two netlists that are written into
+``build/kit/CELL`` for this deck alone, one of our cell and one of the kit
+cell, each a ``.subckt`` in the kit's port order whose transistors are called
+as the subcircuits sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. Our
+netlist's ports must be those of the stick file, and the kit netlist's ports
+the supplies, the output and the inputs of the kit cell's function. The kit
+cell is the nearest kit cell of the cell's datasheet (sky130_fd_sc_hs__xor2_1,
+sky130_fd_sc_hs__xnor2_1, sky130_fd_sc_hs__xor3_1, and
+sky130_fd_sc_hs__xnor3_1 for eq2_1). The command holds the kit cell's function
+in a table of its own, which is checked twice: every output level in the deck
+must lie on the rail that the function gives, and ``whorl datasheet``
+compares the function with the one in the kit's Liberty over every input
+state.
+
+The point is the stated entry of the cell's datasheet at the corner (see the
+section Stated entry of the chapter on Verilog models and datasheets), read
+from our Liberty: ``--lib-tt`` at tt, and ``--lib-tt`` with ``--lib-ss`` at ss,
+because the ss entry takes its target load from the tt capacitances. ``--slew
+NS`` and ``--load PF`` give the point instead, and cannot be given together
+with the Liberty files. The run folder is the output's path without
+``.cmp`` (``build/compare/tt_025C_1v80/xor2_1``), and holds ``deck.sp``,
+``.spiceinit`` and ``run.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - choice
+   * - models
+     - ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``, the corner's section, loaded once
+   * - settings
+     - the ``.spiceinit``, ``.option`` line and ``num_threads=1`` of ``whorl char``
+   * - supplies
+     - VPWR and VPB of each cell from a source of its own (``vsupply_ours``, ``vsupply_kit``), VGND and VNB of both from one
+   * - inputs
+     - a straight ramp source for each input, timed as in ``whorl char``
+   * - loads
+     - one capacitor of the point's load on each output
+   * - transients
+     - one for each sensitising side state, with the input rising and then falling
+   * - leakage
+     - an operating point in every input state
+
+Where both cells have the same inputs, output and function (xor2_1, xnor2_1
+and xor3_1), one set of input sources drives both, each transient and each
+operating point serves both cells, and each cell is measured on its own output
+and supply. Their figures are compared arc by arc. eq2_1 and
+sky130_fd_sc_hs__xnor3_1 have other pins and another function, so each cell
+has input sources of its own and is run through its own side states, 16 and 12,
+while the other cell's inputs stay low. Their slowest delay, slowest
+transition, largest energy and mean leakage are compared. The result file
+says which with its ``compared`` line (``arcs`` or ``worst``), and the command
+prints it. Edges that leave the output held are not run.
+
+The figures are those of ``whorl char`` at one point: the delay from 50 % of
+the input to 50 % of the output, the transition from 20 % to 80 % of the
+output, and the energy of each output edge from the cell's own supply, less
+the leakage of the state that the edge ends in over its window and, where the
+output rises, less the load's C V\ :sup:`2`. The energy that is compared is
+the sum of the rise and the fall in one side state. Leakage is the supply
+current times its voltage in every input state.
+
+Every line that the deck prints for a cell begins with ``ours`` or ``kit``.
+The log is split by that word, with the other cell's lines left blank so that
+the line numbers hold, and lines of neither cell, such as ngspice's messages,
+are kept for both. Each cell's lines are then read by the characterisation's
+own reader (see Reading the log), with every check that it makes. On top of
+these, a side state whose energy of a rise and a fall is at or below zero, or
+an input state whose leakage is at or below zero, stops the run with status 2,
+because a cycle that ends where it began takes energy from the supply, so such
+a figure shows a measure of the wrong supply, edge or window.
+
+The result file holds the command in its first line, then one line per item.
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - holds
+   * - ``corner``
+     - name, supply in V, temperature in C
+   * - ``models``
+     - the model file under ``$PDK_ROOT`` and its section
+   * - ``deck``
+     - the deck's path
+   * - ``slew``, ``load``
+     - the point in ns and pF
+   * - ``compared``
+     - ``arcs`` or ``worst``
+   * - ``cell``, ``function``, ``inputs``
+     - ``ours`` or ``kit``, then the cell's name, its function as a stick file writes it, its inputs in port order
+   * - ``state``
+     - ``ours`` or ``kit``, input, side state as bits, sense, then the delays of the output's rise and fall, its transitions in ns, and the energies of its rise and fall in pJ
+   * - ``leakage``
+     - ``ours`` or ``kit``, input state as bits, power in nW
+
+On commit 0100b67, with build/kit holding for each cell signoff's extraction
+of our cell twice, the second copy renamed to the kit cell (xor3_1's with an
+inverter after it for sky130_fd_sc_hs__xnor3_1), ``taskset -c 0,1 make -j2
+compare`` ran the eight decks in 40.7 s on a machine that other jobs shared.
+The times that the command printed are below. Loading the models takes about
+7 s of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - side states
+     - tt_025C_1v80, s
+     - ss_100C_1v60, s
+   * - xor2_1
+     - 4, both cells in each transient
+     - 7.2
+     - 7.4
+   * - xnor2_1
+     - 4, both cells in each transient
+     - 8.8
+     - 7.0
+   * - xor3_1
+     - 12, both cells in each transient
+     - 8.8
+     - 10.4
+   * - eq2_1
+     - 16 and 12, each cell through its own
+     - 12.4
+     - 12.3
+
+``whorl datasheet`` and ``whorl library`` read the file again and stop with
+the file and line on a first line that does not name ``whorl compare``, a line
+or value that they cannot read, an item given twice, a corner whose supply or
+temperature is not that of its name, models other than the combined library
+or a section other than the corner's, a slew, load, delay, transition or
+leakage that is not above zero, an energy of a rise and a fall that is not
+above zero, a side state that is missing, repeated, of the wrong sense or not
+sensitising in the cell's function, an input state's leakage that is missing
+or not an input state, and a ``compared`` line that the two functions do not
+bear out.
+
+Tests of the comparison
+^^^^^^^^^^^^^^^^^^^^^^^
+
+``tests/compare.cmake`` runs ``whorl compare`` at tt on signoff's extraction
+of xor2_1 (the netlist of the case charz.extract) as our cell and on a copy of
+it renamed to sky130_fd_sc_hs__xor2_1, written by the test, as the kit's cell,
+at the entry of ``lib/whorlgen__tt_025C_1v80.lib`` (0.1317 ns and 16 fF). Three
+cases read the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - requires
+   * - compare.against_liberty
+     - every delay, transition, energy of a rise and a fall, and leakage of our column within 2 % of the same entry of ``lib/whorlgen__tt_025C_1v80.lib``, and each edge's energy within 2 % of the sum, so that an edge taken for the other shows
+   * - compare.same_netlist
+     - both columns, which come from one netlist, equal within 0.1 %
+   * - compare.hand_energy
+     - the kit column's supply energy while X rises with A and B low, within 1.0 to 1.2 times V\ :sup:`2` times the load plus the extracted capacitors on X
+
+The hand estimate rests on the xor2_1 netlist. With B low, the B pfets hold
+the nets m and ps at VPWR and the B nfet cuts ns off from VGND, so that while
+A rises the supply charges X and, through the A nfet, ns, whose extracted
+capacitors are 0.02 fF. The load and the capacitors on X are therefore the
+least that the supply must charge, and the drain junctions on X, which the
+netlist gives as areas rather than as capacitors, and the current through both
+networks while they switch add to it. The supply energy over the edge is the
+figure of the rise plus the load's C V\ :sup:`2` that the command took off.
+
+On commit 0100b67 compare.against_liberty printed a difference of 0.00 % for
+every figure, compare.same_netlist a largest difference of 0.0000 %, and
+compare.hand_energy a supply energy of 58.49 fJ over the edge (the figure of
+6.65 fJ and the load's 51.84 fJ) against 53.59 fJ for 16 fF and the 0.540 fF
+on X, a ratio of 1.091. From these figures, a factor of 2 on the energy would
+read 2.18 or 0.55, the falling edge's energy taken for the rise 1.32, and the
+load's C V\ :sup:`2` taken off the fall 2.06, each outside the bounds.
+
+The unit tests (CompareDeck, CompareLog, CompareFigures and CompareResult in
+``tests/unit/compare_test.cpp``) require one transient and one operating point
+for both cells where they compare arc by arc and one set for each cell where
+they do not, no node named after a control-language operator, the log's lines
+split with their numbers, an energy of a rise and a fall and a leakage just
+above zero to pass and at zero and below to fail, the slowest side state and
+the largest energy picked with unequal values in both orders, and the result
+file read back as written. The reader must fail on a delay or transition at
+zero, an energy sum at zero and below it, a leakage, slew or load at or below
+zero, a garbled value, another command's first line, a side state that is
+missing, repeated, of the wrong sense or not a side state, a leakage state
+that is missing or not an input state, another role, corner, supply or model
+section, and a ``compared`` line that the functions do not bear out.
+
+The writer's checks are tested on lines of ngspice's output for xor2_1 beside
+a stand-in of the kit's cell (``tests/cases/compare/standin__xor2_1.spice``,
+our schematic under the kit cell's name), replayed by the stand-in for ngspice
+of the characterisation's tests. Each of these must exit with status 2 and
+name the problem: the kit cell's energy of a rise and a fall with A and B low
+set to -0.001 fJ, its leakage in input state 00 set to zero, a failed measure,
+a missing point, a garbled value and an output 0.1 V off its rail. The same
+energy set to 0.001 fJ must pass. ``whorl compare`` must also exit with status
+2 on a kit netlist that does not exist, a kit netlist without the kit cell's
+``.subckt``, ``--slew`` without ``--load``, and an ss run without ``--lib-ss``.

@@ -10,11 +10,13 @@ The Verilog model, the datasheet of each cell and the library's summary page are
                    --lib-tt build/views/whorlgen__tt_025C_1v80.lib --lib-ss build/views/whorlgen__ss_100C_1v60.lib \
                    --kit-lib $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib \
                    --kit-lef $FLOW_HOME/platforms/sky130hs/lef/sky130_fd_sc_hs_merged.lef \
+                   --compare-tt build/compare/tt_025C_1v80/xor2_1.cmp \
+                   --compare-ss build/compare/ss_100C_1v60/xor2_1.cmp \
                    --out build/views/xor2_1/xor2_1.rst
-   whorl library --stick ... --cdl ... --lef ... (once for each cell) --lib-tt ... --lib-ss ... \
-                 --kit-lib ... --kit-lef ... --out build/views/library.rst
+   whorl library --stick ... --cdl ... --lef ... --compare-tt ... --compare-ss ... (once for each cell) \
+                 --lib-tt ... --lib-ss ... --kit-lib ... --kit-lef ... --out build/views/library.rst
 
-The first line of every file names the command that wrote it, with the kit's and the flow's folders given as ``$PDK_ROOT`` and ``$FLOW_HOME``. A failed run, whether an input is missing or garbled or an option is missing, leaves an earlier output as it was and writes no part of a new one.
+The ``.cmp`` files are the results of ``whorl compare``, which simulates each cell beside its nearest kit cell in one deck (see the section Comparison with the kit's cells of the chapter on characterisation). The first line of every file names the command that wrote it, with the kit's and the flow's folders given as ``$PDK_ROOT`` and ``$FLOW_HOME``. A failed run, whether an input is missing or garbled or an option is missing, leaves an earlier output as it was and writes no part of a new one.
 
 Every Liberty file is read at the corner it is used for. Its nominal voltage and temperature, and its default operating conditions where it gives them, must be those of that corner: tt_025C_1v80 for ``--lib-tt``, ``--kit-lib`` and the Verilog model's ``--lib``, and ss_100C_1v60 for ``--lib-ss``. A file of another corner, two files given in swapped order or one file given twice stops the command with the file and both corners named.
 
@@ -93,12 +95,28 @@ The datasheet gives the cell's function, its topology from the stick file and it
 
 Delays, transitions and energies are given at tt and ss at the stated entry of each corner. A delay or transition is that of the slowest side state of its arc, as the groups without ``when`` hold it. The energy of an arc is the internal energy of an output rise plus an output fall in one side state, the largest over the states. Characterisers split the load's charge between the two edges in different ways, while the sum holds only the cell's own energy, so only the sum is compared.
 
-Where the kit's cell has the same pins and function, each arc is set beside the kit's at the same slew and load, interpolated bilinearly in the kit's tt tables, and so is each input's capacitance. Where it has not (eq2_1, par4_1 and cmpgt_1), the slowest delay and the largest energy over all arcs of both cells are compared, and no kit capacitance is given. The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so ss has no kit comparison, and the datasheet says so. Pin capacitances and the mean leakage over the input states complete the page. A Sources table names for each group of figures the file it was read from and the command in that file's first line.
+The kit's Liberty is not taken as the yardstick on its own. Each figure is given four times: our Liberty's, our cell's and the kit cell's from the deck of ``whorl compare`` at the same entry, and the kit's Liberty's, interpolated bilinearly in the kit's tt tables at the same slew and load. A fifth column holds the ratio of our simulated figure to the kit's simulated figure, so that both sides of the ratio come from one deck and one model set. The platform holds the kit's Liberty only at tt_025C_1v80 and tt_100C_1v80, so the kit's Liberty column is given at tt only, and the ss tables set our cell beside the simulated kit cell alone. A kit Liberty that does not exist stops the command with status 2, so no page is written with that column blank. The page names the model set and both decks, and the Sources table names each ``.cmp`` file with the ``whorl compare`` command in its first line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table, at each corner
+     - columns
+   * - Delay, Transition
+     - arc, output edge, Liberty, simulated, kit simulated, kit Liberty (tt only), ratio, in ps
+   * - Energy of a rise and a fall
+     - arc, Liberty, simulated, kit simulated, kit Liberty (tt only), ratio, in fJ
+   * - Leakage (one table, a row for each corner)
+     - the same five figures, in nW, as the mean over the input states
+
+Where the kit's cell has the same pins and function, each arc is set beside the kit's, and so is each input's capacitance. Where it has not (eq2_1, par4_1 and cmpgt_1), each cell's own arcs are given with their Liberty and simulated figures, and a table of the slowest delay, the slowest transition and the largest energy over all arcs of each cell sets the cells beside each other, with no kit capacitance. Pin capacitances complete the page. A Sources table names for each group of figures the file it was read from and the command in that file's first line.
+
+Each comparison must fit the page it is read for, or the command stops with status 2 and the file: the file given as ``--compare-tt`` must be at tt_025C_1v80 and the one given as ``--compare-ss`` at ss_100C_1v60, its cell must be the datasheet's with the stick file's function and inputs, its kit cell the nearest kit cell of the table above, its slew and load the stated entry of its corner, its kit cell's function and inputs those of the kit's Liberty, and its ``compared`` line arc by arc exactly where the kit's Liberty gives the kit cell our pins and function.
 
 Tests of three and four inputs
 ------------------------------
 
-xor3_1 and eq2_1 are tested before their layouts exist, with case libraries characterised from their schematics (``tests/cases/views/whorlgen_wide__tt_025C_1v80.lib`` and its ss twin, written by ``whorl liberty`` from runs of ``whorl char`` on 3 slews by 3 loads, whose commands the files' first lines and the grids name) and with test abstracts at the kit cell's width. The grid spans the slews and loads of the chain benches, so the same libraries serve ``whorl stagebound``.
+xor3_1 and eq2_1 are tested before their layouts exist, with case libraries characterised from their schematics (``tests/cases/views/whorlgen_wide__tt_025C_1v80.lib`` and its ss twin, written by ``whorl liberty`` from runs of ``whorl char`` on 3 slews by 3 loads, whose commands the files' first lines and the grids name), with test abstracts at the kit cell's width, and with comparisons written by ``whorl compare`` at the case libraries' entries (``tests/cases/views/CELL_wide__CORNER.cmp``, and ``xor2_1_case__CORNER.cmp`` for the case library of xor2_1, each naming its command in its first line). These simulate the schematic netlists beside stand-ins of the kit's cells under ``tests/cases/compare``: our schematic under the kit cell's name for xor2_1 and xor3_1, and xor3_1's schematic with an inverter after it for sky130_fd_sc_hs__xnor3_1. No part of a kit cell is committed. The grid spans the slews and loads of the chain benches, so the same libraries serve ``whorl stagebound``.
 
 .. list-table::
    :header-rows: 1
@@ -115,11 +133,19 @@ xor3_1 and eq2_1 are tested before their layouts exist, with case libraries char
      - both pages written by the command, with exit status 0
    * - views.datasheet.no_topology
      - exit status 2 and the message for a fragment that does not exist
+   * - Datasheet.ComparisonOfTheEntryCornerAndKitCell, Datasheet.KitFunctionMustBeTheKitLibertys
+     - a comparison at another load, of another kit cell, at the other corner, of another cell, given twice or missing is refused, and so is a kit function that the kit's Liberty does not state
+   * - views.datasheet.no_kit_lib, views.library.no_kit_lib
+     - exit status 2 and the message for a kit Liberty that does not exist
+   * - views.datasheet.no_compare, views.datasheet.compare_swapped, views.datasheet.garbled_compare
+     - exit status 2 and the message for a comparison that does not exist, the ss comparison given as the tt one, and a garbled value with its line
 
 Library page
 ------------
 
 ``whorl library`` writes one row for each cell: function, topology (the stick file's word, static or transmission-gate, since the fragments stand on the datasheets alone), transistor count, sites beside the nearest kit cell's, the slowest delay at tt beside the kit's, the slowest delay at ss, and the largest energy at tt beside the kit's, all at the datasheet's entry.
+
+A second table, Beside the kit's cells by simulation, gives for each cell its sites and the kit cell's, and the ratios of our figure to the kit cell's from the deck of ``whorl compare`` at tt and ss: delay, energy and leakage. Where the kit's cell has the same pins and function, the delay ratio is the largest over the arcs and output edges and the energy ratio the largest over the arcs, so each is the one least in our favour. Where it has not, they are the ratios of the slowest delay and of the largest energy of each cell. The leakage ratio is that of the means over every input state. Each ``.cmp`` file is matched to its cell by the cell it names, and a cell without one at either corner, two files of one cell at a corner, or a file of no cell given stops the command with status 2. The unit test Datasheet.LibraryPageHoldsEveryCell requires the largest ratio with the larger on either input, and Datasheet.LibraryComparisonsMatchTheirCells refuses a comparison of a cell that is not given and a cell without its comparison.
 
 Liberty reader
 --------------
@@ -134,4 +160,4 @@ The reader fails, naming the file and line, on
 - a table whose template is not defined, a variable other than input slew and output load, or a unit that is not known,
 - a file that does not hold exactly one library group.
 
-The commands also fail, with exit status 2, on a missing option or input file, a cell that the Liberty or the LEF does not hold, a width that is not a whole number of 0.48 um sites, a CDL subcircuit without transistors or ``.ENDS``, an arc without cell_rise or cell_fall, and a table point outside the kit's tables.
+The commands also fail, with exit status 2, on a missing option or input file (a comparison and the kit's Liberty among them), a cell that the Liberty or the LEF does not hold, a width that is not a whole number of 0.48 um sites, a CDL subcircuit without transistors or ``.ENDS``, an arc without cell_rise or cell_fall, and a table point outside the kit's tables.

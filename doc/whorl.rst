@@ -38,11 +38,14 @@ Subcommands
    * - ``liberty``
      - the .char results and each cell's LEF
      - the Liberty file of one corner
+   * - ``compare``
+     - our cell's and its nearest kit cell's netlists, the stick file, and our Liberty for the point (or ``--slew`` and ``--load``)
+     - the ngspice deck of both cells and its log in one folder, and the .cmp result beside it
    * - ``verilog``
      - the tt Liberty file and the stick file
      - the Verilog model
    * - ``datasheet``
-     - the stick file, CDL, LEF, topology fragment, both Liberty files and the kit's Liberty and LEF
+     - the stick file, CDL, LEF, topology fragment, both Liberty files, the kit's Liberty and LEF, and the .cmp results of both corners
      - the datasheet of one cell
    * - ``library``
      - the same sources for each cell

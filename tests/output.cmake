@@ -82,7 +82,8 @@ if(CMAKE_SCRIPT_MODE_FILE)
   set(lef_arguments lef --rules ${rules} --stick ${stick} --gds ${RUN}/xor2_1.gds)
   set(verilog_arguments verilog --lib ${views}/whorlgen_case__tt_025C_1v80.lib --stick ${stick})
   set(sheet_sources --lef cells/xor2_1/xor2_1.lef --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib
-      --lib-ss ${views}/whorlgen_case__ss_100C_1v60.lib --kit-lib ${kit_lib} --kit-lef ${kit_lef})
+      --lib-ss ${views}/whorlgen_case__ss_100C_1v60.lib --kit-lib ${kit_lib} --kit-lef ${kit_lef}
+      --compare-tt ${views}/xor2_1_case__tt_025C_1v80.cmp --compare-ss ${views}/xor2_1_case__ss_100C_1v60.cmp)
   set(datasheet_arguments datasheet --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl
       --topology cells/xor2_1/xor2_1.topology.rst ${sheet_sources})
   set(library_arguments library --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl ${sheet_sources})
@@ -162,12 +163,14 @@ if(CMAKE_SCRIPT_MODE_FILE)
       set(expected "whorl datasheet: the ss Liberty [^ ]*absent.lib does not exist")
       run_whorl(datasheet --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
                 --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib --lib-ss ${views}/absent.lib
-                --kit-lib ${kit_lib} --kit-lef ${kit_lef} --out ${RUN}/old.out)
+                --kit-lib ${kit_lib} --kit-lef ${kit_lef} --compare-tt ${views}/xor2_1_case__tt_025C_1v80.cmp
+                --compare-ss ${views}/xor2_1_case__ss_100C_1v60.cmp --out ${RUN}/old.out)
     elseif(WRITER STREQUAL "datasheet_option")
       set(expected "whorl datasheet: missing option --kit-lef\nusage: whorl datasheet ")
       run_whorl(datasheet --stick ${stick} --cdl cells/xor2_1/xor2_1.cdl --lef cells/xor2_1/xor2_1.lef
                 --topology cells/xor2_1/xor2_1.topology.rst --lib-tt ${views}/whorlgen_case__tt_025C_1v80.lib --lib-ss ${views}/whorlgen_case__ss_100C_1v60.lib
-                --kit-lib ${kit_lib} --out ${RUN}/old.out)
+                --kit-lib ${kit_lib} --compare-tt ${views}/xor2_1_case__tt_025C_1v80.cmp
+                --compare-ss ${views}/xor2_1_case__ss_100C_1v60.cmp --out ${RUN}/old.out)
     elseif(WRITER STREQUAL "library")
       set(expected "whorl library: the stick file [^ ]*absent.stick does not exist")
       run_whorl(library --stick ${RUN}/absent.stick --cdl cells/xor2_1/xor2_1.cdl ${sheet_sources} --out ${RUN}/old.out)

@@ -245,8 +245,8 @@ CellFigures cell_figures(const RunLog& log, const Setup& setup)
         state.transition_fall = arc.fall_transition.at(0).at(0);
         state.energy_rise = arc.rise_power.at(0).at(0);
         state.energy_fall = arc.fall_power.at(0).at(0);
-        // a cycle that ends where it began takes energy from the supply; a sum at or
-        // below zero is a measure of the wrong supply, edge or window
+        // a cycle that ends where it began takes energy from the supply, so a sum at
+        // or below zero shows a measure of the wrong supply, edge or window
         if (!(state.energy() > 0))
             throw std::runtime_error(setup.cell + ": the energy of a rise and a fall of " + setup.output + " with " + arc.input +
                                      (arc.when.empty() ? "" : " and " + arc.when) + " is " +

@@ -811,6 +811,22 @@ TEST(Datasheet, LibraryPageHoldsEveryCell)
     }
 }
 
+TEST(Datasheet, LibraryComparisonsMatchTheirCells)
+{
+    const std::string out = scratch("library.rst");
+    std::vector<std::string> args = {"--lib-tt", case_tt, "--lib-ss", case_ss, "--kit-lib", kit_lib(), "--kit-lef", kit_lef(),
+                                     "--stick", xor2_stick, "--cdl", xor2_cdl, "--lef", xor2_lef, "--compare-tt", case_compare_tt,
+                                     "--compare-ss", case_compare_ss, "--out", out};
+    ASSERT_EQ(library_main(args), 0);
+
+    auto more = args;
+    more.insert(more.end() - 2, {"--compare-tt", case_dir + "/xor3_1_wide__tt_025C_1v80.cmp"});
+    EXPECT_EQ(error_of([&] { library_main(more); }), case_dir + "/xor3_1_wide__tt_025C_1v80.cmp: the comparison is of none of the cells given");
+    auto fewer = args;
+    fewer[15] = case_dir + "/xor3_1_wide__tt_025C_1v80.cmp";
+    EXPECT_EQ(error_of([&] { library_main(fewer); }), "no --compare-tt file compares xor2_1");
+}
+
 TEST(Datasheet, ComparisonOfTheEntryCornerAndKitCell)
 {
     auto libraries = read_library_sources(case_tt, case_ss, kit_lib(), kit_lef());
