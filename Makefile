@@ -19,8 +19,19 @@ GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 CHECKS := $(CELLS:%=$(BUILD)/check/%.rpt) $(CELLS:%=$(BUILD)/extract/%.rpt)
 LIBS := $(CORNERS:%=$(BUILD)/views/whorlgen__%.lib)
 CELL_VIEWS := $(foreach cell,$(CELLS),$(foreach view,lef v rst,$(BUILD)/views/$(cell)/$(cell).$(view)))
+COMPARES := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/compare/$(corner)/%.cmp))
 
-.PHONY: all setup tools test layouts check views-built views block signoff clean kit kit-pairs kit-compare
+# the nearest kit cell of each drawn cell, the one that its width row names
+nearest_kit_cell = $(shell sed -n '/^name = "$(1)_width"$$/,/^about = /s/^about = "no wider than \(sky130_fd_sc_hs__[a-z0-9_]*\):.*/\1/p' signoff/whorlgen.limits.toml)
+$(foreach cell,$(CELLS),$(eval KIT_CELL_$(cell) := $(call nearest_kit_cell,$(cell))))
+
+# the Liberty files that give the datasheet's entry at each corner; ss takes its target load from tt
+ENTRY_LIBS_tt_025C_1v80 := $(BUILD)/views/whorlgen__tt_025C_1v80.lib
+ENTRY_LIBS_ss_100C_1v60 := $(BUILD)/views/whorlgen__tt_025C_1v80.lib $(BUILD)/views/whorlgen__ss_100C_1v60.lib
+ENTRY_OPTIONS_tt_025C_1v80 := --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib
+ENTRY_OPTIONS_ss_100C_1v60 := --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib
+
+.PHONY: all setup tools test layouts check compare views-built views block signoff clean kit kit-pairs kit-compare
 
 # the whole job: tools, the precheck and comparison of every cell, every view
 # under build/, then the sign-off run; each stage prints its time for doc/ci.rst
@@ -86,11 +97,12 @@ $(BUILD)/views/$(1)/$(1).v: $(BUILD)/views/whorlgen__tt_025C_1v80.lib cells/$(1)
 	$(WHORL) verilog --lib $$< --stick cells/$(1)/$(1).stick --out $$@
 
 $(BUILD)/views/$(1)/$(1).rst: $(LIBS) $(BUILD)/views/$(1)/$(1).lef cells/$(1)/$(1).stick cells/$(1)/$(1).cdl \
-                             cells/$(1)/$(1).topology.rst $(WHORL)
+                             cells/$(1)/$(1).topology.rst $(CORNERS:%=$(BUILD)/compare/%/$(1).cmp) $(WHORL)
 	$(WHORL) datasheet --stick cells/$(1)/$(1).stick --cdl cells/$(1)/$(1).cdl \
 	  --lef $(BUILD)/views/$(1)/$(1).lef --topology cells/$(1)/$(1).topology.rst \
 	  --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
-	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) --out $$@
+	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) \
+	  --compare-tt $(BUILD)/compare/tt_025C_1v80/$(1).cmp --compare-ss $(BUILD)/compare/ss_100C_1v60/$(1).cmp --out $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
@@ -108,20 +120,29 @@ $(BUILD)/char/$(1)/$(2)/$(2).char: $(BUILD)/extracted/cells.stamp cells/$(2)/$(2
 endef
 $(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call corner_rules,$(corner),$(cell)))))
 
+# each cell beside its nearest kit cell in one deck for each corner, at the datasheet's
+# entry, from the netlists that the project's own Magic script extracts into build/kit/CELL
+define compare_rules
+$(BUILD)/compare/$(1)/$(2).cmp: $(BUILD)/kit/$(2)/$(2).spice $(BUILD)/kit/$(2)/$(KIT_CELL_$(2)).spice cells/$(2)/$(2).stick \
+                               $(ENTRY_LIBS_$(1)) $(WHORL)
+	$(WHORL) compare --cell $(2) --corner $(1) --stick cells/$(2)/$(2).stick --netlist $(BUILD)/kit/$(2)/$(2).spice \
+	  --kit-netlist $(BUILD)/kit/$(2)/$(KIT_CELL_$(2)).spice $(ENTRY_OPTIONS_$(1)) --out $$@
+endef
+$(foreach corner,$(CORNERS),$(foreach cell,$(CELLS),$(eval $(call compare_rules,$(corner),$(cell)))))
+
 $(BUILD)/views/whorlgen__%.lib: $(foreach cell,$(CELLS),$(BUILD)/char/%/$(cell)/$(cell).char) \
                                  $(foreach cell,$(CELLS),$(BUILD)/views/$(cell)/$(cell).lef)
 	$(WHORL) liberty --corner $* --out $@ $(CELLS:%=$(BUILD)/char/$*/%)
 
-$(BUILD)/views/library.rst: $(LIBS) $(CELL_VIEWS)
+$(BUILD)/views/library.rst: $(LIBS) $(CELL_VIEWS) $(COMPARES)
 	$(WHORL) library --lib-tt $(BUILD)/views/whorlgen__tt_025C_1v80.lib \
 	  --lib-ss $(BUILD)/views/whorlgen__ss_100C_1v60.lib --kit-lib $(KIT_LIB) --kit-lef $(KIT_LEF) \
-	  $(foreach cell,$(CELLS),--stick cells/$(cell)/$(cell).stick --cdl cells/$(cell)/$(cell).cdl --lef $(BUILD)/views/$(cell)/$(cell).lef) \
+	  $(foreach cell,$(CELLS),--stick cells/$(cell)/$(cell).stick --cdl cells/$(cell)/$(cell).cdl --lef $(BUILD)/views/$(cell)/$(cell).lef \
+	    --compare-tt $(BUILD)/compare/tt_025C_1v80/$(cell).cmp --compare-ss $(BUILD)/compare/ss_100C_1v60/$(cell).cmp) \
 	  --out $@
 
-# the kit's nearest cell of each drawn cell, the one that its width row names, is cut
-# from the platform GDS and extracted beside ours by one Magic script; nothing of it
-# leaves build/kit
-nearest_kit_cell = $(shell sed -n '/^name = "$(1)_width"$$/,/^about = /s/^about = "no wider than \(sky130_fd_sc_hs__[a-z0-9_]*\):.*/\1/p' signoff/whorlgen.limits.toml)
+# the kit's nearest cell of each drawn cell is cut from the platform GDS and extracted
+# beside ours by one Magic script; nothing of it leaves build/kit
 KIT_NETLISTS :=
 
 # magic gets no terminal, so that a script error ends the run instead of waiting at a prompt
@@ -144,12 +165,12 @@ $(call kit_extract,$(BUILD)/gds/$(1).gds,$(1),cells/$(1)/$(1).lef)
 
 KIT_NETLISTS += $(BUILD)/kit/$(1)/$(2).spice $(BUILD)/kit/$(1)/$(1).spice
 endef
-$(foreach cell,$(CELLS),$(eval $(call kit_rules,$(cell),$(call nearest_kit_cell,$(cell)))))
+$(foreach cell,$(CELLS),$(eval $(call kit_rules,$(cell),$(KIT_CELL_$(cell)))))
 
 kit: $(KIT_NETLISTS)
 
 kit-pairs:
-	@$(foreach cell,$(CELLS),echo "$(cell) $(call nearest_kit_cell,$(cell))";)
+	@$(foreach cell,$(CELLS),echo "$(cell) $(KIT_CELL_$(cell))";)
 
 # the script against signoff extract on xor2_1: each net's capacitance and one delay
 kit-compare: $(BUILD)/kit/xor2_1/xor2_1.spice $(BUILD)/extracted/cells.stamp
@@ -159,6 +180,7 @@ kit-compare: $(BUILD)/kit/xor2_1/xor2_1.spice $(BUILD)/extracted/cells.stamp
 
 layouts: $(GDS)
 check: $(CHECKS)
+compare: $(COMPARES)
 views-built: layouts $(LIBS) $(CELL_VIEWS) $(BUILD)/views/library.rst
 
 # copies the built views into their committed places; run before a commit,
@@ -198,4 +220,4 @@ signoff:
 
 clean:
 	rm -rf $(BUILD)/gds $(BUILD)/views $(BUILD)/compact $(BUILD)/check $(BUILD)/extract \
-	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/signoff $(BUILD)/block $(BUILD)/kit
+	  $(BUILD)/extracted $(BUILD)/char $(BUILD)/compare $(BUILD)/signoff $(BUILD)/block $(BUILD)/kit
