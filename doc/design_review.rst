@@ -248,3 +248,38 @@ Later findings
        ctest cases in ``tests/stream.cmake``; the routed check's LVS of the
        proof block, which failed on the flow's own GDS and passes on the
        streamed one
+   * - 16
+     - The datasheets set our figures beside the kit's Liberty alone, and the
+       plan extracted the kit's cell "with the same commands as ours", but
+       ``signoff extract`` refuses a kit cell ("the schematic of
+       sky130_fd_sc_hs__xor2_1 has no .subckt"), and copying its Magic
+       script would copy the sign-off. The platform has no ss Liberty of
+       the kit.
+     - medium
+     - One Magic script of the project's own (``kit/extract.tcl``) extracts
+       both cells with the same parasitics for the comparison deck alone; it
+       is compared once with ``signoff extract`` on xor2_1. The kit's Liberty
+       figure is given at tt only.
+     - the ctest cases of ``tests/kit.cmake`` (every net's capacitance and
+       one delay of xor2_1 against ``signoff extract``, equal to the printed
+       digit at commit 8c0cc84); the datasheet tests that a missing kit tt
+       Liberty fails
+   * - 17
+     - The kit's Liberty misstates the kit cell's own energy and leakage. A
+       simulation of the kit's cells extracted from the platform GDS gave
+       Liberty energies 6 to 52 % above the simulation, 2.08 times on one
+       edge (xor2_1, A with B at 1), and Liberty leakage 4 to 27 times below
+       it, so the datasheets' ratios against the kit's Liberty were unfair to
+       both sides. In the datasheets of commit 54ec549 the kit's Liberty
+       energy of an output rise plus fall is 1.07 to 1.26 times its
+       simulated figure on xor2_1 and xnor2_1, and its mean leakage is 4.2 to
+       9.4 times below it on xor2_1, xnor2_1 and xor3_1.
+     - medium
+     - The kit's nearest cell is simulated beside ours in one deck at both
+       corners (``whorl compare``), and the datasheets and the library page
+       give the ratio of our simulated figure to the kit's simulated one,
+       with the kit's Liberty figure beside it at tt.
+     - the side-by-side decks of ``make views-built``; the ctest cases of
+       ``tests/compare.cmake`` (our figure from the deck against our
+       Liberty within 2 %, a kit energy against a hand estimate, and the
+       reader's limits)
