@@ -47,7 +47,7 @@ Makefile reads it from there, and ``make -s kit-pairs`` prints each pair.
      - sky130_fd_sc_hs__xnor3_1
      - A B C VGND VNB VPB VPWR X
 
-``make kit`` writes the files below, and nothing else depends on them yet.
+``make kit`` writes the files below. The side-by-side decks of ``whorl compare`` read the two netlists of each cell, and the datasheets and the library page read the decks' results, so ``make views-built`` and ``make`` build them too.
 
 .. list-table::
    :header-rows: 1
