@@ -9,17 +9,7 @@ if(CMAKE_SCRIPT_MODE_FILE)
   file(REMOVE_RECURSE ${RUN})
   file(MAKE_DIRECTORY ${RUN})
 
-  # the command must exit with status and say what matches
-  function(expect status pattern)
-    execute_process(COMMAND ${ARGN} RESULT_VARIABLE code OUTPUT_VARIABLE out ERROR_VARIABLE err)
-    message("${out}${err}")
-    if(NOT code STREQUAL "${status}")
-      message(FATAL_ERROR "exit status ${code}, expected ${status}")
-    endif()
-    if(NOT "${out}${err}" MATCHES "${pattern}")
-      message(FATAL_ERROR "the output does not say '${pattern}'")
-    endif()
-  endfunction()
+  include(${SOURCE}/tests/tools/expect.cmake)
 
   # a step that makes a case's input must succeed
   function(prepare)
