@@ -17,65 +17,61 @@ adds a stage times the run on a fresh clone with an empty HOME under
 Times on 2 cores
 ----------------
 
-The run of commit 755e56f, with the four drawn cells and the proof block,
-took 1152 s in all, 19.2 of the specification's 60 minutes. The run of commit
-ebe41ac, with the four cells and no block, took 971 s, and that of commit
-5a89ffe, with xor2_1 and xnor2_1 alone, 372 s. Other jobs ran on the
-machine's other cores during the runs of 755e56f and ebe41ac (load average 4
-to 5 on 8 cores), so their figures are upper bounds.
+The run of commit 4f33e7d, with the four drawn cells, the kit comparison
+decks and the proof block, took 1092 s in all, 18.2 of the specification's 60
+minutes, with no other job on the machine. Earlier runs: commit 755e56f (the
+four cells and the proof block, without the kit comparison) took 1152 s,
+commit ebe41ac (the four cells) 971 s, both with other jobs on the machine's
+other cores (load average 4 to 5 on 8 cores), and commit 5a89ffe (xor2_1 and
+xnor2_1) 372 s.
 
 .. list-table::
    :header-rows: 1
 
    * - stage
      - what it runs
+     - 4f33e7d, s
      - 755e56f, s
-     - ebe41ac, s
-     - 5a89ffe, s
      - budget on 2 cores, min
    * - apt-get
      - GoogleTest, already installed on this machine
      - 0
      - 0
-     - 0
      - with the build
    * - ``make test``
      - the CMake build of ``whorl`` and the unit tests, then every ctest case
-       (735 at 755e56f, 647 at ebe41ac, 583 at 5a89ffe)
+       (842 at 4f33e7d, 735 at 755e56f)
+     - 392
      - 356
-     - 299
-     - 263
      - 5
    * - ``make tools``, ``make check``
      - compaction, writing, precheck and comparison of every drawn cell
+     - 1
      - 0
      - 2
-     - 1
-     - 2
    * - ``make views-built``
-     - ``signoff extract``, characterisation at tt and ss, LEF, Liberty,
-       Verilog and datasheets
+     - ``signoff extract``, characterisation at tt and ss, the kit's cells
+       cut and extracted, the side-by-side decks at both corners, LEF,
+       Liberty, Verilog and datasheets
+     - 288
      - 318
-     - 368
-     - 49
-     - 12 (tt) and 15 (ss, beside the flows)
+     - 12 (tt), 15 (ss, beside the flows) and 2 (kit decks)
    * - ``make block``
      - the proof block through the flow, its master check, stream and shape
        count
+     - 140
      - 160
-     -
-     -
      - with the ss characterisation
    * - ``signoff run``
      - the whole sign-off of ``signoff/whorlgen.toml`` with its faults and
        the routed check of the proof block
+     - 271
      - 317
-     - 302
-     - 58
      - 15
 
-``make test`` took 356 s against its budget of 300 s in the loaded run of
-755e56f. The build takes about 3 minutes of it on 2 cores.
+``make test`` took 392 s against its row of 5 minutes, of which the build is
+about 3 minutes, so it stands on ``signoff/pending`` as
+``plan:ci:test_budget``. The whole run is within its 60 minutes.
 
 Characterisation grows with the side states: one full 7 by 7 run at one
 corner takes 20.2 to 22.7 s for xor2_1 and xnor2_1, 96.8 to 98.2 s for xor3_1
@@ -83,9 +79,9 @@ corner takes 20.2 to 22.7 s for xor2_1 and xnor2_1, 96.8 to 98.2 s for xor3_1
 edges), each on one core (``whorl char`` as ``make views`` ran it on commit
 80f93a1, eight runs side by side).
 
-hamcmp with its kit-only twin and the kit comparison decks are not built
-yet, so their stages (8 and 2 minutes of the budget, and two of the three
-flow runs beside the ss characterisation) have no time here;
+hamcmp with its kit-only twin is not built yet, so its stages (8 minutes of
+the budget, and two of the three flow runs beside the ss characterisation)
+have no time here;
 ``plan:ci:time`` on ``signoff/pending`` stands until they do.
 In a fresh clone outside the project's own folder, the sign-off finds no lock
 to compare and reports its lock check as not applicable.
