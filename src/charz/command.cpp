@@ -1,5 +1,4 @@
 #include <algorithm>
-#include <chrono>
 #include <cctype>
 #include <cstdio>
 #include <cstdlib>
@@ -27,13 +26,6 @@ std::string upper(std::string text)
 {
     for (auto& c : text) c = static_cast<char>(std::toupper(static_cast<unsigned char>(c)));
     return text;
-}
-
-std::string quote(const std::string& text)
-{
-    std::string quoted = "'";
-    for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
-    return quoted + "'";
 }
 
 std::vector<double> number_list(const std::string& text, const std::string& name)
@@ -119,40 +111,28 @@ int char_main(const std::vector<std::string>& args)
     setup.command = command_line("char", args);
 
     // the kit's models and ngspice, before anything is written
-    const char* kit = std::getenv("PDK_ROOT");
-    if (!kit || !*kit) throw std::runtime_error("PDK_ROOT is not set");
-    if (!fs::exists(fs::path(kit) / "sky130A/libs.tech/combined/sky130.lib.spice"))
-        throw std::runtime_error("no sky130A/libs.tech/combined/sky130.lib.spice under PDK_ROOT");
-    if (std::system("command -v ngspice >/dev/null 2>&1") != 0) throw std::runtime_error("ngspice is not on PATH");
+    require_simulator();
 
     fs::create_directories(out);
     setup.netlist = fs::relative(fs::absolute(netlist), fs::absolute(out)).string();
-    const std::string deck = (fs::path(out) / "deck.sp").string();
-    const std::string log_path = (fs::path(out) / "run.log").string();
     const std::string result_path = (fs::path(out) / (cell + ".char")).string();
-    views::write_output(deck, deck_text(setup));
-    views::write_output((fs::path(out) / ".spiceinit").string(), spiceinit_text());
-
-    // a message on stderr can otherwise land in the middle of a printed number
-    const auto started = std::chrono::steady_clock::now();
-    const std::string run = "cd " + quote(out) + " && stdbuf -oL ngspice -b deck.sp > run.log 2>&1";
-    const int status = std::system(run.c_str());
-    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    const NgspiceRun run = run_ngspice(out, deck_text(setup));
 
     RunLog log;
     try {
-        log = read_log(views::read_input(log_path), setup);
+        log = read_log(views::read_input(run.log), setup);
     } catch (const std::exception& error) {
-        throw std::runtime_error(std::string(error.what()) + "\nlog in " + log_path);
+        throw std::runtime_error(std::string(error.what()) + "\nlog in " + run.log);
     }
-    if (status != 0) throw std::runtime_error("ngspice exited with status " + std::to_string(status) + ", log in " + log_path);
+    if (run.status != 0)
+        throw std::runtime_error("ngspice exited with status " + std::to_string(run.status) + ", log in " + run.log);
 
     const Result result = tabulate(log, setup);
     views::write_output(result_path, result_text(result));
     const size_t points = setup.grid.slews.size() * setup.grid.loads.size();
     std::printf("%s %s: %zu side states by %zu points and %zu held edges by %zu slews, %.1f s, wrote %s\n",
                 cell.c_str(), corner.name.c_str(), setup.sensitising().size(), points, setup.held().size(),
-                setup.grid.slews.size(), seconds, result_path.c_str());
+                setup.grid.slews.size(), run.seconds, result_path.c_str());
     return 0;
 }
 

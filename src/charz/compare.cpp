@@ -1,11 +1,8 @@
 #include "charz/compare.h"
 
 #include <algorithm>
-#include <chrono>
-#include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <cstdlib>
 #include <filesystem>
 #include <map>
 #include <set>
@@ -27,19 +24,6 @@ namespace fs = std::filesystem;
 namespace {
 
 const std::vector<std::string> supplies = {"VGND", "VNB", "VPB", "VPWR"};
-
-std::string lower(std::string text)
-{
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-}
-
-std::string quote(const std::string& text)
-{
-    std::string quoted = "'";
-    for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
-    return quoted + "'";
-}
 
 bool is_supply(const std::string& port) { return std::find(supplies.begin(), supplies.end(), port) != supplies.end(); }
 
@@ -597,42 +581,31 @@ int compare_main(const std::vector<std::string>& args)
     const std::string command = options.text();
 
     // the kit's models and ngspice, before anything is written
-    const char* kit_root = std::getenv("PDK_ROOT");
-    if (!kit_root || !*kit_root) throw std::runtime_error("PDK_ROOT is not set");
-    if (!fs::exists(fs::path(kit_root) / models_path)) throw std::runtime_error(std::string("no ") + models_path + " under PDK_ROOT");
-    if (std::system("command -v ngspice >/dev/null 2>&1") != 0) throw std::runtime_error("ngspice is not on PATH");
+    require_simulator();
 
     const fs::path folder = fs::path(out).parent_path() / fs::path(out).stem();
     fs::create_directories(folder);
     ours.netlist = fs::relative(fs::absolute(our_netlist), fs::absolute(folder)).string();
     kit.netlist = fs::relative(fs::absolute(kit_netlist), fs::absolute(folder)).string();
-    const std::string deck = (folder / "deck.sp").string();
-    const std::string log_path = (folder / "run.log").string();
-    views::write_output(deck, compare_deck_text(ours, kit, arc_by_arc, command));
-    views::write_output((folder / ".spiceinit").string(), spiceinit_text());
-
-    // a message on stderr can otherwise land in the middle of a printed number
-    const auto started = std::chrono::steady_clock::now();
-    const std::string run = "cd " + quote(folder.string()) + " && stdbuf -oL ngspice -b deck.sp > run.log 2>&1";
-    const int status = std::system(run.c_str());
-    const double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    const NgspiceRun run = run_ngspice(folder.string(), compare_deck_text(ours, kit, arc_by_arc, command));
 
     Comparison comparison;
     try {
-        const std::string text = views::read_input(log_path);
+        const std::string text = views::read_input(run.log);
         comparison.ours = cell_figures(read_log(log_of(text, "ours"), ours), ours);
         comparison.kit = cell_figures(read_log(log_of(text, "kit"), kit), kit);
     } catch (const std::exception& error) {
-        throw std::runtime_error(std::string(error.what()) + "\nlog in " + log_path);
+        throw std::runtime_error(std::string(error.what()) + "\nlog in " + run.log);
     }
-    if (status != 0) throw std::runtime_error("ngspice exited with status " + std::to_string(status) + ", log in " + log_path);
+    if (run.status != 0)
+        throw std::runtime_error("ngspice exited with status " + std::to_string(run.status) + ", log in " + run.log);
 
     comparison.command = command;
     comparison.corner = corner.name;
     comparison.vdd = corner.vdd;
     comparison.temp = corner.temp;
     comparison.models = "$PDK_ROOT/" + std::string(models_path) + " " + corner.process;
-    comparison.deck = views::shown_path(deck);
+    comparison.deck = views::shown_path(run.deck);
     comparison.slew = slew;
     comparison.load = load;
     comparison.arc_by_arc = arc_by_arc;
@@ -646,7 +619,7 @@ int compare_main(const std::vector<std::string>& args)
         std::printf("%zu and %zu side states, each cell through its own, because the pins or the function differ; the "
                     "slowest delay, the largest energy and the mean leakage are compared",
                     ours.states.size(), kit.states.size());
-    std::printf(", %.1f s, wrote %s\n", seconds, out.c_str());
+    std::printf(", %.1f s, wrote %s\n", run.seconds, out.c_str());
     return 0;
 }
 

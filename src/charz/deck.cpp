@@ -1,13 +1,29 @@
 #include "charz/deck.h"
 
 #include <cctype>
+#include <chrono>
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <sstream>
 #include <stdexcept>
 
+#include "views/output.h"
+
 namespace whorl::charz {
 
+namespace fs = std::filesystem;
+
 namespace {
+
+std::string quote(const std::string& text)
+{
+    std::string quoted = "'";
+    for (char c : text) quoted += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return quoted + "'";
+}
+
+}  // namespace
 
 std::string lower(std::string text)
 {
@@ -15,7 +31,30 @@ std::string lower(std::string text)
     return text;
 }
 
-}  // namespace
+void require_simulator()
+{
+    const char* kit = std::getenv("PDK_ROOT");
+    if (!kit || !*kit) throw std::runtime_error("PDK_ROOT is not set");
+    if (!fs::exists(fs::path(kit) / models_path))
+        throw std::runtime_error(std::string("no ") + models_path + " under PDK_ROOT");
+    if (std::system("command -v ngspice >/dev/null 2>&1") != 0) throw std::runtime_error("ngspice is not on PATH");
+}
+
+NgspiceRun run_ngspice(const std::string& folder, const std::string& deck)
+{
+    NgspiceRun run;
+    run.deck = (fs::path(folder) / "deck.sp").string();
+    run.log = (fs::path(folder) / "run.log").string();
+    views::write_output(run.deck, deck);
+    views::write_output((fs::path(folder) / ".spiceinit").string(), spiceinit_text());
+
+    // a message on stderr can otherwise land in the middle of a printed number
+    const auto started = std::chrono::steady_clock::now();
+    const std::string command = "cd " + quote(folder) + " && stdbuf -oL ngspice -b deck.sp > run.log 2>&1";
+    run.status = std::system(command.c_str());
+    run.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    return run;
+}
 
 std::string spice_number(double value)
 {

@@ -53,6 +53,22 @@ struct Setup {
 std::string deck_text(const Setup& setup);
 std::string spiceinit_text();
 
+// lower case, as ngspice names nodes and vectors
+std::string lower(std::string text);
+
+// stops when $PDK_ROOT holds no combined models or ngspice is not on PATH
+void require_simulator();
+
+// writes deck.sp and .spiceinit into folder and runs ngspice there, its log in run.log;
+// the caller reads the log before it judges the status, which holds ngspice's exit
+struct NgspiceRun {
+    int status = 0;
+    double seconds = 0;
+    std::string deck;
+    std::string log;
+};
+NgspiceRun run_ngspice(const std::string& folder, const std::string& deck);
+
 // the kit's combined models, under $PDK_ROOT
 inline constexpr const char* models_path = "sky130A/libs.tech/combined/sky130.lib.spice";
 std::string models_text(const Corner& corner);
