@@ -630,6 +630,8 @@ on ``signoff/pending``). ``benches/eq2_logic.sp`` stands in for the logic
 check. It steps the four inputs through all 16 states, 10 ns each, names the
 output node ``out``, and prints how many states end within 10 % of VPWR of the
 function (``right_states``, at least 16) and how many do not (``wrong_states``,
-at most 0). The chain rows above, which hold every stage to Liberty's delay at
-its slew and load, stand in for the arcs check.
+at most 0). The chain rows above hold every stage to Liberty's delay at its
+slew and load for an edge 4 ns after the last one. They do not stand in for the
+arcs check: after a longer rest eq2_1's delays at light loads are more than 5 %
+longer than its tables, so eq2_1's Liberty fails that row.
 

@@ -138,8 +138,11 @@ straight ramp whose 20 % to 80 % time is the slew, so it takes slew / 0.6 from
 rail to rail. It starts rising at 0.1 ns and starts falling one settling time
 after the end of its rise. The run ends one settling time after the end of the
 fall. The settling time is the corner's scale times 0.6 ns plus 100 ns/pF of
-load. Each edge is measured within its own window, from the start of its ramp
-to the start of the next.
+load. It is too short for eq2_1, whose inner stack nodes are still charged from
+the first edge when the second is timed, so eq2_1's tables are faster than an
+edge after a longer rest, by more than 5 % at light loads, and fail the arcs row
+on the pending list. Each edge is measured within its own window, from the
+start of its ramp to the start of the next.
 
 .. list-table::
    :header-rows: 1

@@ -283,3 +283,10 @@ Later findings
        ``tests/compare.cmake`` (our figure from the deck against our
        Liberty within 2 %, a kit energy against a hand estimate, and the
        reader's limits)
+   * - 18
+     - eq2_1's tables are timed one settling time after the opposite edge.
+       After a longer rest its edges at 1 to 4 fF are over 5 % slower, which
+       the eq2_chain rows do not show.
+     - medium
+     - open
+     - ``whorlgen:arcs:eq2_1/*`` on ``signoff/pending``
